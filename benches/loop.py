@@ -56,22 +56,27 @@ def corner_setup(corner, stand_ins=()):
     return header, cells, vdd
 
 
-def control(name, node, level, vdd, t_rise=None):
-    """A control pin driven like a logic output, with a real edge."""
-    if t_rise is None:
-        value = vdd if level else 0.0
-        return f"v{name} {node}_s 0 {value}\nr{name} {node}_s {node} {CONTROL_OHM}\n"
-    start, end = (0.0, vdd) if level else (vdd, 0.0)
-    return (f"v{name} {node}_s 0 pwl(0 {start} {t_rise:.6e} {start} "
-            f"{t_rise + 100e-12:.6e} {end})\nr{name} {node}_s {node} {CONTROL_OHM}\n")
+def control(name, node, vdd, level=1, edges=()):
+    """A control pin driven like a logic output, with real edges.
+
+    edges lists (time, level) changes after the initial level.
+    """
+    if not edges:
+        return f"v{name} {node}_s 0 {vdd if level else 0.0}\nr{name} {node}_s {node} {CONTROL_OHM}\n"
+    points = [f"0 {vdd if level else 0.0}"]
+    for t, new in edges:
+        points.append(f"{t:.6e} {vdd if level else 0.0}")
+        points.append(f"{t + 100e-12:.6e} {vdd if new else 0.0}")
+        level = new
+    return f"v{name} {node}_s 0 pwl({' '.join(points)})\nr{name} {node}_s {node} {CONTROL_OHM}\n"
 
 
-def stimulus(period, vdd, band, arm_at, disarm_at=None, rearm_at=None, pump=1):
+def stimulus(period, vdd, band, arm=(), pump=(), arm_level=0, pump_level=1):
     """Reference, supply and control pins around one dll_core."""
     half = period / 2 - EDGE_S
     lines = [
         f"vsup vdd_s 0 {vdd}",
-        f"vmeas vdd_s vdd_m 0",
+        "vmeas vdd_s vdd_m 0",
         f"rsup vdd_m vdd_l {SUPPLY_OHM}",
         f"lsup vdd_l vdda {SUPPLY_HENRY}",
         f"vref ref_s 0 pulse(0 {vdd} {period / 4:.6e} {EDGE_S:.3e} {EDGE_S:.3e} "
@@ -80,22 +85,14 @@ def stimulus(period, vdd, band, arm_at, disarm_at=None, rearm_at=None, pump=1):
         "cpad ref_in 0 50f",
     ]
     text = "\n".join(lines) + "\n"
-    text += control("b0", "band0", band & 1, vdd)
-    text += control("b1", "band1", band >> 1 & 1, vdd)
-    text += control("cp_en", "cp_en", pump, vdd)
+    text += control("b0", "band0", vdd, band & 1)
+    text += control("b1", "band1", vdd, band >> 1 & 1)
+    text += control("arm", "arm", vdd, arm_level, arm)
+    text += control("cp_en", "cp_en", vdd, pump_level, pump)
     for pin in ("line_en", "rx_en", "spine_en", "chk_en"):
-        text += control(pin, pin, 1, vdd)
+        text += control(pin, pin, vdd, 1)
     for pin in ("preset", "prechg", "top"):
-        text += control(pin, pin, 0, vdd)
-
-    if disarm_at is None:
-        text += control("arm", "arm", 1, vdd, arm_at) if arm_at > 0 else control("arm", "arm", 1, vdd)
-    else:
-        text += (f"varm arm_s 0 pwl(0 0 {arm_at:.6e} 0 {arm_at + 1e-10:.6e} {vdd} "
-                 f"{disarm_at:.6e} {vdd} {disarm_at + 1e-10:.6e} 0 "
-                 f"{rearm_at:.6e} 0 {rearm_at + 1e-10:.6e} {vdd})\n"
-                 f"rarm arm_s arm {CONTROL_OHM}\n")
-
+        text += control(pin, pin, vdd, 0)
     text += ("xcore ref_in far arm band0 band1 preset prechg top cp_en line_en rx_en "
              "spine_en chk_en pass lead_ok lag_ok early clk_div vdda 0 dll_core\n")
     text += "cclk clk_div 0 10f\n"
@@ -151,7 +148,7 @@ def open_loop(header, cells, vdd, period, band, folder, points):
     """Forward delay against vctrl in one band, each point from an empty line."""
     arm_at = period * 2.6
     stop = arm_at + period * 6
-    body = stimulus(period, vdd, band, arm_at, pump=0)
+    body = stimulus(period, vdd, band, arm=[(arm_at, 1)], pump_level=0)
     # vctrl is held by the bench, so the pump is parked
     body += f"vhold vctrl_h 0 {points[0]:.4f}\nrhold vctrl_h xcore.vctrl 1\n"
     runs = ""
@@ -181,6 +178,16 @@ def open_loop(header, cells, vdd, period, band, folder, points):
     return np.asarray(table)
 
 
+def refine(points, delays, step=0.005):
+    """Resample a band's curve finely, interpolating 1/D.
+
+    The line's delay goes as one over a current that is close to linear in
+    vctrl, so 1/D interpolates far better than D on a coarse grid.
+    """
+    fine = np.arange(points[0], points[-1] + 1e-9, step)
+    return fine, 1.0 / np.interp(fine, points, 1.0 / delays)
+
+
 def band_table(header, cells, vdd, period, folder):
     points = np.round(np.arange(0.30, vdd - 0.30 + 1e-6, 0.10), 3)
     curves = {}
@@ -188,7 +195,7 @@ def band_table(header, cells, vdd, period, folder):
         delays = open_loop(header, cells, vdd, period, band, Path(folder) / f"open{band}", points)
         good = np.isfinite(delays)
         if np.sum(good) >= 2:
-            curves[band] = (points[good], delays[good])
+            curves[band] = refine(points[good], delays[good])
     if not curves:
         raise BenchError("no band passed clean edges at any vctrl point")
     return curves
@@ -197,15 +204,21 @@ def band_table(header, cells, vdd, period, folder):
 # ------------------------------------------------------------------------------
 # Closed-loop run and its figures
 # ------------------------------------------------------------------------------
-def closed_loop(header, cells, vdd, period, band, vpreset, cycles, folder,
-                disarm_cycle=None):
-    arm_at = period * (EMPTY_CYCLES + 0.6)
-    if disarm_cycle is None:
-        body = stimulus(period, vdd, band, arm_at)
+def closed_loop(header, cells, vdd, period, band, vpreset, cycles, folder, rearm=False):
+    """Arm on an empty line and run; with rearm, first let the line run unlocked.
+
+    The rearm run holds the pump off while the line runs, disarms it for
+    EMPTY_CYCLES to empty it, then arms and starts the pump together.
+    """
+    if rearm:
+        run_cycles = 10
+        disarm_at = period * (run_cycles + 0.6)
+        arm_at = disarm_at + period * EMPTY_CYCLES
+        body = stimulus(period, vdd, band, arm=[(disarm_at, 0), (arm_at, 1)], arm_level=1,
+                        pump=[(arm_at, 1)], pump_level=0)
     else:
-        disarm_at = period * (disarm_cycle + 0.6)
-        body = stimulus(period, vdd, band, arm_at, disarm_at,
-                        disarm_at + period * EMPTY_CYCLES)
+        arm_at = period * (EMPTY_CYCLES + 0.6)
+        body = stimulus(period, vdd, band, arm=[(arm_at, 1)])
     ic = f".ic v(xcore.vctrl)={vpreset:.4f}\n"
     stop = period * cycles
     text = deck("closed loop", header, cells, body, stop, period / STEPS_PER_CYCLE, ic=ic)
@@ -218,9 +231,12 @@ def loop_figures(w, vdd, period, arm_at):
     mid = vdd / 2
     t = w["time"]
     ref_in = measure.crossings(t, w["ref_in"], mid, "rise")
+    # edges after arming only; any earlier run of the line has emptied by then
     far = measure.crossings(t, w["far"], mid, "rise")
+    far = far[far > arm_at]
     linein = measure.crossings(t, w["linein"], mid, "rise")
-    if len(far) < WINDOW_CYCLES + 2:
+    linein = linein[linein > arm_at]
+    if len(linein) == 0 or len(far) < WINDOW_CYCLES + 2:
         raise BenchError(f"only {len(far)} edges reached the spine's far end")
 
     # pair each far-end edge with the pad edge that launched it; the line starts empty
@@ -274,6 +290,34 @@ def first_correction(w, vdd, period, arm_at):
 # ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
+def run(corner, fref_mhz, cycles, folder, stand_ins=(), band=None, vpreset=None,
+        rearm=False, log=print):
+    """Band choice, closed-loop run and figures at one corner and frequency."""
+    header, cells, vdd = corner_setup(corner, stand_ins)
+    period = 1e-6 / fref_mhz
+    folder = Path(folder)
+
+    if band is None or vpreset is None:
+        curves = band_table(header, cells, vdd, period, folder)
+        for number, (points, delays) in curves.items():
+            coarse = slice(None, None, 20)
+            log(f"band {number}: " + " ".join(
+                f"{v:.2f}:{d * 1e9:.3f}" for v, d in zip(points[coarse], delays[coarse])))
+        late = 0.4 * period if rearm else LATE_S
+        band, vpreset = measure.choose_band(curves, period, late)
+
+    w, arm_at = closed_loop(header, cells, vdd, period, band, vpreset, cycles,
+                            folder / "closed", rearm=rearm)
+    figures, error = loop_figures(w, vdd, period, arm_at)
+    figures["first_correction"] = first_correction(w, vdd, period, arm_at)
+    figures["band"] = int(band)
+    figures["vpreset"] = float(vpreset)
+    np.savetxt(folder / "error.txt", error)
+    record = dict(figures, corner=corner, fref_mhz=fref_mhz, period_s=period, rearm=rearm)
+    (folder / "figures.json").write_text(json.dumps(record, indent=1))
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="closed-loop deskew bench")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -284,29 +328,13 @@ def main(argv=None):
     parser.add_argument("--stand-in", default="", help="cells replaced by stand-ins")
     parser.add_argument("--band", type=int, default=None)
     parser.add_argument("--vpreset", type=float, default=None)
+    parser.add_argument("--rearm", action="store_true",
+                        help="run the line unlocked near 1.4 periods, then disarm and arm")
     args = parser.parse_args(argv)
 
     stand_ins = tuple(s for s in args.stand_in.split(",") if s)
-    header, cells, vdd = corner_setup(args.corner, stand_ins)
-    period = 1e-6 / args.fref_mhz
-    folder = Path(args.folder)
-
-    if args.band is None or args.vpreset is None:
-        curves = band_table(header, cells, vdd, period, folder)
-        for band, (points, delays) in curves.items():
-            print(f"band {band}: " + " ".join(f"{v:.2f}:{d * 1e9:.3f}" for v, d in zip(points, delays)))
-        band, vpreset = measure.choose_band(curves, period, LATE_S)
-    else:
-        band, vpreset = args.band, args.vpreset
-    print(f"band = {band}")
-    print(f"vpreset = {vpreset:.4f}")
-
-    w, arm_at = closed_loop(header, cells, vdd, period, band, vpreset, args.cycles,
-                            folder / "closed")
-    figures, error = loop_figures(w, vdd, period, arm_at)
-    figures["first_correction"] = first_correction(w, vdd, period, arm_at)
-    np.savetxt(folder / "error.txt", error)
-    (folder / "figures.json").write_text(json.dumps(figures, indent=1))
+    figures = run(args.corner, args.fref_mhz, args.cycles, args.folder, stand_ins,
+                  args.band, args.vpreset, args.rearm)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,0 +1,50 @@
+# ==============================================================================
+# plot_lock.py           Lock transient plot from a loop bench run
+# ==============================================================================
+
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+from benches import loop, measure
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def main(run_folder, png):
+    run_folder = Path(run_folder)
+    figures = json.loads((run_folder / "figures.json").read_text())
+    w = loop.waves(run_folder / "closed")
+    t = w["time"]
+    vdd = float(np.max(w["ref_in"]))
+    period = float(figures["period_s"])
+
+    # edge-by-edge error, far end against the pad
+    ref_in = measure.crossings(t, w["ref_in"], vdd / 2, "rise")
+    far = measure.crossings(t, w["far"], vdd / 2, "rise")
+    linein = measure.crossings(t, w["linein"], vdd / 2, "rise")
+    k0 = int(np.sum(ref_in < linein[0])) - 1
+    error = measure.delays_by_count(ref_in[k0:], far) - period
+    t_error = far[: len(error)]
+
+    fig, axes = plt.subplots(3, 1, figsize=(6.4, 5.6), sharex=True)
+    axes[0].plot(t_error * 1e9, error * 1e12, ".-", ms=3)
+    axes[0].axhline(0, color="0.6", lw=0.8)
+    axes[0].set_ylabel("phase error (ps)")
+    axes[1].plot(t * 1e9, w["vctrl"])
+    axes[1].set_ylabel("vctrl (V)")
+    axes[2].plot(t * 1e9, w["pass"], lw=0.8)
+    axes[2].set_ylabel("checker pass (V)")
+    axes[2].set_xlabel("time (ns)")
+    axes[0].set_title(f"Closed loop, {figures['corner']}, {figures['fref_mhz']:.0f} MHz, "
+                      f"band {figures['band']} (schematic)", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(png, dpi=80)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1], sys.argv[2])
