@@ -30,7 +30,8 @@ LATE_S         = 350e-12    # preset start error, 300 ps and a margin
 EMPTY_CYCLES   = 6          # line held empty before arming
 WINDOW_CYCLES  = 30         # final window judged for lock
 SETTLE_S       = 5e-12      # drift allowed across the final window
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 50        # maximum time step of the closed loop, T/50
+SETTLE_NS      = 300        # settling time allowed after arming
 
 
 class BenchError(RuntimeError):
@@ -108,7 +109,7 @@ def probe_vectors():
 def deck(title, header, cells, body, stop, step, extra_control="", ic=""):
     return (
         f"{title}\n{header}\n{cells}\n{body}\n{ic}\n"
-        ".options method=trap reltol=1e-3\n"
+        ".options method=trap reltol=1e-3 rshunt=1e12\n"
         ".control\n"
         "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
         f"{extra_control}"
@@ -144,38 +145,82 @@ def forward_delays(w, vdd, period):
     return np.asarray(launch[: len(delay)]), delay
 
 
-def open_loop(header, cells, vdd, period, band, folder, points):
-    """Forward delay against vctrl in one band, each point from an empty line."""
-    arm_at = period * 2.6
-    stop = arm_at + period * 6
-    body = stimulus(period, vdd, band, arm=[(arm_at, 1)], pump_level=0)
-    # vctrl is held by the bench, so the pump is parked
-    body += f"vhold vctrl_h 0 {points[0]:.4f}\nrhold vctrl_h xcore.vctrl 1\n"
-    runs = ""
-    for i, v in enumerate(points):
-        runs += (f"alter vhold dc={v:.4f}\n"
-                 f"tran {period / 100:.3e} {stop:.6e} 0 {period / 100:.3e}\n"
-                 f"wrdata point{i}.txt {probe_vectors()}\n"
-                 "destroy all\nreset\n")
-    text = (f"open loop band {band}\n{header}\n{cells}\n{body}\n"
-            ".options method=trap reltol=1e-3\n.control\n"
-            "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
-            f"{runs}.endc\n.end\n")
-    spicekit.run(text, folder, f"open{band}")
+FORWARD = """
+.subckt loop_forward ref_in far arm band0 band1 vctrl vdd vss
+xrx_ref  ref_in rref rrefbuf vdd vdd vss  dll_rx
+xrx_fb   far    rfb  rfbbuf  vdd vdd vss  dll_rx
+xpfd     rref rrefbuf rfb arm linein up upb dn dnb early vdd vss  dll_pfd
+xcp      up upb dn dnb vss ibias vctrl vdd vss  dll_cp
+xline    linein lineout vctrl band0 band1 vdd ibias vdd vss  dll_vcdl
+xdrv     lineout near vdd vdd vss  dll_spine_drv
+xspine   near far vss  dll_spine
+.ends loop_forward
+"""
 
-    table = []
-    for i, v in enumerate(points):
-        w = spicekit.read_wrdata(Path(folder) / f"point{i}.txt", PROBES)
-        try:
-            _, delay = forward_delays(w, vdd, period)
-        except (BenchError, ValueError):
-            delay = []
+
+def open_loop(header, cells, vdd, period, folder, points):
+    """Forward delay against vctrl in every band, from one transient.
+
+    Only the forward path is simulated, with the pump parked as the bias sink.
+    Each point disarms the line for three cycles so it starts empty, sets its
+    band and vctrl, arms, and keeps the delay of the third edge after arming.
+    """
+    empty, settle = 3, 4
+    cycles_each = empty + settle
+    order = [(band, v) for band in range(4) for v in points]
+    arm, b0, b1 = [], [], []
+    vpoints = [f"0 {points[0]:.4f}"]
+    for i, (band, v) in enumerate(order):
+        t_off = period * (0.6 + cycles_each * i)
+        t_on = t_off + period * empty
+        arm += [(t_off, 0), (t_on, 1)]
+        b0.append((t_off + period, band & 1))
+        b1.append((t_off + period, band >> 1 & 1))
+        vpoints += [f"{t_off + period:.6e} {vpoints[-1].split()[1]}",
+                    f"{t_off + period + 1e-10:.6e} {v:.4f}"]
+    stop = period * (0.6 + cycles_each * len(order))
+
+    half = period / 2 - EDGE_S
+    body = (
+        f"vsup vdda 0 {vdd}\n"
+        f"vref ref_s 0 pulse(0 {vdd} {period / 4:.6e} {EDGE_S:.3e} {EDGE_S:.3e} "
+        f"{half:.6e} {period:.6e})\n"
+        f"rref ref_s ref_in {SOURCE_OHM}\ncpad ref_in 0 50f\n"
+        + control("arm", "arm", vdd, 1, arm)
+        + control("b0", "band0", vdd, 0, b0)
+        + control("b1", "band1", vdd, 0, b1)
+        + f"vhold vctrl 0 pwl({' '.join(vpoints)})\n"
+        + "xfwd ref_in far arm band0 band1 vctrl vdda 0 loop_forward\n"
+    )
+    text = (f"open loop\n{header}\n{cells}\n{FORWARD}\n{body}\n"
+            ".options method=trap reltol=1e-3 rshunt=1e12\n.control\n"
+            "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
+            f"tran {period / STEPS_PER_CYCLE:.3e} {stop:.6e} 0 {period / STEPS_PER_CYCLE:.3e}\n"
+            "wrdata open.txt v(xfwd.rref) v(xfwd.linein) v(xfwd.rfb)\n"
+            ".endc\n.end\n")
+    spicekit.run(text, folder, "open")
+    w = spicekit.read_wrdata(Path(folder) / "open.txt", ["rref", "linein", "rfb"])
+
+    t = w["time"]
+    mid = vdd / 2
+    rref = measure.crossings(t, w["rref"], mid, "rise")
+    linein = measure.crossings(t, w["linein"], mid, "rise")
+    rfb = measure.crossings(t, w["rfb"], mid, "rise")
+    table = {band: [] for band in range(4)}
+    for i, (band, v) in enumerate(order):
+        t_on = period * (0.6 + cycles_each * i + empty)
+        t_end = t_on + period * settle
+        launch = linein[(linein > t_on) & (linein < t_end)]
+        arrive = rfb[(rfb > t_on) & (rfb < t_end + 2 * period)]
+        delay = np.nan
         # a line too slow for the period swallows pulses, so its count pairing breaks
-        if len(delay) >= 3 and abs(delay[2] - delay[1]) < 0.02 * delay[1]:
-            table.append(delay[2])
-        else:
-            table.append(np.nan)
-    return np.asarray(table)
+        if len(launch) >= 3 and len(arrive) >= 3:
+            pads = [rref[rref < edge][-1] for edge in launch[:3]]
+            d = arrive[:3] - np.asarray(pads)
+            if np.all(d > 0) and abs(d[2] - d[1]) < 0.02 * d[1]:
+                delay = d[2]
+        table[band].append(delay)
+    return {band: np.asarray(values) for band, values in table.items()}
 
 
 def refine(points, delays, step=0.005):
@@ -189,13 +234,13 @@ def refine(points, delays, step=0.005):
 
 
 def band_table(header, cells, vdd, period, folder):
-    points = np.round(np.arange(0.30, vdd - 0.30 + 1e-6, 0.10), 3)
+    points = np.round(np.linspace(0.30, vdd - 0.30, 4), 3)
+    delays = open_loop(header, cells, vdd, period, Path(folder) / "open", points)
     curves = {}
-    for band in range(4):
-        delays = open_loop(header, cells, vdd, period, band, Path(folder) / f"open{band}", points)
-        good = np.isfinite(delays)
+    for band, values in delays.items():
+        good = np.isfinite(values)
         if np.sum(good) >= 2:
-            curves[band] = refine(points[good], delays[good])
+            curves[band] = refine(points[good], values[good])
     if not curves:
         raise BenchError("no band passed clean edges at any vctrl point")
     return curves
@@ -204,12 +249,14 @@ def band_table(header, cells, vdd, period, folder):
 # ------------------------------------------------------------------------------
 # Closed-loop run and its figures
 # ------------------------------------------------------------------------------
-def closed_loop(header, cells, vdd, period, band, vpreset, cycles, folder, rearm=False):
+def closed_loop(header, cells, vdd, period, band, vpreset, cycles, folder, rearm=False,
+                steps=None):
     """Arm on an empty line and run; with rearm, first let the line run unlocked.
 
     The rearm run holds the pump off while the line runs, disarms it for
     EMPTY_CYCLES to empty it, then arms and starts the pump together.
     """
+    steps = steps or STEPS_PER_CYCLE
     if rearm:
         run_cycles = 10
         disarm_at = period * (run_cycles + 0.6)
@@ -221,7 +268,7 @@ def closed_loop(header, cells, vdd, period, band, vpreset, cycles, folder, rearm
         body = stimulus(period, vdd, band, arm=[(arm_at, 1)])
     ic = f".ic v(xcore.vctrl)={vpreset:.4f}\n"
     stop = period * cycles
-    text = deck("closed loop", header, cells, body, stop, period / STEPS_PER_CYCLE, ic=ic)
+    text = deck("closed loop", header, cells, body, stop, period / steps, ic=ic)
     spicekit.run(text, folder, "loop")
     return waves(folder), arm_at
 
@@ -290,24 +337,32 @@ def first_correction(w, vdd, period, arm_at):
 # ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
-def run(corner, fref_mhz, cycles, folder, stand_ins=(), band=None, vpreset=None,
-        rearm=False, log=print):
+def cycles_needed(fref_mhz, rearm=False):
+    """Reference cycles of a closed-loop run: empty line, settling, window."""
+    before = EMPTY_CYCLES + (10 + EMPTY_CYCLES if rearm else 0)
+    settle = int(np.ceil(SETTLE_NS * 1e-3 * fref_mhz * (1.5 if rearm else 1.0)))
+    return before + settle + WINDOW_CYCLES + 2
+
+
+def run(corner, fref_mhz, folder, cycles=None, stand_ins=(), band=None, vpreset=None,
+        rearm=False, steps=None, log=print):
     """Band choice, closed-loop run and figures at one corner and frequency."""
     header, cells, vdd = corner_setup(corner, stand_ins)
     period = 1e-6 / fref_mhz
+    cycles = cycles or cycles_needed(fref_mhz, rearm)
     folder = Path(folder)
 
     if band is None or vpreset is None:
         curves = band_table(header, cells, vdd, period, folder)
         for number, (points, delays) in curves.items():
-            coarse = slice(None, None, 20)
+            coarse = slice(None, None, 30)
             log(f"band {number}: " + " ".join(
                 f"{v:.2f}:{d * 1e9:.3f}" for v, d in zip(points[coarse], delays[coarse])))
         late = 0.4 * period if rearm else LATE_S
         band, vpreset = measure.choose_band(curves, period, late)
 
     w, arm_at = closed_loop(header, cells, vdd, period, band, vpreset, cycles,
-                            folder / "closed", rearm=rearm)
+                            folder / "closed", rearm=rearm, steps=steps)
     figures, error = loop_figures(w, vdd, period, arm_at)
     figures["first_correction"] = first_correction(w, vdd, period, arm_at)
     figures["band"] = int(band)
@@ -323,18 +378,19 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--fref-mhz", type=float,
                         default=float(os.environ.get("SIGNOFF_FREF_MHZ", 500)))
-    parser.add_argument("--cycles", type=int, default=300)
+    parser.add_argument("--cycles", type=int, default=None)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/loop"))
     parser.add_argument("--stand-in", default="", help="cells replaced by stand-ins")
     parser.add_argument("--band", type=int, default=None)
     parser.add_argument("--vpreset", type=float, default=None)
+    parser.add_argument("--steps", type=int, default=None, help="time steps a cycle")
     parser.add_argument("--rearm", action="store_true",
                         help="run the line unlocked near 1.4 periods, then disarm and arm")
     args = parser.parse_args(argv)
 
     stand_ins = tuple(s for s in args.stand_in.split(",") if s)
-    figures = run(args.corner, args.fref_mhz, args.cycles, args.folder, stand_ins,
-                  args.band, args.vpreset, args.rearm)
+    figures = run(args.corner, args.fref_mhz, args.folder, args.cycles, stand_ins,
+                  args.band, args.vpreset, args.rearm, args.steps)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

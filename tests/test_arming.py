@@ -12,7 +12,7 @@ from benches import loop
 @pytest.fixture(scope="module")
 def rearm_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rearm")
-    figures = loop.run("tt", 500.0, 300, folder, rearm=True)
+    figures = loop.run("tt", 500.0, folder, rearm=True)
     print("rearm figures: " + json.dumps(figures))
     return figures
 
