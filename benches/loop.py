@@ -340,7 +340,7 @@ def first_correction(w, vdd, period, arm_at):
 def cycles_needed(fref_mhz, rearm=False):
     """Reference cycles of a closed-loop run: empty line, settling, window."""
     before = EMPTY_CYCLES + (10 + EMPTY_CYCLES if rearm else 0)
-    settle = int(np.ceil(SETTLE_NS * 1e-3 * fref_mhz * (1.5 if rearm else 1.0)))
+    settle = int(np.ceil(SETTLE_NS * 1e-3 * fref_mhz * (1.2 if rearm else 1.0)))
     return before + settle + WINDOW_CYCLES + 2
 
 

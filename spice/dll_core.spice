@@ -41,12 +41,14 @@ cwire_lineout lineout vss 2f                       ; wire estimate
 * Divider and its dummy twin
 * ------------------------------------------------------------------------------
 * The feedback buffer sees the same line gate and divider as the reference
-* buffer. The twin detector is held disarmed, so only its gate input toggles.
+* buffer. The twin detector shares arm, so its gate is in the same state as the
+* real one, and its ref and fb are tied low, so it never pumps.
 xdiv      rrefbuf clk_div vdd vss                                dll_div4
 xdiv_dum  rfbbuf  div_dum vdd vss                                dll_div4
-xpfd_dum  vss rfbbuf vss vss lin_dum up_dum upb_dum dn_dum dnb_dum early_dum vdd vss   dll_pfd
+xpfd_dum  vss rfbbuf vss arm lin_dum up_dum upb_dum dn_dum dnb_dum early_dum vdd vss   dll_pfd
 cwire_div     clk_div vss 3f                       ; wire estimate
 cwire_div_dum div_dum vss 3f                       ; wire estimate
+cwire_lin_dum lin_dum vss 2f                       ; wire estimate
 
 * ------------------------------------------------------------------------------
 * Checker and decoupling

@@ -10,4 +10,4 @@ Gate delay in sg13_lv changes by about 1.9 times between ss (1.14 V, 125 C) and 
 
 ## 3. Fix
 
-Part of the delay is now an rppd resistor (w=0.5u, l=2u) driving the gate capacitance of the reset pair. rppd changes by about 1.26 times over the same corners, so the mixed delay spreads less. With the AOI widened to keep the gate part short, the pulse was 109.7 ps at tt, 149.9 ps at ss and 87.1 ps at ff on the same bench before the final output tuning. The ss figure stays close to its limit.
+Part of the delay is now an rppd resistor (w=0.5u, l=2.4u) driving the gate capacitance of the reset pair. rppd changes by about 1.26 times over the same corners, so the mixed delay spreads less. With the AOI widened to keep the gate part short, the final pulse is 107.6 ps at tt, 146.4 ps at ss and 85.7 ps at ff (benches/pfd.py, schematic). The ss figure is 3.6 ps inside its limit.
