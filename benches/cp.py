@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import spicekit as sk
+from benches.measure import crossings
 
 IBIAS    = 20e-6      # stand-in for the line's bias leg
 PERIOD   = 2e-9       # 500 MHz
@@ -26,6 +27,8 @@ SETTLE   = 0.010      # precharge band around the tap
 def mismatch_pct(vctrl, i_up, i_dn, low, high):
     """Worst |up - dn| over their mean inside [low, high], in percent."""
     vctrl, i_up, i_dn = (np.asarray(x, float) for x in (vctrl, i_up, i_dn))
+    if not all(np.all(np.isfinite(x)) for x in (vctrl, i_up, i_dn)):
+        raise ValueError("NaN or inf in the pump sweep")
     inside = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
     if not inside.any():
         raise ValueError("no sweep point inside the window")
@@ -38,10 +41,16 @@ def mismatch_pct(vctrl, i_up, i_dn, low, high):
 def settle_time(time, wave, target, band, start):
     """Time after start at which wave enters target +- band for good."""
     time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if time.size != wave.size:
+        raise ValueError("time and waveform differ in length")
+    if not np.all(np.isfinite(time)):
+        raise ValueError("NaN or inf in the time axis")
     after = time >= start
-    outside = after & (np.abs(wave - target) > band)
     if not after.any():
         raise ValueError("waveform ends before the start time")
+    if not np.all(np.isfinite(wave[after])) or not np.isfinite([target, band]).all():
+        raise ValueError("NaN or inf in the waveform or the band")
+    outside = after & (np.abs(wave - target) > band)
     if outside[-1]:
         raise ValueError("waveform never settles inside the band")
     if not outside.any():
@@ -55,19 +64,17 @@ def settle_time(time, wave, target, band, start):
 
 def cross_time(time, wave, level, start):
     """First rising crossing of level after start, minus start."""
-    time, wave = np.asarray(time, float), np.asarray(wave, float)
-    idx = np.nonzero((time >= start) & (wave >= level))[0]
-    if idx.size == 0:
-        raise ValueError(f"waveform never reaches {level}")
-    k = idx[0]
-    if k == 0 or time[k - 1] < start:
-        return float(time[k] - start)
-    t0, t1, w0, w1 = time[k - 1], time[k], wave[k - 1], wave[k]
-    return float(t0 + (t1 - t0) * (level - w0) / (w1 - w0) - start)
+    rises = crossings(time, wave, level, "rise")
+    rises = rises[rises >= start]
+    if rises.size == 0:
+        raise ValueError(f"waveform never rises through {level} after the start time")
+    return float(rises[0] - start)
 
 
 def offset_ps(charge, icp):
     """Net charge per cycle as an equivalent phase offset."""
+    if not (np.isfinite(charge) and np.isfinite(icp)):
+        raise ValueError("charge or pump current is NaN or inf")
     if icp <= 0:
         raise ValueError("pump current must be positive")
     return charge / icp * 1e12

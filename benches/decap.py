@@ -7,6 +7,8 @@ import math
 import re
 import sys
 
+import numpy as np
+
 from benches import spicekit
 
 PERIOD = 2e-9
@@ -16,6 +18,7 @@ FEED_NH = 1.0
 SQUARES = 18
 SQUARE_UM = 30.0
 STEP_AT = 4e-9
+STEP_SPAN = 5e-9
 
 
 # ------------------------------------------------------------------------------
@@ -83,28 +86,51 @@ def ripple_deck(corner):
              "xdecap_step avdd_step 0 dll_decap\n"
              f"istep avdd_step 0 pulse(0 10m {STEP_AT:.4g} 20p 20p {stop:.4g} {2 * stop:.4g})\n")
 
-    control = [f"tran 10p {stop:.4g}"]
+    control = [f"tran 10p {stop:.4g}", "set wr_singlescale", "set wr_vecnames",
+               "wrdata step.txt v(avdd_step)"]
     for tag in ("damped", "bare"):
         control += [
             f"meas tran pp_{tag} pp v(avdd_{tag}) from={start:.4g} to={stop:.4g}",
             f"meas tran avg_{tag} avg v(avdd_{tag}) from={start:.4g} to={stop:.4g}",
             f"meas tran i_{tag} avg i(lfeed_{tag}) from={start:.4g} to={stop:.4g}",
         ]
-    control += [
-        f"meas tran step_min min v(avdd_step) from={STEP_AT:.4g} to={STEP_AT + 5e-9:.4g}",
-        f"meas tran step_max max v(avdd_step) from={STEP_AT:.4g} to={STEP_AT + 5e-9:.4g}",
-        f"meas tran step_end avg v(avdd_step) from={stop - 10e-9:.4g} to={stop:.4g}",
-    ]
+    control.append(f"meas tran step_end avg v(avdd_step) from={stop - 10e-9:.4g} to={stop:.4g}")
     text += ".options method=trap\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
     return text
 
 
+def step_levels(time, volts, start, stop):
+    """Undershoot after a load step and the peak of the ring that follows it."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.size != volts.size:
+        raise ValueError("time and waveform differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise ValueError("NaN or inf in the step response")
+    window = (time >= start) & (time <= stop)
+    t, v = time[window], volts[window]
+    if t.size < 3:
+        raise ValueError("too few samples in the step window")
+
+    # The node sits at the pre-step supply when the window opens, so the peak
+    # is taken after the undershoot and not from the start of the window.
+    lowest = int(np.argmin(v))
+    if lowest == v.size - 1:
+        raise ValueError("step response is still falling at the end of the window")
+    return float(v[lowest]), float(v[lowest + 1:].max())
+
+
 def q_from_step(low, high, final):
     """Quality factor from the overshoot ratio of a current step response."""
+    if not all(math.isfinite(x) for x in (low, high, final)):
+        raise ValueError("step levels must be finite")
     undershoot = final - low
     overshoot = high - final
     if undershoot <= 0:
         raise ValueError("step response has no undershoot")
+    if overshoot < 0:
+        raise ValueError("ring peak after the undershoot lies below the final level")
+    if overshoot >= undershoot:
+        raise ValueError("step response does not decay")
     if overshoot <= 1e-6 * undershoot:
         return 0.5
     decrement = -math.log(overshoot / undershoot)
@@ -119,8 +145,9 @@ def q_from_step(low, high, final):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", choices=sorted(spicekit.CORNERS))
+    parser.add_argument("--folder", default=None)
     args = parser.parse_args(argv)
-    folder = f"/tmp/run_decap/{args.corner}"
+    folder = args.folder or f"/tmp/run_decap/{args.corner}"
     vdd = spicekit.CORNERS[args.corner]["vdd"]
 
     try:
@@ -131,6 +158,9 @@ def main(argv=None):
             raise ValueError("no impedance peak frequency in the log")
         found["fpeak"] = float(peak.group(1))
         found.update(spicekit.measures(spicekit.run(ripple_deck(args.corner), folder, "ripple")))
+        step = spicekit.read_wrdata(f"{folder}/step.txt", ["avdd_step"])
+        found["step_min"], found["step_max"] = step_levels(step["time"], step["avdd_step"],
+                                                           STEP_AT, STEP_AT + STEP_SPAN)
         cap = found["c_f"]
         damping = found["r_ohm"]
         result = {

@@ -28,6 +28,8 @@ def rising_edges(time, volts, level):
     volts = np.asarray(volts, dtype=float)
     if time.size < 2 or time.size != volts.size:
         raise ValueError("waveform too short or ragged")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise ValueError("NaN or inf in the waveform")
     below = volts[:-1] < level
     above = volts[1:] >= level
     index = np.nonzero(below & above)[0]
@@ -37,15 +39,29 @@ def rising_edges(time, volts, level):
 
 def counts_between(clock_edges, out_edges):
     """Clock rising edges inside each interval between output rising edges."""
-    clock_edges = np.asarray(clock_edges)
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    out_edges = np.asarray(out_edges, dtype=float)
+    if clock_edges.size == 0:
+        raise ValueError("no clock edges to count")
+    if out_edges.size < 2:
+        raise ValueError("fewer than two output edges")
+    if not (np.all(np.isfinite(clock_edges)) and np.all(np.isfinite(out_edges))):
+        raise ValueError("NaN or inf among the edge times")
     return [int(np.count_nonzero((clock_edges > a) & (clock_edges <= b)))
             for a, b in zip(out_edges[:-1], out_edges[1:])]
 
 
 def restart_figures(clock_edges, out_edges, resume):
     """Clock edges to the first output edge after resume, and the worst count error."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    out_edges = np.asarray(out_edges, dtype=float)
+    if not (np.all(np.isfinite(clock_edges)) and np.all(np.isfinite(out_edges))
+            and np.isfinite(resume)):
+        raise ValueError("NaN or inf among the edge times")
     clock_after = clock_edges[clock_edges > resume]
     out_after = out_edges[out_edges > resume]
+    if clock_after.size == 0:
+        raise ValueError("no clock edge after the restart")
     if out_after.size < 2:
         raise ValueError("no division after the restart")
     first = int(np.count_nonzero(clock_after <= out_after[0]))

@@ -30,7 +30,11 @@ LATE_S         = 350e-12    # preset start error, 300 ps and a margin
 EMPTY_CYCLES   = 6          # line held empty before arming
 WINDOW_CYCLES  = 30         # final window judged for lock
 SETTLE_S       = 5e-12      # drift allowed across the final window
-STEPS_PER_CYCLE = 50        # maximum time step of the closed loop, T/50
+STEPS_PER_CYCLE = 200       # maximum time step of the closed loop, T/200
+OPEN_STEPS     = 50         # maximum time step of the open-loop table, T/50
+OPEN_EMPTY     = 4          # open loop: cycles disarmed before each point
+OPEN_SETTLE    = 5          # open loop: cycles armed at each point
+OPEN_EDGE      = 4          # open loop: the edge after arming that is kept
 SETTLE_NS      = 300        # settling time allowed after arming
 
 
@@ -162,10 +166,10 @@ def open_loop(header, cells, vdd, period, folder, points):
     """Forward delay against vctrl in every band, from one transient.
 
     Only the forward path is simulated, with the pump parked as the bias sink.
-    Each point disarms the line for three cycles so it starts empty, sets its
-    band and vctrl, arms, and keeps the delay of the third edge after arming.
+    Each point disarms the line, sets its band and vctrl at once so the bias
+    settles while the line empties, arms, and keeps the delay of edge OPEN_EDGE.
     """
-    empty, settle = 3, 4
+    empty, settle = OPEN_EMPTY, OPEN_SETTLE
     cycles_each = empty + settle
     order = [(band, v) for band in range(4) for v in points]
     arm, b0, b1 = [], [], []
@@ -174,11 +178,12 @@ def open_loop(header, cells, vdd, period, folder, points):
         t_off = period * (0.6 + cycles_each * i)
         t_on = t_off + period * empty
         arm += [(t_off, 0), (t_on, 1)]
-        b0.append((t_off + period, band & 1))
-        b1.append((t_off + period, band >> 1 & 1))
-        vpoints += [f"{t_off + period:.6e} {vpoints[-1].split()[1]}",
-                    f"{t_off + period + 1e-10:.6e} {v:.4f}"]
-    stop = period * (0.6 + cycles_each * len(order))
+        b0.append((t_off, band & 1))
+        b1.append((t_off, band >> 1 & 1))
+        vpoints += [f"{t_off:.6e} {vpoints[-1].split()[1]}",
+                    f"{t_off + 1e-10:.6e} {v:.4f}"]
+    # the last point's arrivals may come up to two periods after its window
+    stop = period * (0.6 + cycles_each * len(order) + 2)
 
     half = period / 2 - EDGE_S
     body = (
@@ -195,7 +200,7 @@ def open_loop(header, cells, vdd, period, folder, points):
     text = (f"open loop\n{header}\n{cells}\n{FORWARD}\n{body}\n"
             ".options method=trap reltol=1e-3 rshunt=1e12\n.control\n"
             "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
-            f"tran {period / STEPS_PER_CYCLE:.3e} {stop:.6e} 0 {period / STEPS_PER_CYCLE:.3e}\n"
+            f"tran {period / OPEN_STEPS:.3e} {stop:.6e} 0 {period / OPEN_STEPS:.3e}\n"
             "wrdata open.txt v(xfwd.rref) v(xfwd.linein) v(xfwd.rfb)\n"
             ".endc\n.end\n")
     spicekit.run(text, folder, "open")
@@ -214,11 +219,12 @@ def open_loop(header, cells, vdd, period, folder, points):
         arrive = rfb[(rfb > t_on) & (rfb < t_end + 2 * period)]
         delay = np.nan
         # a line too slow for the period swallows pulses, so its count pairing breaks
-        if len(launch) >= 3 and len(arrive) >= 3:
-            pads = [rref[rref < edge][-1] for edge in launch[:3]]
-            d = arrive[:3] - np.asarray(pads)
-            if np.all(d > 0) and abs(d[2] - d[1]) < 0.02 * d[1]:
-                delay = d[2]
+        keep = OPEN_EDGE - 1
+        if len(launch) > keep and len(arrive) == len(launch):
+            pads = [rref[rref < edge][-1] for edge in launch[: keep + 1]]
+            d = arrive[: keep + 1] - np.asarray(pads)
+            if np.all(d > 0) and abs(d[keep] - d[keep - 1]) < 0.02 * d[keep]:
+                delay = d[keep]
         table[band].append(delay)
     return {band: np.asarray(values) for band, values in table.items()}
 
@@ -229,12 +235,20 @@ def refine(points, delays, step=0.005):
     The line's delay goes as one over a current that is close to linear in
     vctrl, so 1/D interpolates far better than D on a coarse grid.
     """
+    points = np.asarray(points, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if points.size < 2 or points.size != delays.size:
+        raise ValueError("refine needs two or more points, one delay each")
+    if not (np.all(np.isfinite(points)) and np.all(np.isfinite(delays)) and np.all(delays > 0)):
+        raise ValueError("refine needs finite, positive delays")
+    if np.any(np.diff(points) <= 0):
+        raise ValueError("refine needs vctrl points in rising order")
     fine = np.arange(points[0], points[-1] + 1e-9, step)
     return fine, 1.0 / np.interp(fine, points, 1.0 / delays)
 
 
 def band_table(header, cells, vdd, period, folder):
-    points = np.round(np.linspace(0.30, vdd - 0.30, 4), 3)
+    points = np.round(np.linspace(0.35, vdd - 0.35, 6), 3)
     delays = open_loop(header, cells, vdd, period, Path(folder) / "open", points)
     curves = {}
     for band, values in delays.items():
@@ -275,6 +289,10 @@ def closed_loop(header, cells, vdd, period, band, vpreset, cycles, folder, rearm
 
 def loop_figures(w, vdd, period, arm_at):
     """Lock, static phase error, jitter and power from one closed-loop run."""
+    if not period > 0:
+        raise ValueError("the period must be positive")
+    if not np.all(np.isfinite(w["pass"])):
+        raise ValueError("the checker's pass probe holds non-finite samples")
     mid = vdd / 2
     t = w["time"]
     ref_in = measure.crossings(t, w["ref_in"], mid, "rise")
@@ -329,6 +347,10 @@ def loop_figures(w, vdd, period, arm_at):
 def first_correction(w, vdd, period, arm_at):
     """Sign of the first vctrl step after arming: +1 shortens the line."""
     t = w["time"]
+    if len(t) == 0 or len(t) != len(w["vctrl"]) or not np.all(np.isfinite(w["vctrl"])):
+        raise ValueError("vctrl is missing, garbled or of another length than time")
+    if t[0] > arm_at or t[-1] < arm_at + 6 * period:
+        raise ValueError("the record does not cover six periods after arming")
     v0 = np.interp(arm_at, t, w["vctrl"])
     v1 = np.interp(arm_at + 6 * period, t, w["vctrl"])
     return int(np.sign(v1 - v0))
@@ -339,6 +361,8 @@ def first_correction(w, vdd, period, arm_at):
 # ------------------------------------------------------------------------------
 def cycles_needed(fref_mhz, rearm=False):
     """Reference cycles of a closed-loop run: empty line, settling, window."""
+    if not fref_mhz > 0:
+        raise ValueError("the reference frequency must be positive")
     before = EMPTY_CYCLES + (10 + EMPTY_CYCLES if rearm else 0)
     settle = int(np.ceil(SETTLE_NS * 1e-3 * fref_mhz * (1.2 if rearm else 1.0)))
     return before + settle + WINDOW_CYCLES + 2

@@ -95,6 +95,8 @@ def first_rise(t, v, level, after):
 def gain_and_dead_zone(transfer):
     """Slope through the +-5 ps points, and the phase lost inside them."""
     plus, minus = transfer[5], transfer[-5]
+    if not (np.isfinite(plus) and np.isfinite(minus)):
+        raise ValueError("transfer at +-5 ps is NaN or inf")
     gain = (plus - minus) / 10e-12
     lost = max(5e-12 - plus, 5e-12 + minus, 0.0)
     return gain, lost
@@ -247,7 +249,10 @@ def transfer_figures(wave, vdd):
     out["line_delay"] = float(delays.mean())
 
     window = (t >= lo) & (t <= hi)
-    current = -np.trapezoid(wave[f"i{zero}"][window], t[window]) / (t[window][-1] - t[window][0])
+    supply = wave[f"i{zero}"][window]
+    if not np.all(np.isfinite(supply)):
+        raise ValueError("supply current is NaN or inf in the window")
+    current = -np.trapezoid(supply, t[window]) / (t[window][-1] - t[window][0])
     out["current"] = float(current)
     return out
 
@@ -260,6 +265,8 @@ def arming_figures(wave, vdd):
     for k, (label, ratio) in enumerate(ARM_CASES):
         ref, lin, fb = wave[f"ref{k}"], wave[f"lin{k}"], wave[f"fb{k}"]
         up, dn, early = wave[f"up{k}"], wave[f"dn{k}"], wave[f"early{k}"]
+        if not np.all(np.isfinite(early)):
+            raise ValueError(f"{label}: early flag is NaN or inf")
         before = t < ARM2_RISE
         quiet_before = max(lin[before].max(), up[before].max(), dn[before].max())
 
@@ -379,7 +386,7 @@ def main(argv=None):
     for corner in corners:
         try:
             failures = run_corner(corner)
-        except (spicekit.SimulationError, MeasureError) as err:
+        except (spicekit.SimulationError, MeasureError, ValueError) as err:
             print(f"error {corner}: {err}", file=sys.stderr)
             return 1
         for text in failures:

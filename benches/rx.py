@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import math
 import sys
 
 from benches import spicekit
@@ -131,6 +132,10 @@ def trip_deck(corner):
 # ------------------------------------------------------------------------------
 
 def figures(found, vdd):
+    unusable = sorted(n for n, v in found.items() if not math.isfinite(v))
+    if unusable:
+        raise ValueError(f"measures not finite: {', '.join(unusable)}")
+
     out = {}
     for tag in list(LOADS) + ["slow"]:
         for node in ("out", "buf"):
@@ -185,7 +190,7 @@ def main(argv=None):
             found[f"cin_{rail}"] = spicekit.measures(log)["cin_f"]
         found.update(spicekit.measures(spicekit.run(trip_deck(args.corner), folder, "rx_trip")))
         result = figures(found, spicekit.CORNERS[args.corner]["vdd"])
-    except (spicekit.SimulationError, KeyError, ZeroDivisionError) as err:
+    except (spicekit.SimulationError, KeyError, ValueError, ZeroDivisionError) as err:
         print(f"rx bench failed: {err!r}", file=sys.stderr)
         return 1
 

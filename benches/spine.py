@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import math
 import sys
 
 from benches import spicekit
@@ -98,6 +99,10 @@ def input_cap_deck(corner, level):
 # ------------------------------------------------------------------------------
 
 def figures(found, vdd):
+    unusable = sorted(n for n, v in found.items() if not math.isfinite(v))
+    if unusable:
+        raise ValueError(f"measures not finite: {', '.join(unusable)}")
+
     result = {
         "delay_far_ps": (found["dfar_rise"] + found["dfar_fall"]) / 2 * 1e12,
         "delay_far_rise_ps": found["dfar_rise"] * 1e12,
@@ -131,7 +136,7 @@ def main(argv=None):
             found[f"cin_{rail}"] = small["cin_f"]
             found[f"cspine_{rail}"] = small["cspine_f"]
         result = figures(found, spicekit.CORNERS[args.corner]["vdd"])
-    except (spicekit.SimulationError, KeyError) as err:
+    except (spicekit.SimulationError, KeyError, ValueError) as err:
         print(f"spine bench failed: {err!r}", file=sys.stderr)
         return 1
 

@@ -119,9 +119,12 @@ def parse_rows(log, points):
         if parts[:1] != ["row"]:
             continue
         try:
-            rows.append([float(p) for p in parts[1:]])
+            values = [float(p) for p in parts[1:]]
         except ValueError as err:
             raise sk.SimulationError(f"unreadable row: {line.strip()}") from err
+        if not np.all(np.isfinite(values)):
+            raise sk.SimulationError(f"NaN or inf in row: {line.strip()}")
+        rows.append(values)
     width = 3 + 2 * len(BANDS)
     if len(rows) != len(points) or any(len(r) != width for r in rows):
         raise sk.SimulationError(f"expected {len(points)} rows of {width} values, got {len(rows)}")
@@ -137,8 +140,8 @@ def sweep(corner, folder):
     fall = {b: data[:, 2 + 2 * b] for b in BANDS}
     ibias = data[:, -2]
     share = ibias / -data[:, -1]
-    if np.any(data[:, 1:-2] <= 0) or np.any(ibias <= 0):
-        raise sk.SimulationError("a delay or bias measure came back non-positive")
+    if not (np.all(data[:, 1:-2] > 0) and np.all(ibias > 0)):
+        raise sk.SimulationError("a delay or bias measure came back non-positive or NaN")
     return vctrl, rise, fall, ibias, share
 
 
@@ -202,8 +205,18 @@ def power(corner, folder, band, vset):
 # Band plan figures
 # ------------------------------------------------------------------------------
 
-def at(vctrl, delay, v):
-    return float(np.interp(v, vctrl, delay))
+def at(vctrl, values, v):
+    """Linear interpolation inside the sweep, never held past either end."""
+    vctrl, values = np.asarray(vctrl, float), np.asarray(values, float)
+    if vctrl.size == 0 or vctrl.size != values.size:
+        raise ValueError("sweep is empty or ragged")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(values))):
+        raise ValueError("NaN or inf in the sweep")
+    if np.any(np.diff(vctrl) <= 0):
+        raise ValueError("vctrl is not strictly increasing")
+    if not vctrl[0] - 1e-6 <= v <= vctrl[-1] + 1e-6:
+        raise ValueError(f"{v:.3f} V lies outside the sweep {vctrl[0]:.3f} to {vctrl[-1]:.3f} V")
+    return float(np.interp(v, vctrl, values))
 
 
 def band_figures(vctrl, delay, vdd):
@@ -230,18 +243,29 @@ def band_figures(vctrl, delay, vdd):
 def duty_skew(vctrl, rise, fall, period, vdd):
     """Worst output duty cycle in the window from the rise and fall delay skew."""
     inside = (vctrl > WINDOW - 1e-6) & (vctrl < vdd - WINDOW + 1e-6)
+    if not inside.any():
+        raise ValueError("no sweep point inside the window")
     worst = []
     for b in BANDS:
         duty = 50 + 100 * (fall[b][inside] - rise[b][inside]) / period
+        if not np.all(np.isfinite(duty)):
+            raise ValueError(f"band {b}: NaN or inf delay inside the window")
         worst += [duty.min(), duty.max()]
     return min(worst), max(worst)
 
 
 def pick_power_point(vctrl, delay, vdd, target):
     """Band and vctrl that give the target delay nearest to mid window."""
+    vctrl = np.asarray(vctrl, float)
+    if vctrl.size == 0:
+        raise ValueError("empty sweep")
     best = None
     for b in BANDS:
-        d = delay[b]
+        d = np.asarray(delay[b], float)
+        if d.size != vctrl.size:
+            raise ValueError(f"band {b}: delay and vctrl differ in length")
+        if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(d))):
+            raise ValueError(f"band {b}: NaN or inf in the sweep")
         if not d.min() <= target <= d.max():
             continue
         v = float(np.interp(target, d[::-1], vctrl[::-1]))
@@ -283,9 +307,9 @@ def main(argv=None):
     # band plan
     fig = band_figures(vctrl, delay, vdd)
     inside = (vctrl > WINDOW - 1e-6) & (vctrl < vdd - WINDOW + 1e-6)
-    fig["ibias_ua_bottom"] = float(np.interp(WINDOW, vctrl, ibias)) * 1e6
-    fig["ibias_ua_mid"] = float(np.interp(vdd / 2, vctrl, ibias)) * 1e6
-    fig["ibias_ua_top"] = float(np.interp(vdd - WINDOW, vctrl, ibias)) * 1e6
+    fig["ibias_ua_bottom"] = at(vctrl, ibias, WINDOW) * 1e6
+    fig["ibias_ua_mid"] = at(vctrl, ibias, vdd / 2) * 1e6
+    fig["ibias_ua_top"] = at(vctrl, ibias, vdd - WINDOW) * 1e6
     fig["ibias_share_min"] = float(share[inside].min())
     fig["ibias_share_max"] = float(share[inside].max())
     for b in BANDS:

@@ -1,0 +1,530 @@
+# ==============================================================================
+# test_loop_measure.py   Loop bench measurements against known waveforms
+# ==============================================================================
+
+import math
+import re
+
+import numpy as np
+import pytest
+
+from benches import loop, spicekit
+
+NS = 1e-9
+PS = 1e-12
+FS = 1e-15
+MA = 1e-3
+
+VDD     = 1.2
+PERIOD  = 2 * NS                                  # 500 MHz
+EDGE    = 50 * PS
+STEP    = 5 * PS
+CYCLES  = 60
+ARM_AT  = (loop.EMPTY_CYCLES + 0.6) * PERIOD
+TIME    = np.arange(0, CYCLES * PERIOD + STEP / 2, STEP)
+RISES   = PERIOD / 4 + PERIOD * np.arange(CYCLES)   # pad edges, as in the bench
+LAUNCH  = 30 * PS                                  # pad to line input
+FIRST   = int(np.flatnonzero(RISES > ARM_AT)[0])   # first pad edge into the armed line
+
+
+# ------------------------------------------------------------------------------
+# Waveform builders
+# ------------------------------------------------------------------------------
+
+def square(rises, time=TIME, width=PERIOD / 2):
+    """Trapezoid pulses crossing mid-swing upward at each rise time."""
+    xs, ys = [time[0]], [0.0]
+    for rise in rises:
+        xs += [rise - EDGE / 2, rise + EDGE / 2, rise + width - EDGE / 2, rise + width + EDGE / 2]
+        ys += [0.0, VDD, VDD, 0.0]
+    xs.append(max(time[-1], xs[-1] + EDGE))
+    ys.append(0.0)
+    return np.interp(time, xs, ys)
+
+
+def closed_run(errors=20 * PS, periods=1, passes=None, isup=None, vctrl=None):
+    """Closed-loop probes with the far end periods + errors behind its pad edge."""
+    launched = RISES[FIRST:]
+    errors = np.broadcast_to(np.asarray(errors, float), launched.shape)
+    far = launched + periods * PERIOD + errors
+    return {
+        "time":   TIME,
+        "ref_in": square(RISES),
+        "linein": square(launched + LAUNCH),
+        "far":    square(far[far < TIME[-1] - PERIOD]),
+        "pass":   np.full(TIME.size, VDD) if passes is None else passes,
+        "isup":   np.full(TIME.size, 1 * MA) if isup is None else isup,
+        "vctrl":  np.full(TIME.size, 0.6) if vctrl is None else vctrl,
+    }
+
+
+def window_errors(first, second):
+    """Per-edge errors whose last window has the given half means."""
+    errors = np.full(RISES[FIRST:].size, first)
+    count = int(np.sum(RISES[FIRST:] + PERIOD + first < TIME[-1] - PERIOD))
+    errors[count - loop.WINDOW_CYCLES // 2:count] = second
+    return errors
+
+
+# ------------------------------------------------------------------------------
+# loop_figures
+# ------------------------------------------------------------------------------
+
+def test_figures_locked_late():
+    figures, error = loop.loop_figures(closed_run(20 * PS), VDD, PERIOD, ARM_AT)
+    assert figures["locked"] == 1
+    assert figures["one_period"] == 1
+    assert figures["settled"] == 1
+    assert figures["periods_final"] == 1
+    assert figures["spe_ps"] == pytest.approx(20, abs=1e-3)
+    assert figures["spe_signed_ps"] == pytest.approx(20, abs=1e-3)
+    assert figures["dj_pp_ps"] == pytest.approx(0, abs=1e-3)
+    assert figures["checker_passes"] == loop.WINDOW_CYCLES
+    assert figures["checker_failed_first"] == 0
+    np.testing.assert_allclose(error, 20 * PS, rtol=0, atol=FS)
+
+
+def test_figures_locked_early():
+    figures, _ = loop.loop_figures(closed_run(-20 * PS), VDD, PERIOD, ARM_AT)
+    assert figures["locked"] == 1
+    assert figures["spe_ps"] == pytest.approx(20, abs=1e-3)
+    assert figures["spe_signed_ps"] == pytest.approx(-20, abs=1e-3)
+
+
+def test_figures_two_periods():
+    figures, error = loop.loop_figures(closed_run(20 * PS, periods=2), VDD, PERIOD, ARM_AT)
+    assert figures["one_period"] == 0
+    assert figures["locked"] == 0
+    assert figures["periods_final"] == 2
+    assert figures["spe_signed_ps"] == pytest.approx(2020, abs=1e-3)
+    np.testing.assert_allclose(error, PERIOD + 20 * PS, rtol=0, atol=FS)
+
+
+def test_figures_start_error_is_first_edge():
+    errors = np.full(RISES[FIRST:].size, 20 * PS)
+    errors[:4] = np.array([350, 200, 100, 50]) * PS
+    figures, error = loop.loop_figures(closed_run(errors), VDD, PERIOD, ARM_AT)
+    assert figures["start_error_ps"] == pytest.approx(350, abs=1e-3)
+    assert figures["spe_signed_ps"] == pytest.approx(20, abs=1e-3)
+    assert figures["locked"] == 1
+    np.testing.assert_allclose(error[:5], np.array([350, 200, 100, 50, 20]) * PS, rtol=0, atol=FS)
+
+
+def test_figures_jitter_peak_to_peak():
+    errors = 20 * PS + np.where(np.arange(RISES[FIRST:].size) % 2, 5 * PS, -5 * PS)
+    figures, _ = loop.loop_figures(closed_run(errors), VDD, PERIOD, ARM_AT)
+    assert figures["dj_pp_ps"] == pytest.approx(10, abs=1e-3)
+    assert figures["spe_signed_ps"] == pytest.approx(20, abs=0.5)
+    assert figures["locked"] == 1
+
+
+@pytest.mark.parametrize(
+    "first, second, settled",
+    [(20, 24, 1), (24, 20, 1), (20, 26, 0), (26, 20, 0)],
+    ids=["rising-4ps", "falling-4ps", "rising-6ps", "falling-6ps"],
+)
+def test_figures_settled_across_window(first, second, settled):
+    errors = window_errors(first * PS, second * PS)
+    figures, _ = loop.loop_figures(closed_run(errors), VDD, PERIOD, ARM_AT)
+    assert figures["settled"] == settled
+    assert figures["locked"] == settled
+    assert figures["dj_pp_ps"] == pytest.approx(abs(second - first), abs=1e-3)
+    assert figures["spe_signed_ps"] == pytest.approx((first + second) / 2, abs=1e-3)
+
+
+def test_figures_pass_low_in_window():
+    passes = np.where((TIME > 59 * NS) & (TIME < 89 * NS), 0.0, VDD)
+    figures, _ = loop.loop_figures(closed_run(passes=passes), VDD, PERIOD, ARM_AT)
+    assert figures["checker_passes"] == loop.WINDOW_CYCLES // 2
+    assert figures["locked"] == 0
+    assert figures["one_period"] == 1
+
+
+def test_figures_pass_held_low():
+    figures, _ = loop.loop_figures(closed_run(passes=np.zeros(TIME.size)), VDD, PERIOD, ARM_AT)
+    assert figures["checker_passes"] == 0
+    assert figures["locked"] == 0
+
+
+def test_figures_checker_failed_first():
+    passes = np.where(TIME < ARM_AT + 10 * PERIOD, 0.0, VDD)
+    figures, _ = loop.loop_figures(closed_run(passes=passes), VDD, PERIOD, ARM_AT)
+    assert figures["checker_failed_first"] == 1
+    assert figures["locked"] == 1
+
+
+def test_figures_power():
+    figures, _ = loop.loop_figures(closed_run(), VDD, PERIOD, ARM_AT)
+    assert figures["power_mw"] == pytest.approx(1.2, rel=1e-9)
+
+
+def test_figures_power_over_window_only():
+    # The window opens at 58.5 ns, so the 5 mA before 50 ns must not count.
+    isup = np.where(TIME < 50 * NS, 5 * MA, 1 * MA)
+    figures, _ = loop.loop_figures(closed_run(isup=isup), VDD, PERIOD, ARM_AT)
+    assert figures["power_mw"] == pytest.approx(1.2, rel=1e-9)
+
+
+def test_figures_ignore_edges_before_arm():
+    run = closed_run()
+    early = RISES[:3] + PERIOD + 400 * PS
+    run["far"] = np.maximum(run["far"], square(early))
+    figures, _ = loop.loop_figures(run, VDD, PERIOD, ARM_AT)
+    assert figures["start_error_ps"] == pytest.approx(20, abs=1e-3)
+    assert figures["locked"] == 1
+
+
+def garbled(change):
+    run = closed_run()
+    change(run)
+    return run
+
+
+@pytest.mark.parametrize(
+    "run, error",
+    [
+        (garbled(lambda w: w.update(far=np.zeros(TIME.size))), loop.BenchError),
+        (garbled(lambda w: w.update(far=square(RISES[FIRST:FIRST + 20] + PERIOD))), loop.BenchError),
+        (garbled(lambda w: w.update(linein=np.zeros(TIME.size))), loop.BenchError),
+        (garbled(lambda w: w.update(far=w["far"][:-1])), ValueError),
+        (garbled(lambda w: w["far"].__setitem__(100, math.nan)), ValueError),
+        (garbled(lambda w: w.update(ref_in=np.array([]))), ValueError),
+        (garbled(lambda w: w.update(isup=np.where(TIME > 100 * NS, math.nan, MA))), ValueError),
+        (garbled(lambda w: w.update(isup=w["isup"][:-1])), ValueError),
+        (garbled(lambda w: w.update(**{"pass": w["pass"][:-1]})), ValueError),
+        (garbled(lambda w: w.pop("isup")), KeyError),
+        (garbled(lambda w: w.pop("pass")), KeyError),
+    ],
+    ids=["far-silent", "far-short", "line-silent", "length", "nan", "empty",
+         "nan-isup", "isup-length", "pass-length", "no-isup", "no-pass"],
+)
+def test_figures_rejects(run, error):
+    with pytest.raises(error):
+        loop.loop_figures(run, VDD, PERIOD, ARM_AT)
+
+
+def test_figures_rejects_nan_pass():
+    run = closed_run(passes=np.full(TIME.size, math.nan))
+    with pytest.raises(ValueError):
+        loop.loop_figures(run, VDD, PERIOD, ARM_AT)
+
+
+@pytest.mark.filterwarnings("ignore::RuntimeWarning")
+def test_figures_rejects_nan_period():
+    with pytest.raises(ValueError):
+        loop.loop_figures(closed_run(), VDD, math.nan, ARM_AT)
+
+
+@pytest.mark.filterwarnings("ignore::RuntimeWarning")
+@pytest.mark.parametrize("period", [0.0, -PERIOD], ids=["zero", "negative"])
+def test_figures_rejects_non_positive_period(period):
+    with pytest.raises(ValueError):
+        loop.loop_figures(closed_run(), VDD, period, ARM_AT)
+
+
+# ------------------------------------------------------------------------------
+# first_correction
+# ------------------------------------------------------------------------------
+
+def vctrl_ramp(slope):
+    return 0.6 + slope * np.clip(TIME - ARM_AT, 0, None)
+
+
+@pytest.mark.parametrize("slope, sign", [(1e6, 1), (-1e6, -1), (0.0, 0)], ids=["up", "down", "flat"])
+def test_first_correction_sign(slope, sign):
+    run = closed_run(vctrl=vctrl_ramp(slope))
+    assert loop.first_correction(run, VDD, PERIOD, ARM_AT) == sign
+
+
+def test_first_correction_window_is_six_cycles():
+    # a step after the six-cycle mark is not seen, one before it is
+    vctrl = np.where(TIME > ARM_AT + 7 * PERIOD, 0.7, 0.6)
+    assert loop.first_correction(closed_run(vctrl=vctrl), VDD, PERIOD, ARM_AT) == 0
+    vctrl = np.where(TIME > ARM_AT + 5 * PERIOD, 0.5, 0.6)
+    assert loop.first_correction(closed_run(vctrl=vctrl), VDD, PERIOD, ARM_AT) == -1
+
+
+@pytest.mark.parametrize(
+    "vctrl, time",
+    [
+        (np.full(TIME.size, math.nan), TIME),
+        (np.full(TIME.size - 1, 0.6), TIME),
+        (np.array([]), np.array([])),
+    ],
+    ids=["nan", "length", "empty"],
+)
+def test_first_correction_rejects(vctrl, time):
+    with pytest.raises(ValueError):
+        loop.first_correction({"time": time, "vctrl": vctrl}, VDD, PERIOD, ARM_AT)
+
+
+def test_first_correction_needs_vctrl():
+    with pytest.raises(KeyError):
+        loop.first_correction({"time": TIME}, VDD, PERIOD, ARM_AT)
+
+
+def test_first_correction_rejects_short_record():
+    short = TIME < ARM_AT / 2
+    run = {"time": TIME[short], "vctrl": vctrl_ramp(1e6)[short]}
+    with pytest.raises(ValueError):
+        loop.first_correction(run, VDD, PERIOD, ARM_AT)
+
+
+# ------------------------------------------------------------------------------
+# forward_delays
+# ------------------------------------------------------------------------------
+
+def forward_run(delay, count=12):
+    rref = RISES[:count]
+    return {
+        "time":   TIME,
+        "rref":   square(rref),
+        "linein": square(rref[2:] + LAUNCH),
+        "rfb":    square(rref[2:] + delay),
+    }
+
+
+@pytest.mark.parametrize("delay", [1.3 * NS, 2.7 * NS], ids=["inside-period", "beyond-period"])
+def test_forward_delays(delay):
+    launch, found = loop.forward_delays(forward_run(delay), VDD, PERIOD)
+    np.testing.assert_allclose(launch, RISES[2:12], rtol=0, atol=FS)
+    np.testing.assert_allclose(found, delay, rtol=0, atol=FS)
+
+
+def test_forward_delays_shorter_arrival_list():
+    run = forward_run(1.3 * NS)
+    run["rfb"] = square(RISES[2:8] + 1.3 * NS)
+    launch, found = loop.forward_delays(run, VDD, PERIOD)
+    assert launch.size == found.size == 6
+    np.testing.assert_allclose(found, 1.3 * NS, rtol=0, atol=FS)
+
+
+def test_forward_delays_rejects_line_without_launch():
+    run = forward_run(1.3 * NS)
+    run["linein"] = square(RISES[2:12] + 1.2 * NS)
+    with pytest.raises(loop.BenchError):
+        loop.forward_delays(run, VDD, PERIOD)
+
+
+@pytest.mark.parametrize(
+    "change, error",
+    [
+        (lambda w: w.update(linein=np.zeros(TIME.size)), loop.BenchError),
+        (lambda w: w.update(rfb=np.zeros(TIME.size)), loop.BenchError),
+        (lambda w: w.update(rfb=square(RISES[2:12] - 100 * PS)), ValueError),
+        (lambda w: w["rfb"].__setitem__(10, math.nan), ValueError),
+        (lambda w: w.update(rref=w["rref"][:-1]), ValueError),
+        (lambda w: w.update(time=np.array([]), rref=np.array([]),
+                            linein=np.array([]), rfb=np.array([])), ValueError),
+        (lambda w: w.pop("rfb"), KeyError),
+    ],
+    ids=["line-silent", "fb-silent", "fb-before-launch", "nan", "length", "empty", "no-rfb"],
+)
+def test_forward_delays_rejects(change, error):
+    run = forward_run(1.3 * NS)
+    change(run)
+    with pytest.raises(error):
+        loop.forward_delays(run, VDD, PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# refine
+# ------------------------------------------------------------------------------
+
+def test_refine_follows_one_over_delay():
+    # delay = 1 / (k * (v - 0.1)), so 1/D is linear and the fine curve exact
+    points = np.array([0.3, 0.5, 0.7, 0.9])
+    delays = 1 / (2e9 * (points - 0.1))
+    fine, curve = loop.refine(points, delays)
+    assert fine[0] == pytest.approx(0.3, abs=1e-12)
+    assert fine[-1] == pytest.approx(0.9, abs=1e-9)
+    assert np.all(np.diff(fine) == pytest.approx(0.005, abs=1e-12))
+    np.testing.assert_allclose(curve, 1 / (2e9 * (fine - 0.1)), rtol=1e-12)
+
+
+def test_refine_midpoint_is_not_linear_in_delay():
+    fine, curve = loop.refine(np.array([0.3, 0.5]), np.array([2.0, 1.0]) * NS, step=0.1)
+    np.testing.assert_allclose(fine, [0.3, 0.4, 0.5], atol=1e-12)
+    np.testing.assert_allclose(curve, np.array([2.0, 4 / 3, 1.0]) * NS, rtol=1e-12)
+
+
+@pytest.mark.parametrize(
+    "points, delays",
+    [
+        (np.array([]), np.array([])),
+        (np.array([0.3, 0.5, 0.7]), np.array([2.0, 1.5]) * NS),
+    ],
+    ids=["empty", "length"],
+)
+def test_refine_rejects(points, delays):
+    with pytest.raises((ValueError, IndexError)):
+        loop.refine(points, delays)
+
+
+def test_refine_rejects_nan():
+    with pytest.raises(ValueError):
+        loop.refine(np.array([0.3, 0.5, 0.7]), np.array([2.0, math.nan, 1.0]) * NS)
+
+
+def test_refine_rejects_descending_points():
+    with pytest.raises(ValueError):
+        loop.refine(np.array([0.9, 0.7, 0.5]), np.array([1.0, 1.5, 2.0]) * NS)
+
+
+# ------------------------------------------------------------------------------
+# cycles_needed
+# ------------------------------------------------------------------------------
+
+def test_cycles_needed():
+    assert loop.cycles_needed(500) == 6 + 150 + 32
+    assert loop.cycles_needed(500, rearm=True) == 6 + 16 + 180 + 32
+    assert loop.cycles_needed(250) == 6 + 75 + 32
+
+
+def test_cycles_needed_rounds_settling_up():
+    assert loop.cycles_needed(501) == 6 + 151 + 32
+    assert loop.cycles_needed(100.1) == 6 + 31 + 32
+
+
+def test_cycles_needed_covers_settling_and_window():
+    for fref_mhz in (200, 333, 500, 800):
+        period_ns = 1e3 / fref_mhz
+        before = loop.EMPTY_CYCLES + 0.6
+        after = loop.cycles_needed(fref_mhz) - before
+        assert after * period_ns >= loop.SETTLE_NS + loop.WINDOW_CYCLES * period_ns
+
+
+def test_cycles_needed_rejects_nan():
+    with pytest.raises(ValueError):
+        loop.cycles_needed(math.nan)
+
+
+@pytest.mark.parametrize("fref_mhz", [0, -500])
+def test_cycles_needed_rejects_non_positive(fref_mhz):
+    with pytest.raises(ValueError):
+        loop.cycles_needed(fref_mhz)
+
+
+# ------------------------------------------------------------------------------
+# open_loop table, runner replaced by written waveforms
+# ------------------------------------------------------------------------------
+
+POINTS   = np.array([0.3, 0.5, 0.7, 0.9])
+OPEN_DT  = 10 * PS
+RX_DELAY = 20 * PS
+
+
+def open_delay(band, vctrl):
+    return (1.0 + 0.4 * band + (0.9 - vctrl)) * NS
+
+
+def open_waves(delay=open_delay, point=None, thin=None, stop=None):
+    """Receiver and line edges of the open-loop schedule, thinned at one point."""
+    empty, settle = loop.OPEN_EMPTY, loop.OPEN_SETTLE
+    order = [(band, v) for band in range(4) for v in POINTS]
+    stop = stop or PERIOD * (0.6 + (empty + settle) * len(order))
+    time = np.arange(0, stop + OPEN_DT / 2, OPEN_DT)
+    rref = PERIOD / 4 + PERIOD * np.arange(int(stop / PERIOD)) + RX_DELAY
+
+    launches, arrivals = [], []
+    for i, (band, v) in enumerate(order):
+        t_on = PERIOD * (0.6 + (empty + settle) * i + empty)
+        edges = rref[(rref > t_on) & (rref < t_on + settle * PERIOD)]
+        launches += list(edges + LAUNCH)
+        arrive = edges + delay(band, v)
+        if (band, v) == point:
+            arrive = thin(arrive)
+        arrivals += list(arrive)
+    columns = [square(rref, time), square(launches, time), square(arrivals, time)]
+    return time, columns
+
+
+def fake_run(columns_written=3, **options):
+    def run(deck, folder, name):
+        assert "wrdata open.txt" in deck
+        stop = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
+        time, columns = open_waves(stop=stop, **options)
+        folder.mkdir(parents=True, exist_ok=True)
+        data = np.column_stack([time] + columns[:columns_written])
+        names = ["time", "rref", "linein", "rfb"][:columns_written + 1]
+        np.savetxt(folder / f"{name}.txt", data, header=" ".join(names), comments="")
+        return ""
+    return run
+
+
+def test_open_loop_table(tmp_path, monkeypatch):
+    monkeypatch.setattr(spicekit, "run", fake_run())
+    table = loop.open_loop("", "", VDD, PERIOD, tmp_path / "open", POINTS)
+    assert sorted(table) == [0, 1, 2, 3]
+    for band in range(4):
+        want = [open_delay(band, v) for v in POINTS]
+        np.testing.assert_allclose(table[band], want, rtol=0, atol=FS)
+
+
+def test_open_loop_marks_swallowed_pulses(tmp_path, monkeypatch):
+    monkeypatch.setattr(spicekit, "run", fake_run(point=(2, 0.5), thin=lambda a: a[::2]))
+    table = loop.open_loop("", "", VDD, PERIOD, tmp_path / "open", POINTS)
+    assert math.isnan(table[2][1])
+    np.testing.assert_allclose(np.delete(table[2], 1), [open_delay(2, v) for v in (0.3, 0.7, 0.9)],
+                               rtol=0, atol=FS)
+
+
+def test_open_loop_marks_lost_first_pulse(tmp_path, monkeypatch):
+    monkeypatch.setattr(spicekit, "run", fake_run(point=(2, 0.5), thin=lambda a: a[1:]))
+    table = loop.open_loop("", "", VDD, PERIOD, tmp_path / "open", POINTS)
+    assert math.isnan(table[2][1])
+
+
+def test_open_loop_last_point_slow_line(tmp_path, monkeypatch):
+    # 3.0 to 3.6 ns in band 3, below the 2 period reach of the arrival window
+    def slow(band, vctrl):
+        return (1.8 + 0.4 * band + (0.9 - vctrl)) * NS
+
+    monkeypatch.setattr(spicekit, "run", fake_run(delay=slow))
+    table = loop.open_loop("", "", VDD, PERIOD, tmp_path / "open", POINTS)
+    np.testing.assert_allclose(table[3], [slow(3, v) for v in POINTS], rtol=0, atol=FS)
+
+
+def test_open_loop_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(spicekit, "run", lambda deck, folder, name: "")
+    with pytest.raises(spicekit.SimulationError):
+        loop.open_loop("", "", VDD, PERIOD, tmp_path / "open", POINTS)
+
+
+def test_open_loop_missing_column(tmp_path, monkeypatch):
+    monkeypatch.setattr(spicekit, "run", fake_run(columns_written=2))
+    with pytest.raises(spicekit.SimulationError):
+        loop.open_loop("", "", VDD, PERIOD, tmp_path / "open", POINTS)
+
+
+# ------------------------------------------------------------------------------
+# band_table
+# ------------------------------------------------------------------------------
+
+def test_band_table_drops_bands_short_of_points(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake_open_loop(header, cells, vdd, period, folder, points):
+        seen["points"] = points
+        falling = np.linspace(2.0, 1.1, len(points)) * NS
+        one_lost = falling.copy()
+        one_lost[0] = math.nan
+        last_only = np.full(len(points), math.nan)
+        last_only[-1] = 1.8 * NS
+        return {0: falling, 1: one_lost, 2: last_only, 3: np.full(len(points), math.nan)}
+
+    monkeypatch.setattr(loop, "open_loop", fake_open_loop)
+    curves = loop.band_table("", "", VDD, PERIOD, tmp_path)
+    points = seen["points"]
+    assert sorted(curves) == [0, 1]
+    vctrl, delay = curves[1]
+    assert vctrl[0] == pytest.approx(points[1], abs=1e-12)
+    assert delay[0] == pytest.approx(np.linspace(2.0, 1.1, len(points))[1] * NS, rel=1e-12)
+    assert delay[-1] == pytest.approx(1.1 * NS, rel=1e-12)
+    assert np.all(np.isfinite(curves[0][1]))
+
+
+def test_band_table_rejects_empty_table(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "open_loop", lambda *args: {b: np.full(len(args[-1]), math.nan) for b in range(4)})
+    with pytest.raises(loop.BenchError):
+        loop.band_table("", "", VDD, PERIOD, tmp_path)
