@@ -66,6 +66,10 @@ def restart_figures(clock_edges, out_edges, resume):
         raise ValueError("no division after the restart")
     first = int(np.count_nonzero(clock_after <= out_after[0]))
     error = max(abs(n - 4) for n in counts_between(clock_after, out_after))
+
+    # an output edge with no clock edge before it is a glitch, a whole count wrong
+    if first == 0:
+        error = max(error, 4)
     return first, error
 
 

@@ -132,3 +132,11 @@ def test_restart_rejects_missing_clock():
     clock_edges, out_edges = restart_edges(3, [4, 4])
     with pytest.raises(ValueError):
         div4.restart_figures(clock_edges[clock_edges < RESUME], out_edges, RESUME)
+
+
+def test_restart_counts_an_unclocked_output_edge_as_an_error():
+    clock = 10e-9 + 2e-9 * np.arange(40)
+    out = np.concatenate([[9.5e-9, 10.5e-9], 10e-9 + 8e-9 * np.arange(1, 9) + 0.1e-9])
+    first, error = div4.restart_figures(clock, out, resume=9e-9)
+    assert first == 0
+    assert error >= 4
