@@ -267,8 +267,9 @@ def closed_loop(header, cells, vdd, period, band, vpreset, cycles, folder, rearm
                 steps=None):
     """Arm on an empty line and run; with rearm, first let the line run unlocked.
 
-    The rearm run holds the pump off while the line runs, disarms it for
-    EMPTY_CYCLES to empty it, then arms and starts the pump together.
+    The rearm run holds the pump off while the line runs, then disarms it for
+    EMPTY_CYCLES to empty it and arms. The pump is enabled at the disarm, so it
+    has settled, with the detector held reset, before the first comparison.
     """
     steps = steps or STEPS_PER_CYCLE
     if rearm:
@@ -276,7 +277,7 @@ def closed_loop(header, cells, vdd, period, band, vpreset, cycles, folder, rearm
         disarm_at = period * (run_cycles + 0.6)
         arm_at = disarm_at + period * EMPTY_CYCLES
         body = stimulus(period, vdd, band, arm=[(disarm_at, 0), (arm_at, 1)], arm_level=1,
-                        pump=[(arm_at, 1)], pump_level=0)
+                        pump=[(disarm_at, 1)], pump_level=0)
     else:
         arm_at = period * (EMPTY_CYCLES + 0.6)
         body = stimulus(period, vdd, band, arm=[(arm_at, 1)])
