@@ -35,6 +35,7 @@ OPEN_STEPS     = 50         # maximum time step of the open-loop table, T/50
 OPEN_EMPTY     = 4          # open loop: cycles disarmed before each point
 OPEN_SETTLE    = 5          # open loop: cycles armed at each point
 OPEN_EDGE      = 4          # open loop: the edge after arming that is kept
+WINDOW_V       = 0.35       # vctrl window, this far inside each rail
 SETTLE_NS      = 300        # settling time allowed after arming
 
 
@@ -248,7 +249,7 @@ def refine(points, delays, step=0.005):
 
 
 def band_table(header, cells, vdd, period, folder):
-    points = np.round(np.linspace(0.35, vdd - 0.35, 6), 3)
+    points = np.round(np.linspace(0.30, vdd - 0.30, 7), 3)
     delays = open_loop(header, cells, vdd, period, Path(folder) / "open", points)
     curves = {}
     for band, values in delays.items():
@@ -258,6 +259,29 @@ def band_table(header, cells, vdd, period, folder):
     if not curves:
         raise BenchError("no band passed clean edges at any vctrl point")
     return curves
+
+
+def choose_preset(curves, period, late, vdd):
+    """Band and preset vctrl, inside the pump's window where any band allows it.
+
+    The table reaches 50 mV beyond the window at both ends, so a period just
+    past a band's end is still found, but the loop should start inside it.
+    """
+    low, high = WINDOW_V, vdd - WINDOW_V
+    inside, outside = [], []
+    for band, curve in curves.items():
+        try:
+            chosen = measure.choose_band({band: curve}, period, late)
+        except ValueError:
+            continue
+        points, delays = curve
+        margin = min(delays.max() / period, period / delays.min())
+        (inside if low <= chosen[1] <= high else outside).append((margin, chosen))
+    for group in (inside, outside):
+        if group:
+            return max(group, key=lambda item: item[0])[1]
+    raise BenchError(f"no band reaches {period * 1e9:.3f} ns and a start "
+                     f"{late * 1e12:.0f} ps late")
 
 
 # ------------------------------------------------------------------------------
@@ -384,7 +408,7 @@ def run(corner, fref_mhz, folder, cycles=None, stand_ins=(), band=None, vpreset=
             log(f"band {number}: " + " ".join(
                 f"{v:.2f}:{d * 1e9:.3f}" for v, d in zip(points[coarse], delays[coarse])))
         late = 0.4 * period if rearm else LATE_S
-        band, vpreset = measure.choose_band(curves, period, late)
+        band, vpreset = choose_preset(curves, period, late, vdd)
 
     w, arm_at = closed_loop(header, cells, vdd, period, band, vpreset, cycles,
                             folder / "closed", rearm=rearm, steps=steps)

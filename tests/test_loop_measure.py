@@ -528,3 +528,47 @@ def test_band_table_rejects_empty_table(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "open_loop", lambda *args: {b: np.full(len(args[-1]), math.nan) for b in range(4)})
     with pytest.raises(loop.BenchError):
         loop.band_table("", "", VDD, PERIOD, tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# choose_preset
+# ------------------------------------------------------------------------------
+
+def line_curve(d_top, d_bottom, vdd=VDD):
+    """1/D linear in vctrl from 0.30 V (d_bottom) to vdd - 0.30 V (d_top)."""
+    vctrl = np.linspace(0.30, vdd - 0.30, 121)
+    inverse = np.interp(vctrl, [0.30, vdd - 0.30], [1 / d_bottom, 1 / d_top])
+    return vctrl, 1 / inverse
+
+
+def test_choose_preset_prefers_a_start_inside_the_window():
+    # band 0 has more margin but can start 350 ps late only below 0.35 V
+    wide = line_curve(1.0 * NS, 2.4 * NS)
+    narrow = line_curve(1.6 * NS, 3.2 * NS)
+    for order in ((0, 1), (1, 0)):
+        curves = {band: (wide if band == 0 else narrow) for band in order}
+        band, vctrl = loop.choose_preset(curves, PERIOD, 350e-12, VDD)
+        assert band == 1
+        assert loop.WINDOW_V <= vctrl <= VDD - loop.WINDOW_V
+
+
+def test_choose_preset_takes_the_larger_margin_inside():
+    tight = line_curve(1.85 * NS, 2.9 * NS)
+    roomy = line_curve(1.3 * NS, 3.3 * NS)
+    for order in ((0, 1), (1, 0)):
+        curves = {band: (tight if band == 0 else roomy) for band in order}
+        band, _ = loop.choose_preset(curves, PERIOD, 350e-12, VDD)
+        assert band == 1
+
+
+def test_choose_preset_falls_back_outside_the_window():
+    only = line_curve(1.0 * NS, 2.36 * NS)
+    band, vctrl = loop.choose_preset({2: only}, PERIOD, 350e-12, VDD)
+    assert band == 2
+    assert vctrl < loop.WINDOW_V
+
+
+def test_choose_preset_without_a_band_fails():
+    short = line_curve(1.0 * NS, 1.5 * NS)
+    with pytest.raises(loop.BenchError):
+        loop.choose_preset({0: short, 1: short}, PERIOD, 350e-12, VDD)

@@ -31,4 +31,4 @@ dll_core wires the cells. The feedback buffer drives a twin divider and a twin d
 
 ## 3. Operation
 
-While arm is low the detector is held reset and the line input is held low, so the line empties. The arm flop samples arm on a falling reference edge, which opens the line gate while the buffered reference is low. The next rising edge enters the line as a clean copy, and the detector ignores it. The first comparison is therefore the copy of that edge against the following reference edge, and it reads the delay against one period for any delay below two periods. early holds the result of that first comparison until arm falls.
+While arm is low the detector is held reset and the line input is held low, so the line empties. The arm flop samples arm on a falling edge of the buffered reference (refbuf), which opens the line gate while refbuf is low. The next rising edge enters the line as a clean copy, and a second flop, clocked by that edge of ref, releases the detector, so the detector ignores it. The first comparison is therefore the copy of that edge against the following reference edge, and it reads the delay against one period for any delay below two periods. early holds the result of that first comparison until arm falls.
