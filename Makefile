@@ -29,7 +29,7 @@ loop: setup
 	  --folder $(BUILD)/loop/$(CORNER)_$(FREF)
 
 plot: setup
-	$(PYTHON) -m benches.plot_lock $(BUILD)/loop/tt_500 doc/lock_transient.png
+	$(PYTHON) doc/lock_transient.py $(BUILD)/loop/tt_500 doc/lock_transient.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -6,6 +6,7 @@ import argparse
 import json
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -396,6 +397,7 @@ def cycles_needed(fref_mhz, rearm=False):
 def run(corner, fref_mhz, folder, cycles=None, stand_ins=(), band=None, vpreset=None,
         rearm=False, steps=None, log=print):
     """Band choice, closed-loop run and figures at one corner and frequency."""
+    started = time.monotonic()
     header, cells, vdd = corner_setup(corner, stand_ins)
     period = 1e-6 / fref_mhz
     cycles = cycles or cycles_needed(fref_mhz, rearm)
@@ -416,6 +418,7 @@ def run(corner, fref_mhz, folder, cycles=None, stand_ins=(), band=None, vpreset=
     figures["first_correction"] = first_correction(w, vdd, period, arm_at)
     figures["band"] = int(band)
     figures["vpreset"] = float(vpreset)
+    figures["run_minutes"] = (time.monotonic() - started) / 60
     np.savetxt(folder / "error.txt", error)
     record = dict(figures, corner=corner, fref_mhz=fref_mhz, period_s=period, rearm=rearm)
     (folder / "figures.json").write_text(json.dumps(record, indent=1))

@@ -1,5 +1,5 @@
 # ==============================================================================
-# plot_lock.py           Lock transient plot from a loop bench run
+# lock_transient.py      Lock transient plot from a loop bench run
 # ==============================================================================
 
 import json
@@ -9,7 +9,8 @@ from pathlib import Path
 import matplotlib
 import numpy as np
 
-from benches import loop, measure
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import loop, measure  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
