@@ -37,7 +37,8 @@ OPEN_EMPTY     = 4          # open loop: cycles disarmed before each point
 OPEN_SETTLE    = 5          # open loop: cycles armed at each point
 OPEN_EDGE      = 4          # open loop: the edge after arming that is kept
 WINDOW_V       = 0.35       # vctrl window, this far inside each rail
-SETTLE_NS      = 300        # settling time allowed after arming
+RUN_LIMIT_S    = 3600       # one closed-loop ngspice run, beyond which it fails
+SETTLE_NS      = 250        # settling time allowed after arming, 6 time constants at 4 MHz
 
 
 class BenchError(RuntimeError):
@@ -309,7 +310,7 @@ def closed_loop(header, cells, vdd, period, band, vpreset, cycles, folder, rearm
     ic = f".ic v(xcore.vctrl)={vpreset:.4f}\n"
     stop = period * cycles
     text = deck("closed loop", header, cells, body, stop, period / steps, ic=ic)
-    spicekit.run(text, folder, "loop")
+    spicekit.run(text, folder, "loop", timeout=RUN_LIMIT_S)
     return waves(folder), arm_at
 
 

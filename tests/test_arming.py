@@ -9,16 +9,22 @@ import pytest
 from benches import loop
 
 
+# At 600 MHz a start 1.4 periods late (2.33 ns) and lock at one period fall in
+# one band at tt, away from the slow end where the line's bias is still settling.
+FREF_MHZ = 600.0
+PERIOD_PS = 1e6 / FREF_MHZ
+
+
 @pytest.fixture(scope="module")
 def rearm_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rearm")
-    figures = loop.run("tt", 500.0, folder, rearm=True)
+    figures = loop.run("tt", FREF_MHZ, folder, rearm=True)
     print("rearm figures: " + json.dumps(figures))
     return figures
 
 
-def test_line_started_near_two_periods(rearm_run):
-    assert rearm_run["start_error_ps"] > 0.25 * 2000
+def test_line_started_near_one_and_a_half_periods(rearm_run):
+    assert rearm_run["start_error_ps"] > 0.25 * PERIOD_PS
 
 
 def test_first_correction_shortens_the_line(rearm_run):

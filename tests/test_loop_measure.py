@@ -376,14 +376,14 @@ def test_refine_rejects_descending_points():
 # ------------------------------------------------------------------------------
 
 def test_cycles_needed():
-    assert loop.cycles_needed(500) == 6 + 150 + 32
-    assert loop.cycles_needed(500, rearm=True) == 6 + 16 + 180 + 32
-    assert loop.cycles_needed(250) == 6 + 75 + 32
+    assert loop.cycles_needed(500) == 6 + 125 + 32
+    assert loop.cycles_needed(500, rearm=True) == 6 + 16 + 150 + 32
+    assert loop.cycles_needed(250) == 6 + 63 + 32
 
 
 def test_cycles_needed_rounds_settling_up():
-    assert loop.cycles_needed(501) == 6 + 151 + 32
-    assert loop.cycles_needed(100.1) == 6 + 31 + 32
+    assert loop.cycles_needed(501) == 6 + 126 + 32
+    assert loop.cycles_needed(100.1) == 6 + 26 + 32
 
 
 def test_cycles_needed_covers_settling_and_window():

@@ -24,7 +24,38 @@ Each analog block is one hand-written SPICE subcircuit in spice/, on sg13_lv dev
 
 The table below gives the figures of the runs named beside them. All come from the schematic (no block is drawn yet). Rows marked pending are listed in signoff/pending with their reasons.
 
-RESULTS_TABLE
+The closed-loop figures below come from `signoff run signoff/dll.toml`, bench loop, on the schematic of every cell as committed here, with a maximum time step of T/200. Each loop run arms on an empty line with vctrl preset so that the spine's far end starts at least 300 ps late, and is judged over its last 30 reference cycles.
+
+| Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz | Status |
+|---|---|---|---|---|---|---|---|
+| lock_tt, lock_corners, lock_fast_end, lock_slow_end (locked) | 1 | 1 | 1 | 1 | see CI | 1 | met |
+| spe_loop, static phase error, far end against pad (ps) | 50 | -12.3 | -34.6 | +5.4 | see CI | +8.4 | met (tt, ss, ff) |
+| dj, deterministic jitter in lock, peak-to-peak (ps) | 10 | 0.63 | 2.45 | 0.34 | see CI | 0.24 | met (tt, ss, ff) |
+| power_active, analog supply (mW) | 2.5 | 1.36 | 1.21 | 1.55 | see CI | 1.28 | met (tt) |
+| start error after arming (ps) | 300 or more | 340 | 332 | 407 | see CI | 423 | bench condition |
+| band chosen | | 1 | 0 | 2 | see CI | 3 | |
+
+A negative phase error means that the far end is early. Jitter here is the peak-to-peak spread of a noiseless run, so it is deterministic jitter. Random jitter is not estimated yet.
+
+Every other row of the specification is pending, with its reason in signoff/pending: the range, detector-and-pump mismatch, checker mismatch and standby benches, the phase-domain model with its agreement run, and the logic with its flow. The block design benches give the figures below at tt, ss and ff (schematic, each run by `python3 -m benches.NAME --corner C`). They are design aids and no signoff row reads them yet.
+
+| Block bench | Figure | tt | ss | ff |
+|---|---|---|---|---|
+| vcdl | line delay, band 0 at the window top (ns) | 0.739 | 0.958 | 0.566 |
+| vcdl | line delay, band 3 at the window bottom (ns) | 2.93 | 3.17 | 2.52 |
+| vcdl | largest ratio of adjacent bands at v_mid | 1.19 | 1.20 | 1.19 |
+| cp | up and dn mismatch over the window (%) | 2.9 | 3.7 | 4.4 |
+| cp | pump current at v_mid, 20 uA into ibias (uA) | 40.0 | 39.3 | 40.9 |
+| pfd | reset pulse (ps) | 108 | 146 | 86 |
+| chk | lead window, 400 to 600 MHz (ps) | 95 | 135 | 70 |
+| chk | lag window, 400 to 600 MHz (ps) | 150 to 155 | 220 | 110 |
+| chk | missed flags, 300 ps to T/2, both signs | 0 | 0 | 0 |
+| rx | delay in to out (ps) | 98 | 130 | 73 |
+| decap | Q of the supply feed with 1 ohm and 1 nH | 1.16 | 1.08 | 1.26 |
+
+![Lock transient at tt](doc/lock_transient.png)
+
+The lock transient above is drawn by doc/lock_transient.py from the tt run of the loop bench (schematic). The phase error is that of each far-end edge against the pad edge one period earlier.
 
 ## 3. Use
 

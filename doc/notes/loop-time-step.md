@@ -4,4 +4,6 @@ The closed loop at tt took 28 minutes with a maximum step of T/200 over 250 cycl
 
 A coarse step while the loop settles and a fine one in the judged window was also tried, with a PWL source whose corners force the step. ngspice shortens its step to a tenth of the corner spacing after every breakpoint, so the window ran at about 950 points a cycle and nothing was saved.
 
-The loop bench therefore runs at T/200 throughout, and the run length follows the frequency (300 ns of settling after arming, then a 30-cycle window) rather than a fixed 250 cycles.
+A third run at T/100 from the same band and preset gave 2.96 ps of static phase error and 1.12 ps of jitter against 3.26 ps and 0.47 ps at T/200, in 13.5 minutes for the closed part. That is close, but the jitter figure is then more than half integration error.
+
+The loop bench therefore runs at T/200 throughout, and the run length follows the frequency (250 ns of settling after arming, about six loop time constants, then a 30-cycle window) rather than a fixed 250 cycles. One loop run then takes 21 to 24 minutes of one core at every corner (signoff run, five runs side by side on eight cores), against the aim of 10 minutes at ss, which stays listed as unmet.
