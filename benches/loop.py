@@ -383,6 +383,31 @@ def first_correction(w, vdd, period, arm_at):
     return int(np.sign(v1 - v0))
 
 
+def first_comparison(w, vdd, arm_at):
+    """Sign of the detector's first comparison after arming: +1 asks for a shorter line.
+
+    The first up and dn pulses after arming are compared by width, so the
+    arming logic is judged apart from what the pump makes of its output.
+    """
+    t = w["time"]
+    widths = {}
+    for name in ("up", "dn"):
+        rises = measure.crossings(t, w[name], vdd / 2, "rise")
+        falls = measure.crossings(t, w[name], vdd / 2, "fall")
+        rises = rises[rises > arm_at]
+        if len(rises) == 0:
+            raise BenchError(f"no {name} pulse after arming")
+        ends = falls[falls > rises[0]]
+        if len(ends) == 0:
+            raise BenchError(f"the first {name} pulse after arming never ends")
+        widths[name] = (rises[0], ends[0] - rises[0])
+    # the comparison starts with whichever pulse rose first
+    start = min(widths["up"][0], widths["dn"][0])
+    up = widths["up"][1] if widths["up"][0] < start + 1e-9 else 0.0
+    dn = widths["dn"][1] if widths["dn"][0] < start + 1e-9 else 0.0
+    return int(np.sign(up - dn))
+
+
 # ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
@@ -417,6 +442,7 @@ def run(corner, fref_mhz, folder, cycles=None, stand_ins=(), band=None, vpreset=
                             folder / "closed", rearm=rearm, steps=steps)
     figures, error = loop_figures(w, vdd, period, arm_at)
     figures["first_correction"] = first_correction(w, vdd, period, arm_at)
+    figures["first_comparison"] = first_comparison(w, vdd, arm_at)
     figures["band"] = int(band)
     figures["vpreset"] = float(vpreset)
     figures["run_minutes"] = (time.monotonic() - started) / 60

@@ -572,3 +572,43 @@ def test_choose_preset_without_a_band_fails():
     short = line_curve(1.0 * NS, 1.5 * NS)
     with pytest.raises(loop.BenchError):
         loop.choose_preset({0: short, 1: short}, PERIOD, 350e-12, VDD)
+
+
+# ------------------------------------------------------------------------------
+# first_comparison
+# ------------------------------------------------------------------------------
+
+def pulses(starts, widths):
+    """A 0/VDD train of pulses with 10 ps edges on TIME."""
+    wave = np.zeros(TIME.size)
+    for start, width in zip(starts, widths):
+        wave += np.interp(TIME, [start - 10e-12, start, start + width, start + width + 10e-12],
+                          [0, VDD, VDD, 0], left=0, right=0)
+    return np.clip(wave, 0, VDD)
+
+
+@pytest.mark.parametrize("up_width, dn_width, sign", [(600e-12, 100e-12, 1), (100e-12, 600e-12, -1)],
+                         ids=["late-line", "early-line"])
+def test_first_comparison_sign(up_width, dn_width, sign):
+    first = ARM_AT + 1.5 * PERIOD
+    lead = first if up_width > dn_width else first + dn_width - up_width
+    run = {"time": TIME,
+           "up": pulses([first if sign > 0 else lead, first + PERIOD], [up_width, 100e-12]),
+           "dn": pulses([first + up_width - dn_width if sign > 0 else first, first + PERIOD],
+                        [dn_width, 100e-12])}
+    assert loop.first_comparison(run, VDD, ARM_AT) == sign
+
+
+def test_first_comparison_ignores_pulses_before_arming():
+    before = ARM_AT - PERIOD
+    first = ARM_AT + 1.5 * PERIOD
+    run = {"time": TIME,
+           "up": pulses([before, first], [900e-12, 100e-12]),
+           "dn": pulses([before + 800e-12, first - 500e-12], [100e-12, 600e-12])}
+    assert loop.first_comparison(run, VDD, ARM_AT) == -1
+
+
+def test_first_comparison_without_pulses_fails():
+    run = {"time": TIME, "up": np.zeros(TIME.size), "dn": np.zeros(TIME.size)}
+    with pytest.raises(loop.BenchError):
+        loop.first_comparison(run, VDD, ARM_AT)

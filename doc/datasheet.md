@@ -32,3 +32,32 @@ dll_core wires the cells. The feedback buffer drives a twin divider and a twin d
 ## 3. Operation
 
 While arm is low the detector is held reset and the line input is held low, so the line empties. The arm flop samples arm on a falling edge of the buffered reference (refbuf), which opens the line gate while refbuf is low. The next rising edge enters the line as a clean copy, and a second flop, clocked by that edge of ref, releases the detector, so the detector ignores it. The first comparison is therefore the copy of that edge against the following reference edge, and it reads the delay against one period for any delay below two periods. early holds the result of that first comparison until arm falls.
+
+## 4. Characteristics
+
+The figures below come from the loop bench as run by `signoff run signoff/dll.toml` on the schematic of every cell (no block is drawn yet), with a maximum time step of T/200. Each run presets vctrl from an open-loop table at its own corner so that the far end starts at least 300 ps late, arms on an empty line, and is judged over its last 30 reference cycles.
+
+| Parameter | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ff, 400 MHz | Limit |
+|---|---|---|---|---|---|
+| Locked at one period | yes | yes | yes | yes | yes |
+| Static phase error, far end against pad (ps) | -12.3 | -34.6 | +5.4 | +8.4 | 50 |
+| Deterministic jitter in lock, peak-to-peak (ps) | 0.63 | 2.45 | 0.34 | 0.24 | 10 |
+| Analog supply power (mW) | 1.36 | 1.21 | 1.55 | 1.28 | 2.5 at tt |
+| Band chosen by the bench | 1 | 0 | 2 | 3 | |
+
+A negative phase error means that the far end is early. The jitter is that of a noiseless run. Random jitter, loop bandwidth, relock time, range, mismatch offset, checker windows over mismatch and standby current are not characterised yet.
+
+At ss and 600 MHz the period lies just above the top of the vctrl window in band 0 (about 1.70 ns of forward delay at 0.79 V), so the loop locks there with vctrl outside the range in which the pump currents are matched. Band 0 must become faster before the range row can be met with margin.
+
+## 5. Known limitations
+
+The following are open in this revision.
+
+| Item | State |
+|---|---|
+| dll_ctrl (sequencer, band search, standby, lock and loss of lock) | not written, the loop benches drive arm and the enables directly |
+| Range, mismatch, checker and standby benches | not built |
+| Phase-domain model, bandwidth, random jitter and relock | not built |
+| Drawn delay line | not drawn |
+| Detector power | 0.25 mW at tt, above its 0.15 mW share of the budget (pfd bench) |
+| Line bias after a restart near the window bottom | settles over many nanoseconds, see the design note on bias settling |
