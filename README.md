@@ -22,9 +22,7 @@ Each analog block is one hand-written SPICE subcircuit in spice/, on sg13_lv dev
 
 ## 2. Results
 
-The table below gives the figures of the runs named beside them. All come from the schematic (no block is drawn yet). Rows marked pending are listed in signoff/pending with their reasons.
-
-The closed-loop figures below come from `signoff run signoff/dll.toml`, bench loop, on the schematic of every cell as committed here, with a maximum time step of T/200. Each loop run arms on an empty line with vctrl preset so that the spine's far end starts at least 300 ps late, and is judged over its last 30 reference cycles.
+The closed-loop figures below come from `signoff run signoff/dll.toml`, bench loop, on the schematic of every cell as committed here (no block is drawn yet), with a maximum time step of T/200. Each loop run arms on an empty line with vctrl preset so that the spine's far end starts at least 300 ps late, and is judged over its last 30 reference cycles. One loop run takes 21 to 24 minutes of one core, against an aim of 10 minutes at ss.
 
 | Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz | Status |
 |---|---|---|---|---|---|---|---|
@@ -36,6 +34,8 @@ The closed-loop figures below come from `signoff run signoff/dll.toml`, bench lo
 | band chosen | | 1 | 0 | 2 | see CI | 3 | |
 
 A negative phase error means that the far end is early. Jitter here is the peak-to-peak spread of a noiseless run, so it is deterministic jitter. Random jitter is not estimated yet.
+
+The arming test (tests/test_arming.py, tt, 600 MHz) lets the line run unlocked about 1.4 periods late, empties it and arms again. The detector's first comparison asks for a shorter line, as it must, but the pump then moves vctrl the wrong way near the bottom of the window and the line lengthens. Its two checks on the first correction and on settling at one period are listed misses until dll_cp is mended (doc/notes/cp-long-pulse.md).
 
 Every other row of the specification is pending, with its reason in signoff/pending: the range, detector-and-pump mismatch, checker mismatch and standby benches, the phase-domain model with its agreement run, and the logic with its flow. The block design benches give the figures below at tt, ss and ff (schematic, each run by `python3 -m benches.NAME --corner C`). They are design aids and no signoff row reads them yet.
 
@@ -59,7 +59,7 @@ The lock transient above is drawn by doc/lock_transient.py from the tt run of th
 
 ## 3. Use
 
-Two commands set everything up on a fresh machine and run the project. The first runs the closed loop at typical, the second runs the tests.
+Two commands set everything up on a fresh machine and run the project. The first runs the closed loop at typical, the second runs the tests, whose arming test is a transistor run of about 25 minutes.
 
 ```
 make loop

@@ -61,3 +61,5 @@ The following are open in this revision.
 | Drawn delay line | not drawn |
 | Detector power | 0.25 mW at tt, above its 0.15 mW share of the budget (pfd bench) |
 | Line bias after a restart near the window bottom | settles over many nanoseconds, see the design note on bias settling |
+| Pump under long up pulses near the window bottom | vctrl moves the wrong way at 0.37 V (arming test, tt, 600 MHz), see the design note on long pulses |
+| Pump disabled while the detector switches | vctrl drifts about 3 mV a cycle (same run) |
