@@ -37,7 +37,7 @@ OPEN_EMPTY     = 4          # open loop: cycles disarmed before each point
 OPEN_SETTLE    = 5          # open loop: cycles armed at each point
 OPEN_EDGE      = 4          # open loop: the edge after arming that is kept
 WINDOW_V       = 0.35       # vctrl window, this far inside each rail
-RUN_LIMIT_S    = 3600       # one closed-loop ngspice run, beyond which it fails
+RUN_LIMIT_S    = 1800       # guard on one closed-loop run; the longest that locked took 22 min
 SETTLE_NS      = 250        # settling time allowed after arming, 6 time constants at 4 MHz
 
 

@@ -31,10 +31,10 @@ def test_first_comparison_asks_for_a_shorter_line(rearm_run):
     assert rearm_run["first_comparison"] == 1
 
 
-PUMP_FAULT = ("listed miss: with up pulses of 0.4 T every cycle near vctrl = 0.37 V, vctrl "
-              "falls and the line lengthens instead of shortening; charge shared through the "
-              "pump's replica buffer during long pulses is suspected, not yet shown; listed in "
-              "signoff/pending as arming:pump_long_pulse")
+PUMP_FAULT = ("listed miss: after re-arming near vctrl = 0.37 V the detector asks for a "
+              "shorter line, yet vctrl falls and the line lengthens; the pump alone answers "
+              "long up pulses the right way, so the cause is not found yet; listed in "
+              "signoff/pending as arming:wrong_way")
 
 
 @pytest.mark.xfail(strict=False, reason=PUMP_FAULT)

@@ -22,20 +22,21 @@ Each analog block is one hand-written SPICE subcircuit in spice/, on sg13_lv dev
 
 ## 2. Results
 
-The closed-loop figures below come from `signoff run signoff/dll.toml`, bench loop, on the schematic of every cell as committed here (no block is drawn yet), with a maximum time step of T/200. Each loop run arms on an empty line with vctrl preset so that the spine's far end starts at least 300 ps late, and is judged over its last 30 reference cycles. One loop run takes 21 to 24 minutes of one core, against an aim of 10 minutes at ss.
+The closed-loop figures below come from `signoff run signoff/dll.toml`, bench loop, on the schematic of every cell as committed here (no block is drawn yet), with a maximum time step of T/200. Each loop run arms on an empty line with vctrl preset so that the spine's far end starts at least 300 ps late, and is judged over its last 30 reference cycles. The run time of each loop run is in the table.
 
 | Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz | Status |
 |---|---|---|---|---|---|---|---|
-| lock_tt, lock_corners, lock_fast_end, lock_slow_end (locked) | 1 | 1 | 1 | 1 | see CI | 1 | met |
-| spe_loop, static phase error, far end against pad (ps) | 50 | -12.3 | -34.6 | +5.4 | see CI | +8.4 | met (tt, ss, ff) |
-| dj, deterministic jitter in lock, peak-to-peak (ps) | 10 | 0.63 | 2.45 | 0.34 | see CI | 0.24 | met (tt, ss, ff) |
-| power_active, analog supply (mW) | 2.5 | 1.36 | 1.21 | 1.55 | see CI | 1.28 | met (tt) |
-| start error after arming (ps) | 300 or more | 340 | 332 | 407 | see CI | 423 | bench condition |
-| band chosen | | 1 | 0 | 2 | see CI | 3 | |
+| lock_tt, lock_corners, lock_fast_end, lock_slow_end (locked) | 1 | 1 | 1 | 1 | no result | 1 | met at tt, ss, ff and ff 400 MHz; lock_fast_end pending |
+| spe_loop, static phase error, far end against pad (ps) | 50 | -0.9 | -32.5 | +0.9 |  | +8.6 | met (tt, ss, ff) |
+| dj, deterministic jitter in lock, peak-to-peak (ps) | 10 | 1.84 | 3.80 | 0.50 |  | 0.29 | met (tt, ss, ff) |
+| power_active, analog supply (mW) | 2.5 | 1.32 | 1.21 | 1.59 |  | 1.25 | met (tt) |
+| start error after arming (ps) | 300 or more | 303 | 327 | 437 |  | 379 | bench condition |
+| band chosen | | 0 | 0 | 3 |  | 2 | |
+| run time of one core (minutes) | 10 at ss | 21.6 | 16.1 | 17.0 | over 60 | 17.1 | not met, listed |
 
 A negative phase error means that the far end is early. Jitter here is the peak-to-peak spread of a noiseless run, so it is deterministic jitter. Random jitter is not estimated yet.
 
-The arming test (tests/test_arming.py, tt, 600 MHz) lets the line run unlocked about 1.4 periods late, empties it and arms again. The detector's first comparison asks for a shorter line, as it must, but the pump then moves vctrl the wrong way near the bottom of the window and the line lengthens. Its two checks on the first correction and on settling at one period are listed misses until dll_cp is mended (doc/notes/cp-long-pulse.md).
+The arming test (tests/test_arming.py, tt, 600 MHz) lets the line run unlocked about 1.4 periods late, empties it and arms again. The detector's first comparison asks for a shorter line, as it must, but vctrl then moves the wrong way near the bottom of the window and the line lengthens, for a cause not found yet. Its two checks on the first correction and on settling at one period are listed misses (doc/notes/loop-rearm-wrong-way.md).
 
 Every other row of the specification is pending, with its reason in signoff/pending: the range, detector-and-pump mismatch, checker mismatch and standby benches, the phase-domain model with its agreement run, and the logic with its flow. The block design benches give the figures below at tt, ss and ff (schematic, each run by `python3 -m benches.NAME --corner C`). They are design aids and no signoff row reads them yet.
 
@@ -55,7 +56,7 @@ Every other row of the specification is pending, with its reason in signoff/pend
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The lock transient above is drawn by doc/lock_transient.py from the tt run of the loop bench (schematic). The phase error is that of each far-end edge against the pad edge one period earlier.
+The lock transient above is drawn by doc/lock_transient.py from the tt run of the loop bench in that CI run (schematic, band 0). The phase error is that of each far-end edge against the pad edge one period earlier.
 
 ## 3. Use
 
@@ -82,4 +83,6 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## 5. Continuous integration
 
-.ci/run installs what it uses, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. CI_TIME
+.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending and the test log. The last run from a clean clone took 63 minutes of wall time on 8 cores, with an empty HOME. All of it was the ss run at 600 MHz, which did not finish within its one-hour guard. The test command took 24 minutes, and the other loop runs 16 to 22 minutes each. That run ended SIGNOFF FAIL on lock_fast_end alone, which is now on the pending list, and the guard is now 30 minutes. A run of .ci/run with both changes has not been made yet.
+
+At ss and 600 MHz the period lies just above the top of the vctrl window in band 0 (doc/notes/vcdl-range-slow-corner.md). The T/200 run there did not finish within an hour, while the same preset at T/50 locked in 11 minutes.

@@ -35,19 +35,19 @@ While arm is low the detector is held reset and the line input is held low, so t
 
 ## 4. Characteristics
 
-The figures below come from the loop bench as run by `signoff run signoff/dll.toml` on the schematic of every cell (no block is drawn yet), with a maximum time step of T/200. Each run presets vctrl from an open-loop table at its own corner so that the far end starts at least 300 ps late, arms on an empty line, and is judged over its last 30 reference cycles.
+The figures below come from the loop bench as run by `signoff run signoff/dll.toml` in CI on the schematic of every cell (no block is drawn yet), with a maximum time step of T/200. Each run presets vctrl from an open-loop table at its own corner so that the far end starts at least 300 ps late, arms on an empty line, and is judged over its last 30 reference cycles.
 
 | Parameter | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ff, 400 MHz | Limit |
 |---|---|---|---|---|---|
 | Locked at one period | yes | yes | yes | yes | yes |
-| Static phase error, far end against pad (ps) | -12.3 | -34.6 | +5.4 | +8.4 | 50 |
-| Deterministic jitter in lock, peak-to-peak (ps) | 0.63 | 2.45 | 0.34 | 0.24 | 10 |
-| Analog supply power (mW) | 1.36 | 1.21 | 1.55 | 1.28 | 2.5 at tt |
-| Band chosen by the bench | 1 | 0 | 2 | 3 | |
+| Static phase error, far end against pad (ps) | -0.9 | -32.5 | +0.9 | +8.6 | 50 |
+| Deterministic jitter in lock, peak-to-peak (ps) | 1.84 | 3.80 | 0.50 | 0.29 | 10 |
+| Analog supply power (mW) | 1.32 | 1.21 | 1.59 | 1.25 | 2.5 at tt |
+| Band chosen by the bench | 0 | 0 | 3 | 2 | |
 
-A negative phase error means that the far end is early. The jitter is that of a noiseless run. Random jitter, loop bandwidth, relock time, range, mismatch offset, checker windows over mismatch and standby current are not characterised yet.
+A negative phase error means that the far end is early. The jitter is that of a noiseless run. The static phase error depends on the band and preset that the bench picks (tt gave -12.3 ps in band 1 and -0.9 ps in band 0 in two runs), and the pump's charge at the reset overlap is its main known source. Random jitter, loop bandwidth, relock time, range, mismatch offset, checker windows over mismatch and standby current are not characterised yet.
 
-At ss and 600 MHz the period lies just above the top of the vctrl window in band 0 (about 1.70 ns of forward delay at 0.79 V), so the loop locks there with vctrl outside the range in which the pump currents are matched. Band 0 must become faster before the range row can be met with margin.
+At ss and 600 MHz the period lies just above the top of the vctrl window in band 0 (about 1.70 ns of forward delay at 0.79 V). A run at T/50 locked there with vctrl outside the range in which the pump currents are matched, and the T/200 run of CI did not finish within its one-hour guard, so lock_fast_end has no figure yet. Band 0 must become faster before the range row can be met with margin.
 
 ## 5. Known limitations
 
@@ -61,5 +61,6 @@ The following are open in this revision.
 | Drawn delay line | not drawn |
 | Detector power | 0.25 mW at tt, above its 0.15 mW share of the budget (pfd bench) |
 | Line bias after a restart near the window bottom | settles over many nanoseconds, see the design note on bias settling |
-| Pump under long up pulses near the window bottom | vctrl moves the wrong way at 0.37 V (arming test, tt, 600 MHz), see the design note on long pulses |
+| Correction after re-arming near the window bottom | vctrl moves the wrong way at 0.37 V (arming test, tt, 600 MHz), cause not found, see the design note on wrong-way correction |
+| Pump charge at the reset overlap | about 1.6 fC a cycle, 80 ps of equivalent offset at 20 uA (pump block run, tt) |
 | Pump disabled while the detector switches | vctrl drifts about 3 mV a cycle (same run) |

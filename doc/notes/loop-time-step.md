@@ -6,4 +6,4 @@ A coarse step while the loop settles and a fine one in the judged window was als
 
 A third run at T/100 from the same band and preset gave 2.96 ps of static phase error and 1.12 ps of jitter against 3.26 ps and 0.47 ps at T/200, in 13.5 minutes for the closed part. That is close, but the jitter figure is then more than half integration error.
 
-The loop bench therefore runs at T/200 throughout, and the run length follows the frequency (250 ns of settling after arming, about six loop time constants, then a 30-cycle window) rather than a fixed 250 cycles. One loop run then takes 21 to 24 minutes of one core at every corner (signoff run, five runs side by side on eight cores), against the aim of 10 minutes at ss, which stays listed as unmet.
+The loop bench therefore runs at T/200 throughout, and the run length follows the frequency (250 ns of settling after arming, about six loop time constants, then a 30-cycle window) rather than a fixed 250 cycles. One loop run then takes 16 to 22 minutes of one core at tt, ss, ff and ff at 400 MHz (CI run, five runs and the test command side by side on eight cores), against the aim of 10 minutes at ss, which stays listed as unmet. The run at ss and 600 MHz did not finish within an hour. The guard on one closed-loop run is now 30 minutes, so such a run fails rather than holding CI up.
