@@ -83,6 +83,6 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## 5. Continuous integration
 
-.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending and the test log. The last run from a clean clone took 63 minutes of wall time on 8 cores, with an empty HOME. All of it was the ss run at 600 MHz, which did not finish within its one-hour guard. The test command took 24 minutes, and the other loop runs 16 to 22 minutes each. That run ended SIGNOFF FAIL on lock_fast_end alone, which is now on the pending list, and the guard is now 30 minutes. A run of .ci/run with both changes has not been made yet.
+.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending and the test log. The last run from a clean clone beside ../shared, with an empty HOME on 8 cores, took 33 minutes of wall time and ended SIGNOFF OPEN, with 338 tests passed and the 2 listed misses of the arming test. The ss run at 600 MHz sets that time, because it runs until its 30-minute guard. The test command took 23 minutes, and the other loop runs 16 to 21 minutes each. An earlier run with a one-hour guard took 63 minutes.
 
 At ss and 600 MHz the period lies just above the top of the vctrl window in band 0 (doc/notes/vcdl-range-slow-corner.md). The T/200 run there did not finish within an hour, while the same preset at T/50 locked in 11 minutes.
