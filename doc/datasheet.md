@@ -62,5 +62,5 @@ The following are open in this revision.
 | Detector power | 0.25 mW at tt, above its 0.15 mW share of the budget (pfd bench) |
 | Line bias after a restart near the window bottom | settles over many nanoseconds, see the design note on bias settling |
 | Correction after re-arming near the window bottom | vctrl moves the wrong way at 0.37 V (arming test, tt, 600 MHz), cause not found, see the design note on wrong-way correction |
-| Pump charge at the reset overlap | about 1.6 fC a cycle, 80 ps of equivalent offset at 20 uA (pump block run, tt) |
+| Pump charge at the reset overlap | about 1.6 fC a cycle, 80 ps of equivalent offset at 20 uA (cp_pulses bench, tt, schematic) |
 | Pump disabled while the detector switches | vctrl drifts about 3 mV a cycle (same run) |

@@ -2,9 +2,9 @@
 
 The arming test lets the line run unlocked about 1.4 periods late at 600 MHz (tt, schematic), disarms it, and arms it again on an empty line. The detector behaved as intended: its first comparison after arming gave an up pulse of about 0.4 T and a dn pulse of only the reset width, and it did so every cycle after. vctrl nevertheless fell, from 0.373 V at arming to 0.343 V eight cycles later, so the line lengthened instead of shortening, and the run ended with the edge count broken and the far end no longer one period behind the pad. The preset for this run was 0.404 V, inside the window.
 
-During the same run, in the ten cycles before the disarm, the pump was disabled while the detector still switched, and vctrl drifted from 0.404 V to 0.373 V. A disabled pump must leave vctrl alone whatever its switches do.
+During the same run, in the ten cycles before the disarm, the pump was disabled while the detector still switched, and vctrl drifted from 0.404 V to 0.373 V. A disabled pump must leave vctrl alone whatever its switches do. In dll_cp, en low parks the mirror gates but not the steering switches, so pu and pn float and share charge with vctrl whenever up or dn toggles. The mend is to hold the vctrl side of both pairs open while en is low.
 
-A block run of the pump alone rules out its steady response to long pulses (dll_cp and dll_lf, tt, 600 MHz, 10 uA into ibias, switches driven by inverters, vctrl preset by .ic). Over 12 cycles it gave the following changes of vctrl.
+A block run of the pump alone (benches/cp_pulses.py: dll_cp and dll_lf, tt, 600 MHz, 10 uA into ibias from a bench source, switches driven by inverters, vctrl preset by .ic, schematic) rules out its steady response to long pulses. Over 12 cycles it gave the following changes of vctrl.
 
 | vctrl at start | up 670 ps, dn 100 ps | up and dn 100 ps |
 |---|---|---|
