@@ -19,20 +19,18 @@ xnenb   enb   en    vss   vss   sg13_lv_nmos w=0.15u l=0.13u          ; static g
 * and keeps the switch nodes small. The sink and the up source are exactly two
 * units each, and the up side is fed by one nmos unit, so both currents are
 * 2 x I(ibias).
+* The mirrors are never parked. Their gates carry several pF and took 100 to
+* 250 ns to slew from the rails, so en only steers the settled currents. With
+* the line disabled ibias carries no current and the mirrors draw none.
 
 xnreft  ibias ibias rm    vss   sg13_lv_nmos w=6u    l=0.5u           ; unit top, holds the bottom drain
 xnref   rm    ibias vss   vss   sg13_lv_nmos w=6u    l=4u             ; unit bottom, ibias near 0.5 V at 20 uA
-xnpass  ibias en    bn    vss   sg13_lv_nmos w=0.3u  l=0.13u          ; gate net only, no dc current
-xppass  ibias enb   bn    vdd   sg13_lv_pmos w=0.3u  l=0.13u          ; passes bn near mid rail
-xnoff   bn    enb   vss   vss   sg13_lv_nmos w=0.3u  l=0.13u          ; parks the nmos mirrors off
 
-xnlegt  vbp   bn    lm    vss   sg13_lv_nmos w=6u    l=0.5u           ; unit top, holds the bottom drain
-xnleg   lm    bn    vss   vss   sg13_lv_nmos w=6u    l=4u             ; unit, feeds the pmos diode
+xnlegt  vbp   ibias lm    vss   sg13_lv_nmos w=6u    l=0.5u           ; unit top, holds the bottom drain
+xnleg   lm    ibias vss   vss   sg13_lv_nmos w=6u    l=4u             ; unit, feeds the pmos diode
 xpdiot  vbp   vbp   dm    vdd   sg13_lv_pmos w=16u   l=0.5u           ; unit top, small drain at the switch
 xpdio   dm    vbp   vdd   vdd   sg13_lv_pmos w=40u   l=4u             ; unit, low vdsat for the window top
-xpoff   vbp   en    vdd   vdd   sg13_lv_pmos w=0.3u  l=0.13u          ; parks the pmos mirrors off
 
-cwire_bn    bn    vss  2f                                             ; wire estimate
 cwire_vbp   vbp   vss  2f                                             ; wire estimate
 
 * ------------------------------------------------------------------------------
@@ -43,10 +41,10 @@ xpsrc1t pu    vbp   um    vdd   sg13_lv_pmos w=16u   l=0.5u           ; unit top
 xpsrc1  um    vbp   vdd   vdd   sg13_lv_pmos w=40u   l=4u             ; unit of the up source
 xpsrc2t pu    vbp   um    vdd   sg13_lv_pmos w=16u   l=0.5u           ; unit top, small drain at the switch
 xpsrc2  um    vbp   vdd   vdd   sg13_lv_pmos w=40u   l=4u             ; unit of the up source
-xnsnk1t pn    bn    nm    vss   sg13_lv_nmos w=6u    l=0.5u           ; unit top, holds the bottom drain
-xnsnk1  nm    bn    vss   vss   sg13_lv_nmos w=6u    l=4u             ; unit of the dn sink
-xnsnk2t pn    bn    nm    vss   sg13_lv_nmos w=6u    l=0.5u           ; unit top, holds the bottom drain
-xnsnk2  nm    bn    vss   vss   sg13_lv_nmos w=6u    l=4u             ; unit of the dn sink
+xnsnk1t pn    ibias nm    vss   sg13_lv_nmos w=6u    l=0.5u           ; unit top, holds the bottom drain
+xnsnk1  nm    ibias vss   vss   sg13_lv_nmos w=6u    l=4u             ; unit of the dn sink
+xnsnk2t pn    ibias nm    vss   sg13_lv_nmos w=6u    l=0.5u           ; unit top, holds the bottom drain
+xnsnk2  nm    ibias vss   vss   sg13_lv_nmos w=6u    l=4u             ; unit of the dn sink
 
 cwire_pu    pu    vss  2f                                             ; wire estimate
 cwire_pn    pn    vss  2f                                             ; wire estimate
@@ -57,10 +55,26 @@ cwire_pn    pn    vss  2f                                             ; wire est
 * Each pair commutes at the crossing of its complementary inputs, so the up and
 * dn pairs switch together when their edges arrive together.
 
-xpup    vctrl upb   pu    vdd   sg13_lv_pmos w=4u    l=0.13u          ; 40 uA near vctrl, small charge
+xpup    su    upb   pu    vdd   sg13_lv_pmos w=4u    l=0.13u          ; 40 uA near vctrl, small charge
 xpupd   dummy up    pu    vdd   sg13_lv_pmos w=4u    l=0.13u          ; matches xpup
-xndn    vctrl dn    pn    vss   sg13_lv_nmos w=6u    l=0.13u          ; keeps pn near vctrl at the window top
+xndn    sd    dn    pn    vss   sg13_lv_nmos w=6u    l=0.13u          ; keeps pn near vctrl at the window top
 xndnd   dummy dnb   pn    vss   sg13_lv_nmos w=6u    l=0.13u          ; matches xndn
+
+cwire_su    su    vss  1f                                             ; wire estimate
+cwire_sd    sd    vss  1f                                             ; wire estimate
+
+* ------------------------------------------------------------------------------
+* Enable gates
+* ------------------------------------------------------------------------------
+* With en low the vctrl side of both pairs is open whatever up and dn do, and
+* both currents flow into the replica node, so they are settled when en rises.
+
+xpenu   vctrl enb   su    vdd   sg13_lv_pmos w=4u    l=0.13u          ; static gate, a few mV at 60 uA
+xnenu   vctrl en    su    vss   sg13_lv_nmos w=2u    l=0.13u          ; static gate, conducts at the window bottom
+xpend   vctrl enb   sd    vdd   sg13_lv_pmos w=4u    l=0.13u          ; static gate, conducts at the window top
+xnend   vctrl en    sd    vss   sg13_lv_nmos w=2u    l=0.13u          ; static gate, a few mV at 60 uA
+xpoffu  dummy en    pu    vdd   sg13_lv_pmos w=1u    l=0.13u          ; holds pu while the pump is off
+xnoffd  dummy enb   pn    vss   sg13_lv_nmos w=1u    l=0.13u          ; holds pn while the pump is off
 
 * ------------------------------------------------------------------------------
 * Replica buffer
@@ -68,7 +82,7 @@ xndnd   dummy dnb   pn    vss   sg13_lv_nmos w=6u    l=0.13u          ; matches 
 * Two follower stages with nmos and pmos inputs share the output, so the dummy
 * node follows vctrl over the whole window at 1.14 V, within a few tens of mV.
 
-xnta    ta    bn    vss   vss   sg13_lv_nmos w=3u    l=4u             ; half unit, 10 uA tail
+xnta    ta    ibias vss   vss   sg13_lv_nmos w=3u    l=4u             ; half unit, 10 uA tail
 xna1    a1    vctrl ta    vss   sg13_lv_nmos w=2u    l=0.5u           ; input pair, weak inversion
 xna2    dummy dummy ta    vss   sg13_lv_nmos w=2u    l=0.5u           ; input pair, weak inversion
 xpa1    a1    a1    vdd   vdd   sg13_lv_pmos w=2u    l=1u             ; mirror load

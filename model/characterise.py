@@ -1,0 +1,148 @@
+# ==============================================================================
+# characterise.py        Block simulations that feed the loop model
+# ==============================================================================
+
+import json
+import os
+from pathlib import Path
+
+import numpy as np
+
+from benches import deck, loop, measure, spicekit
+
+TABLE_FREF_MHZ = 400.0      # longest period, so the slowest band still pairs edges
+WAKE_FREF_MHZ  = 400.0
+T_EN           = 20e-9      # enable edge of the wake deck
+T_PUMP         = 120e-9     # pump enable edge of the wake deck
+PRECHARGE_V    = 0.010      # precharge done within 10 mV
+DELAY_SETTLED  = 0.02       # line and receiver started within 2% of their final delay
+PUMP_SETTLED   = 0.10       # pump started within 10% of its final current
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Start-up times from edge and level records
+# ------------------------------------------------------------------------------
+
+def first_settled_edge(launch, arrive, start, tolerance):
+    """Time after start of the first arrival whose delay stays within tolerance of the last."""
+    launch = np.asarray(launch, float)
+    arrive = np.asarray(arrive, float)
+    if launch.size == 0 or arrive.size == 0:
+        raise CharacteriseError("no edges to pair")
+    arrive = arrive[arrive > start]
+    pairs = []
+    for edge in arrive:
+        before = launch[launch < edge]
+        if before.size:
+            pairs.append((edge, edge - before[-1]))
+    if len(pairs) < 4:
+        raise CharacteriseError("fewer than four edges after the start")
+    times = np.array([p[0] for p in pairs])
+    delays = np.array([p[1] for p in pairs])
+    final = delays[-1]
+    bad = np.abs(delays - final) > tolerance * final
+    if bad[-1]:
+        raise CharacteriseError("the delay never settles")
+    if not bad.any():
+        return float(times[0] - start)
+    return float(times[np.nonzero(bad)[0][-1] + 1] - start)
+
+
+def settle_time(t, x, start, band):
+    """Time after start at which x enters its final value +- band for good."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    if t.size != x.size or t.size < 2 or not np.all(np.isfinite(x)):
+        raise CharacteriseError("garbled record")
+    after = t >= start
+    if not after.any():
+        raise CharacteriseError("the record ends before the start")
+    final = x[-1]
+    outside = after & (np.abs(x - final) > band)
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last == t.size - 1:
+        raise CharacteriseError("the record never settles")
+    return float(t[last + 1] - start)
+
+
+# ------------------------------------------------------------------------------
+# Simulations
+# ------------------------------------------------------------------------------
+
+def band_tables(corner, folder):
+    """Forward delay, receiver to receiver, against vctrl in every band."""
+    header, cells, vdd = loop.corner_setup(corner)
+    period = 1e-6 / TABLE_FREF_MHZ
+    points = np.round(np.linspace(0.30, vdd - 0.30, 7), 3)
+    delays = loop.open_loop(header, cells, vdd, period, Path(folder) / "bands", points)
+    bands = {}
+    for band, values in delays.items():
+        good = np.isfinite(values)
+        if np.sum(good) < 3:
+            raise CharacteriseError(f"band {band}: fewer than three clean points")
+        bands[str(band)] = {"vctrl": points[good].tolist(), "delay": values[good].tolist()}
+    return vdd, bands
+
+
+def pump_table(corner, folder):
+    """Up and dn current against vctrl, and the capacitance of the vctrl node."""
+    folder, log = deck.run_log("model_pump", corner, 500.0, Path(folder) / "pump")
+    found = spicekit.measures(log)
+    if "c_vctrl" not in found:
+        raise CharacteriseError("the pump deck printed no c_vctrl")
+    data = np.loadtxt(folder / "pump.txt", skiprows=1, ndmin=2)
+    if data.shape[1] != 3 or data.shape[0] < 10:
+        raise CharacteriseError("garbled pump sweep")
+    return {"vctrl": data[:, 0].tolist(), "i_up": np.abs(data[:, 1]).tolist(),
+            "i_dn": np.abs(data[:, 2]).tolist()}, found["c_vctrl"]
+
+
+def wake_times(corner, folder):
+    """Receiver start, line start from either rail, precharge and pump start."""
+    folder, _ = deck.run_log("model_wake", corner, WAKE_FREF_MHZ, Path(folder) / "wake")
+    names = ["ref", "rout", "rbuf", "lo_out", "hi_out", "vlo", "vhi", "ipump"]
+    w = spicekit.read_wrdata(folder / "wake.txt", names)
+    t = w["time"]
+    vdd = float(np.max(w["ref"]))
+    mid = vdd / 2
+    ref = measure.crossings(t, w["ref"], mid, "rise")
+    rout = measure.crossings(t, w["rout"], mid, "rise")
+    rbuf = measure.crossings(t, w["rbuf"], mid, "rise")
+    t_rx = first_settled_edge(ref, rout, T_EN, DELAY_SETTLED)
+    t_line = max(first_settled_edge(rbuf, measure.crossings(t, w[name], mid, "rise"),
+                                    T_EN, DELAY_SETTLED) for name in ("lo_out", "hi_out"))
+    t_prechg = max(settle_time(t, w[name], T_EN, PRECHARGE_V) for name in ("vlo", "vhi"))
+    final = abs(w["ipump"][-1])
+    t_pump = settle_time(t, np.abs(w["ipump"]), T_PUMP, PUMP_SETTLED * final)
+    return {"rx_s": t_rx, "line_s": t_line, "prechg_s": t_prechg, "pump_s": t_pump}
+
+
+def characterise(corner, folder):
+    """Every table of the model at one corner, saved as params.json in folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd, bands = band_tables(corner, folder)
+    pump, c_vctrl = pump_table(corner, folder)
+    params = {
+        "corner": corner,
+        "source": "schematic",
+        "vdd": vdd,
+        "bands": bands,
+        "pump": pump,
+        "c_vctrl": c_vctrl,
+        "wake": wake_times(corner, folder),
+    }
+    from model import noise
+    params["noise"] = noise.characterise(corner, folder)
+    (folder / "params.json").write_text(json.dumps(params, indent=1))
+    return params
+
+
+def corner_from_env(default="tt"):
+    return os.environ.get("SIGNOFF_CORNER", default)

@@ -1,0 +1,291 @@
+# ==============================================================================
+# dll_model.py           Phase-domain model of the deskew loop
+# ==============================================================================
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import noise
+
+ROOT = Path(__file__).resolve().parent.parent
+WINDOW_V      = 0.35        # vctrl window, this far inside each rail
+LOCK_WINDOW_S = 60e-12      # narrowest checker window the specification allows
+LOCKED_S      = 5e-12       # phase error that counts as settled
+FREQS_MHZ     = (400.0, 500.0, 600.0)
+SYNC_STAGES   = 2
+DIV           = 4
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waits of the logic, read from its source
+# ------------------------------------------------------------------------------
+
+def logic_waits(path=ROOT / "rtl" / "dll_ctrl.sv"):
+    """Parameter defaults of dll_ctrl, in clk_div cycles."""
+    text = Path(path).read_text()
+    waits = {}
+    for name in ("BIAS_WAIT", "EMPTY_WAIT", "PUMP_WAIT", "READ_WAIT"):
+        m = re.search(rf"parameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)", text)
+        if not m:
+            raise ModelError(f"dll_ctrl has no parameter {name}")
+        waits[name] = int(m.group(1))
+    m = re.search(r"TIMEOUT_RST\s*=\s*8'd(\d+)", text)
+    if not m:
+        raise ModelError("dll_ctrl has no TIMEOUT_RST")
+    waits["TIMEOUT"] = int(m.group(1)) * 8
+    return waits
+
+
+# ------------------------------------------------------------------------------
+# Block tables
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Loop:
+    vdd: float
+    bands: dict          # band -> (vctrl, delay), vctrl rising
+    pump_v: np.ndarray
+    i_up: np.ndarray
+    i_dn: np.ndarray
+    c_vctrl: float
+    wake: dict
+    noise_points: list
+
+    @classmethod
+    def from_params(cls, p):
+        bands = {}
+        for key, curve in p["bands"].items():
+            v = np.asarray(curve["vctrl"], float)
+            d = np.asarray(curve["delay"], float)
+            if v.size < 3 or v.size != d.size or np.any(np.diff(v) <= 0) or np.any(d <= 0):
+                raise ModelError(f"band {key}: bad delay table")
+            if np.any(np.diff(d) >= 0):
+                raise ModelError(f"band {key}: delay does not fall with vctrl")
+            bands[int(key)] = (v, d)
+        if sorted(bands) != [0, 1, 2, 3]:
+            raise ModelError("the model needs bands 0 to 3")
+        pump = p["pump"]
+        c = float(p["c_vctrl"])
+        if not c > 0:
+            raise ModelError("the vctrl capacitance must be positive")
+        return cls(float(p["vdd"]), bands, np.asarray(pump["vctrl"], float),
+                   np.asarray(pump["i_up"], float), np.asarray(pump["i_dn"], float),
+                   c, dict(p["wake"]), list(p.get("noise", {}).get("points", [])))
+
+    @property
+    def window(self):
+        return WINDOW_V, self.vdd - WINDOW_V
+
+    def delay(self, band, v):
+        """Forward delay, 1/D interpolated in vctrl and held at the table's ends."""
+        vv, dd = self.bands[band]
+        return 1.0 / np.interp(v, vv, 1.0 / dd)
+
+    def gain(self, band, v, dv=0.005):
+        """Delay gain |dD/dvctrl| in s/V."""
+        return abs(self.delay(band, v + dv) - self.delay(band, v - dv)) / (2 * dv)
+
+    def pump(self, v):
+        return float(np.interp(v, self.pump_v, self.i_up)), float(np.interp(v, self.pump_v, self.i_dn))
+
+    def lock_point(self, band, period):
+        """vctrl at which the band's delay is one period, None outside the window."""
+        low, high = self.window
+        vv = np.linspace(low, high, 241)
+        dd = self.delay(band, vv)
+        if not dd[-1] <= period <= dd[0]:
+            return None
+        return float(np.interp(period, dd[::-1], vv[::-1]))
+
+
+# ------------------------------------------------------------------------------
+# Loop dynamics
+# ------------------------------------------------------------------------------
+
+def cycle_gain(loop, band, v):
+    """Fraction of the phase error corrected in one reference cycle."""
+    i_up, i_dn = loop.pump(v)
+    return loop.gain(band, v) * 0.5 * (i_up + i_dn) / loop.c_vctrl
+
+
+def bandwidth_hz(gain, fref):
+    """-3 dB bandwidth of the sampled first-order loop."""
+    if not 0 < gain < 1:
+        raise ModelError(f"cycle gain {gain:.3g} outside (0, 1)")
+    return -math.log(1 - gain) * fref / (2 * math.pi)
+
+
+def bandwidths(loop, freqs_mhz=None):
+    """Bandwidth at every band's lock point over the range."""
+    freqs_mhz = freqs_mhz if freqs_mhz is not None else np.arange(400.0, 600.1, 10.0)
+    found = []
+    for f in freqs_mhz:
+        period = 1e-6 / f
+        for band in range(4):
+            v = loop.lock_point(band, period)
+            if v is not None:
+                found.append((band, f, v, bandwidth_hz(cycle_gain(loop, band, v), f * 1e6)))
+    if not found:
+        raise ModelError("no band locks anywhere in the range")
+    return found
+
+
+def settle(loop, band, v0, period, cycles):
+    """Cycle-by-cycle acquisition from v0: errors and vctrl, None where a slip occurs."""
+    v = v0
+    errors = []
+    for _ in range(cycles):
+        d = loop.delay(band, v)
+        if d > 2 * period:
+            return errors, v, True
+        e = d - period
+        i_up, i_dn = loop.pump(v)
+        v += (i_up if e > 0 else i_dn) * e / loop.c_vctrl
+        v = min(max(v, 0.0), loop.vdd)
+        errors.append(e)
+    return errors, v, False
+
+
+def cycles_to_pass(errors):
+    """First cycle from which the error stays inside the lock window."""
+    errors = np.asarray(errors)
+    outside = np.abs(errors) > LOCK_WINDOW_S
+    if outside.size == 0 or outside[-1]:
+        return None
+    return int(np.nonzero(outside)[0][-1] + 1) if outside.any() else 0
+
+
+def search(loop, period):
+    """Band kept by the search, whether it started from the window top, and tests made."""
+    v_mid = loop.vdd / 2
+    tests = 0
+    for band in range(4):
+        tests += 1
+        if loop.delay(band, v_mid) < period:
+            if band == 3:
+                return 3, False, tests
+            continue
+        if band > 0:
+            return band, False, tests
+        tests += 1
+        if loop.delay(0, loop.window[1]) < period:
+            return 0, True, tests
+        return None, False, tests
+    return 3, False, tests
+
+
+def acquire(loop, band, v0, period, waits):
+    """Cycles from arming to the lock flag, or None if the timeout passes first."""
+    limit = waits["TIMEOUT"] * DIV
+    errors, _, slipped = settle(loop, band, v0, period, limit)
+    if slipped:
+        return None
+    n = cycles_to_pass(errors)
+    if n is None:
+        return None
+    # two clk_div samples through the synchroniser
+    n += (SYNC_STAGES + 2) * DIV
+    return n if n <= limit else None
+
+
+def cold_lock_s(loop, fref, waits):
+    period = 1.0 / fref
+    band, from_top, tests = search(loop, period)
+    if band is None:
+        return None, None
+    clk = DIV * period
+    start = (SYNC_STAGES + waits["BIAS_WAIT"]) * clk
+    searching = tests * (waits["EMPTY_WAIT"] + waits["READ_WAIT"]) * clk
+    v0 = loop.window[1] if from_top else loop.vdd / 2
+    n = acquire(loop, band, v0, period, waits)
+    if n is None:
+        return None, band
+    return start + searching + (waits["EMPTY_WAIT"] + 1) * clk + n * period, band
+
+
+def relock_s(loop, fref, band, waits):
+    """Standby to lock flag with the held band."""
+    period = 1.0 / fref
+    clk = DIV * period
+    wake = loop.wake
+    bias_wait = waits["BIAS_WAIT"] * clk
+    pump_wait = waits["PUMP_WAIT"] * clk
+    # a start slower than the logic's wait delays the first correction by the excess
+    late = max(0.0, wake["line_s"] - bias_wait, wake["prechg_s"] - bias_wait,
+               wake["pump_s"] - pump_wait)
+    n = acquire(loop, band, loop.vdd / 2, period, waits)
+    if n is None:
+        return None
+    return wake["rx_s"] + SYNC_STAGES * clk + bias_wait + clk + late + n * period
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def random_jitter_s(loop, fref=500e6):
+    """Added rms jitter at fref, an estimate from .noise of the line bias."""
+    if not loop.noise_points:
+        raise ModelError("no noise spectra in the tables")
+    period = 1.0 / fref
+    worst = None
+    for band in range(4):
+        v = loop.lock_point(band, period)
+        if v is None:
+            continue
+        bw = bandwidth_hz(cycle_gain(loop, band, v), fref)
+        # the bias point nearest the lock point
+        vs = np.asarray([p["vctrl"] for p in loop.noise_points])
+        point = loop.noise_points[int(np.argmin(np.abs(vs - v)))]
+        corr, white = noise.line_jitter(point, period, bw)
+        total = math.hypot(corr, white)
+        if worst is None or total > worst[0]:
+            worst = (total, corr, white, band)
+    if worst is None:
+        raise ModelError("no band locks at the jitter frequency")
+    return worst
+
+
+def figures(params):
+    """Every model figure at one corner."""
+    loop = Loop.from_params(params)
+    waits = logic_waits()
+    out = {}
+
+    found = bandwidths(loop)
+    out["bw_min_mhz"] = min(item[3] for item in found) / 1e6
+    out["bw_max_mhz"] = max(item[3] for item in found) / 1e6
+    out["cycle_gain_max"] = max(cycle_gain(loop, b, v) for b, _, v, _ in found)
+
+    locks = 1
+    cold, relock = [], []
+    for f in np.arange(400.0, 600.1, 5.0):
+        t, band = cold_lock_s(loop, f * 1e6, waits)
+        if t is None:
+            locks = 0
+            continue
+        if f in FREQS_MHZ:
+            cold.append(t)
+            r = relock_s(loop, f * 1e6, band, waits)
+            if r is None:
+                locks = 0
+            else:
+                relock.append(r)
+    out["locks"] = locks
+    out["cold_lock_ns"] = max(cold) * 1e9 if cold else float("nan")
+    out["relock_ns"] = max(relock) * 1e9 if relock else float("nan")
+
+    total, corr, white, band = random_jitter_s(loop)
+    out["rj_ps"] = total * 1e12
+    out["rj_bias_ps"] = corr * 1e12
+    out["rj_stage_ps"] = white * 1e12
+    out["rj_band"] = band
+    return out

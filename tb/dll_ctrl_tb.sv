@@ -1,0 +1,235 @@
+// =============================================================================
+// dll_ctrl_tb.sv         Self-checking bench of dll_ctrl around the loop model
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module dll_ctrl_tb;
+
+    logic       rst_n;
+    logic       standby;
+    logic       clk_div;
+    logic       pass, lead_ok, lag_ok, early, slip;
+    logic [1:0] band;
+    logic       preset, prechg, top, arm, cp_en, line_en, rx_en, spine_en, chk_en;
+    logic       lock, cal_fail;
+    logic [1:0] cfg_addr;
+    logic [7:0] cfg_wdata;
+    logic       cfg_we;
+    logic [7:0] cfg_rdata;
+
+    dll_ctrl dut (.*);
+
+    loop_model analog (
+        .band, .preset, .prechg, .top, .arm, .cp_en, .line_en, .rx_en, .spine_en,
+        .chk_en, .standby, .clk_div, .pass, .lead_ok, .lag_ok, .early, .slip
+    );
+
+    // -------------------------------------------------------------------------
+    // Bookkeeping
+    // -------------------------------------------------------------------------
+
+    int  cases    = 0;
+    int  failures = 0;
+    int  unknown  = 0;
+    string name;
+
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            failures++;
+            $display("FAIL %s: %s (t = %0.1f ns, vctrl %0.3f, delay %0.3f ns, period %0.3f ns)",
+                     name, what, $realtime, analog.vctrl, analog.delay_ns, analog.period_ns);
+        end
+    endtask
+
+    // every output is sampled on every clk_div edge once reset has been released
+    logic outputs_known;
+    assign outputs_known = !$isunknown({band, preset, prechg, top, arm, cp_en, line_en, rx_en,
+                                        spine_en, chk_en, lock, cal_fail, cfg_rdata});
+    always @(posedge clk_div or negedge clk_div)
+        if (rst_n && !outputs_known) begin
+            unknown++;
+            if (unknown < 5) $display("unknown output at %0.1f ns", $realtime);
+        end
+
+    // -------------------------------------------------------------------------
+    // Steps
+    // -------------------------------------------------------------------------
+
+    task automatic start(input string case_name, input int corner, input real fref_mhz);
+        name = case_name;
+        cases++;
+        analog.corner    = corner;
+        analog.period_ns = 1000.0 / fref_mhz;
+        analog.pause     = 0;
+        standby   = 1'b0;
+        cfg_we    = 1'b0;
+        cfg_addr  = 2'd2;
+        cfg_wdata = 8'd0;
+        rst_n     = 1'b0;
+        #(5 * analog.period_ns);
+        // reset must give known outputs while the clock runs
+        check(!$isunknown({band, preset, arm, cp_en, lock, cal_fail}), "unknown output in reset");
+        rst_n = 1'b1;
+    endtask
+
+    task automatic wait_lock(input real limit_ns);
+        real t0;
+        t0 = $realtime;
+        while (!lock && !cal_fail && $realtime - t0 < limit_ns) #(analog.period_ns);
+    endtask
+
+    task automatic expect_locked(input real limit_ns);
+        wait_lock(limit_ns);
+        check(lock === 1'b1, "no lock");
+        check(cal_fail === 1'b0, "cal_fail set");
+        // let the loop settle, then it must sit at one period, not two
+        #(200 * analog.period_ns);
+        check(lock === 1'b1, "lock dropped");
+        check(analog.delay_ns > 0.9 * analog.period_ns && analog.delay_ns < 1.1 * analog.period_ns,
+              "delay not one period");
+    endtask
+
+    task automatic write_reg(input logic [1:0] addr, input logic [7:0] data);
+        @(negedge clk_div);
+        cfg_addr  = addr;
+        cfg_wdata = data;
+        cfg_we    = 1'b1;
+        @(negedge clk_div);
+        cfg_we    = 1'b0;
+        cfg_addr  = 2'd2;
+    endtask
+
+    task automatic read_reg(input logic [1:0] addr, output logic [7:0] data);
+        @(negedge clk_div);
+        cfg_addr = addr;
+        #1;
+        data = cfg_rdata;
+        cfg_addr = 2'd2;
+    endtask
+
+    task automatic enter_standby();
+        standby = 1'b1;
+        #(40 * analog.period_ns);
+        check(lock === 1'b0, "lock held in standby");
+        check(cp_en === 1'b0 && rx_en === 1'b0 && line_en === 1'b0, "enables on in standby");
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Cases
+    // -------------------------------------------------------------------------
+
+    logic [7:0] data;
+    logic [1:0] held;
+
+    initial begin
+        rst_n = 1'b0;
+        standby = 1'b0;
+        cfg_we = 1'b0;
+        cfg_addr = 2'd2;
+        cfg_wdata = 8'd0;
+
+        // cold lock over the range at typical
+        start("cold_400", 0, 400.0);
+        expect_locked(3000.0);
+        start("cold_500", 0, 500.0);
+        expect_locked(3000.0);
+        start("cold_600", 0, 600.0);
+        expect_locked(3000.0);
+
+        // a reference above band 0 and one below band 3
+        start("above_band_0", 0, 1000.0);
+        wait_lock(5000.0);
+        check(cal_fail === 1'b1, "cal_fail not set above band 0");
+        check(lock === 1'b0, "lock set above band 0");
+        start("below_band_3", 0, 250.0);
+        wait_lock(20000.0);
+        check(cal_fail === 1'b1, "cal_fail not set below band 3");
+        check(lock === 1'b0, "lock set below band 3");
+
+        // fast corner at 400 MHz, every band early at v_mid
+        start("fast_400_band_3", 1, 400.0);
+        expect_locked(3000.0);
+        check(band == 2'd3, "band 3 not kept");
+
+        // loss of lock: vctrl kicked far off, lock must drop and come back
+        start("loss_and_relock", 0, 500.0);
+        expect_locked(3000.0);
+        analog.vctrl = analog.vctrl - 0.15;
+        #(100 * analog.period_ns);
+        read_reg(2'd2, data);
+        check(data[2] === 1'b1, "sticky loss of lock not set");
+        expect_locked(3000.0);
+        write_reg(2'd0, 8'h02);
+        read_reg(2'd2, data);
+        check(data[2] === 1'b0, "sticky loss of lock not cleared");
+
+        // reference pause of 25 periods
+        start("pause_25", 0, 500.0);
+        expect_locked(3000.0);
+        analog.pause = 25;
+        #(30 * analog.period_ns);
+        expect_locked(3000.0);
+
+        // standby and wake with the held band
+        start("standby_wake", 0, 500.0);
+        expect_locked(3000.0);
+        held = band;
+        enter_standby();
+        check(band === held, "band not held in standby");
+        standby = 1'b0;
+        expect_locked(1000.0);
+        check(band === held, "band changed on wake");
+
+        // wake after the reference moved from 400 to 600 MHz
+        start("wake_400_to_600", 0, 400.0);
+        expect_locked(3000.0);
+        enter_standby();
+        analog.period_ns = 1000.0 / 600.0;
+        standby = 1'b0;
+        expect_locked(5000.0);
+
+        // register port
+        start("registers", 0, 500.0);
+        #(20 * analog.period_ns);
+        read_reg(2'd3, data);
+        check(data === 8'd16, "timeout reset value");
+        write_reg(2'd3, 8'h5a);
+        read_reg(2'd3, data);
+        check(data === 8'h5a, "timeout write and read");
+        read_reg(2'd0, data);
+        check(data === 8'd0, "control reset value");
+        write_reg(2'd0, 8'hfd);
+        read_reg(2'd0, data);
+        check(data === 8'h01, "control reserved bits read 0");
+        write_reg(2'd0, 8'h00);
+        expect_locked(3000.0);
+        read_reg(2'd2, data);
+        check(data[0] === 1'b1 && data[6:4] === 3'd3, "status lock and state");
+        read_reg(2'd1, data);
+        check(data[1:0] === band, "band read back");
+
+        // forced band, written while the sequencer waits for the bias
+        start("band_forced", 0, 500.0);
+        write_reg(2'd1, 8'd1);
+        write_reg(2'd0, 8'd1);
+        expect_locked(3000.0);
+        check(band === 2'd1, "forced band not used");
+
+        $display("cases = %0d", cases);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown);
+        $finish;
+    end
+
+    // a hang is a failure
+    initial begin
+        #2000000;
+        $display("FAIL timeout of the whole bench");
+        $display("cases = %0d", cases);
+        $display("failures = %0d", failures + 1);
+        $display("unknown_outputs = %0d", unknown);
+        $finish;
+    end
+
+endmodule

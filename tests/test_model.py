@@ -1,0 +1,221 @@
+# ==============================================================================
+# test_model.py          Phase-domain model against hand-worked answers
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from model import characterise, dll_model, noise
+
+VDD = 1.2
+C = 1.6e-12
+ICP = 40e-6
+
+
+def params(offset=0.3e9, pump_up=ICP, pump_dn=ICP):
+    """Bands with 1/D = (offset + 1 GHz/V x vctrl) / 1.2^band, a flat pump."""
+    v = np.linspace(0.30, 0.90, 7)
+    bands = {str(b): {"vctrl": v.tolist(), "delay": (1.2 ** b / (offset + 1e9 * v)).tolist()}
+             for b in range(4)}
+    pv = np.linspace(0.2, 1.0, 9)
+    return {
+        "vdd": VDD,
+        "bands": bands,
+        "pump": {"vctrl": pv.tolist(), "i_up": [pump_up] * 9, "i_dn": [pump_dn] * 9},
+        "c_vctrl": C,
+        "wake": {"rx_s": 10e-9, "line_s": 25e-9, "prechg_s": 25e-9, "pump_s": 1e-9},
+        "noise": {"points": []},
+    }
+
+
+# ------------------------------------------------------------------------------
+# Loop dynamics
+# ------------------------------------------------------------------------------
+
+def test_bandwidth_known():
+    assert dll_model.bandwidth_hz(0.05, 500e6) == pytest.approx(
+        -math.log(0.95) * 500e6 / (2 * math.pi), rel=1e-12)
+    assert dll_model.bandwidth_hz(0.05, 500e6) == pytest.approx(4.082e6, rel=1e-3)
+
+
+def test_bandwidth_rejects_unstable_gain():
+    for gain in (0.0, 1.0, 1.5, -0.1):
+        with pytest.raises(dll_model.ModelError):
+            dll_model.bandwidth_hz(gain, 500e6)
+
+
+def test_lock_point_and_gain_known():
+    loop = dll_model.Loop.from_params(params())
+    # band 0 reaches 1/D = 0.9 GHz at 0.6 V
+    assert loop.lock_point(0, 1 / 0.9e9) == pytest.approx(0.6, abs=2e-3)
+    # band 1 is 1.2 times slower: 1/D = 0.9 GHz needs 1.08e9 - 0.3e9 = 0.78 V
+    assert loop.lock_point(1, 1 / 0.9e9) == pytest.approx(0.78, abs=2e-3)
+    # |dD/dv| = 1e9 / (0.9e9)^2 at 0.6 V in band 0
+    assert loop.gain(0, 0.6) == pytest.approx(1e9 / 0.9e9 ** 2, rel=1e-3)
+    assert dll_model.cycle_gain(loop, 0, 0.6) == pytest.approx(1e9 / 0.9e9 ** 2 * ICP / C, rel=1e-3)
+
+
+def test_lock_point_outside_window_is_none():
+    loop = dll_model.Loop.from_params(params())
+    # band 0 at the window top 0.85 V gives 1/D = 1.15 GHz
+    assert loop.lock_point(0, 1 / 1.3e9) is None
+    assert loop.lock_point(3, 1 / 0.2e9) is None
+
+
+def test_settle_converges_from_either_side():
+    loop = dll_model.Loop.from_params(params())
+    period = 1 / 0.9e9
+    for v0 in (0.45, 0.80):
+        errors, v, slipped = dll_model.settle(loop, 0, v0, period, 400)
+        assert not slipped
+        assert abs(errors[-1]) < 1e-13
+        assert v == pytest.approx(0.6, abs=3e-3)
+    # a late start raises vctrl, an early start lowers it
+    late, _, _ = dll_model.settle(loop, 0, 0.45, period, 1)
+    early, _, _ = dll_model.settle(loop, 0, 0.80, period, 1)
+    assert late[0] > 0 > early[0]
+
+
+def test_settle_reports_a_slip_past_two_periods():
+    loop = dll_model.Loop.from_params(params())
+    # band 3 at 0.3 V is 1.728 / 0.6 GHz = 2.88 ns, over two periods of 1.25 ns
+    _, _, slipped = dll_model.settle(loop, 3, 0.30, 1.25e-9, 10)
+    assert slipped
+
+
+def test_search_cases():
+    loop = dll_model.Loop.from_params(params())
+    # v_mid 0.6 V: band delays 1.11, 1.33, 1.60, 1.92 ns
+    assert dll_model.search(loop, 1.2e-9)[0] == 1
+    assert dll_model.search(loop, 1.5e-9)[0] == 2
+    # every band early at v_mid keeps band 3
+    assert dll_model.search(loop, 2.5e-9)[0] == 3
+    # band 0 late at v_mid but early at the top starts from the top
+    band, from_top, _ = dll_model.search(loop, 1.0e-9)
+    assert (band, from_top) == (0, True)
+    # band 0 late at the top as well fails
+    assert dll_model.search(loop, 0.8e-9)[0] is None
+
+
+def test_figures_of_a_synthetic_loop():
+    p = params()
+    p["noise"]["points"] = [flat_point(v, 20e-6, 2e-12) for v in (0.4, 0.6, 0.8)]
+    f = dll_model.figures(p)
+    assert f["bw_min_mhz"] < f["bw_max_mhz"]
+    assert f["locks"] in (0, 1)
+    assert f["rj_ps"] > 0
+
+
+def test_garbled_tables_fail():
+    p = params()
+    del p["bands"]["2"]
+    with pytest.raises(dll_model.ModelError):
+        dll_model.Loop.from_params(p)
+    p = params()
+    p["bands"]["1"]["delay"] = p["bands"]["1"]["delay"][::-1]
+    with pytest.raises(dll_model.ModelError):
+        dll_model.Loop.from_params(p)
+    p = params()
+    p["c_vctrl"] = -1e-12
+    with pytest.raises(dll_model.ModelError):
+        dll_model.Loop.from_params(p)
+
+
+def test_logic_waits_read_from_the_source(tmp_path):
+    waits = dll_model.logic_waits()
+    assert waits["BIAS_WAIT"] > 0 and waits["TIMEOUT"] % 8 == 0
+    bad = tmp_path / "ctrl.sv"
+    bad.write_text("module dll_ctrl; endmodule\n")
+    with pytest.raises(dll_model.ModelError):
+        dll_model.logic_waits(bad)
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def flat_point(v, current, amps_per_rthz):
+    freq = np.geomspace(1e3, 1e10, 141)
+    return {"vctrl": v, "i_bias": current, "freq": freq.tolist(),
+            "i_noise": [amps_per_rthz] * freq.size}
+
+
+def test_integral_of_flat_and_one_over_f():
+    freq = np.geomspace(1e3, 1e10, 141)
+    assert noise.integrate_log(freq, np.full(freq.size, 2.0), 1e4, 2.5e8) == pytest.approx(
+        2.0 * (2.5e8 - 1e4), rel=1e-3)
+    assert noise.integrate_log(freq, 1.0 / freq, 1e4, 1e8) == pytest.approx(
+        math.log(1e4), rel=1e-3)
+
+
+def test_integral_limits_outside_fail():
+    freq = np.geomspace(1e3, 1e6, 10)
+    with pytest.raises(noise.NoiseError):
+        noise.integrate_log(freq, np.ones(10), 1e4, 1e7)
+
+
+def test_white_line_jitter_known():
+    point = flat_point(0.6, 20e-6, 2e-12)
+    corr, white = noise.line_jitter(point, 2e-9, 4e6)
+    assert corr == pytest.approx(0.0, abs=1e-18)
+    expected = math.sqrt((2e-12) ** 2 * 2e-9 / (2 * noise.STARVE_RATIO * (20e-6) ** 2))
+    assert white == pytest.approx(expected, rel=1e-9)
+    # twice the current, half the relative noise charge: jitter falls by 2
+    _, half = noise.line_jitter(flat_point(0.6, 40e-6, 2e-12), 2e-9, 4e6)
+    assert half == pytest.approx(white / 2, rel=1e-9)
+
+
+def test_correlated_jitter_is_high_passed():
+    freq = np.geomspace(1e3, 1e10, 141)
+    psd = np.where(freq < 1e9, 1e-11, 1e-12)
+    point = {"vctrl": 0.6, "i_bias": 20e-6, "freq": freq.tolist(), "i_noise": psd.tolist()}
+    wide, _ = noise.line_jitter(point, 2e-9, 1e6)
+    narrow, _ = noise.line_jitter(point, 2e-9, 20e6)
+    assert narrow < wide
+
+
+def test_garbled_spectrum_file(tmp_path):
+    path = tmp_path / "bias_noise.txt"
+    path.write_text(" frequency onoise_spectrum\n1e3 1e-6\n1e4 nope\n")
+    with pytest.raises(ValueError):
+        noise.read_blocks(path)
+    points = tmp_path / "points.txt"
+    points.write_text("point 0.4\ni_bias = 1e-5\npoint 0.6\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_points(points)
+
+
+# ------------------------------------------------------------------------------
+# Start-up times
+# ------------------------------------------------------------------------------
+
+def test_first_settled_edge_known():
+    launch = np.arange(20) * 2.5e-9
+    delay = np.where(launch < 20e-9, 1.5e-9, 1.0e-9)
+    arrive = launch + delay
+    # the first arrival at 1.0 ns delay is launched at 20 ns
+    assert characterise.first_settled_edge(launch, arrive, 5e-9, 0.02) == pytest.approx(16e-9)
+
+
+def test_first_settled_edge_never_settled_fails():
+    launch = np.arange(10) * 2.5e-9
+    arrive = launch + 1e-9 + np.arange(10) * 0.1e-9
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.first_settled_edge(launch, arrive[:3], 0.0, 0.02)
+
+
+def test_settle_time_known_and_signs():
+    t = np.linspace(0, 100e-9, 1001)
+    for start_level in (0.0, 1.2):
+        x = 0.6 + (start_level - 0.6) * np.exp(-np.maximum(t - 20e-9, 0) / 5e-9)
+        expected = 5e-9 * math.log(0.6 / 0.01)
+        assert characterise.settle_time(t, x, 20e-9, 0.01) == pytest.approx(expected, abs=0.2e-9)
+
+
+def test_settle_time_garbled_fails():
+    t = np.linspace(0, 1e-9, 11)
+    x = np.full(11, np.nan)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.settle_time(t, x, 0.0, 0.01)
