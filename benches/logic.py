@@ -36,7 +36,7 @@ def parse(text):
 
 
 def run(folder):
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:

@@ -165,6 +165,11 @@ xspine   near far vss  dll_spine
 """
 
 
+def open_order(points):
+    """(band, vctrl) of each open-loop point, serpentine so vctrl moves one step at a time."""
+    return [(band, v) for band in range(4) for v in (points if band % 2 else points[::-1])]
+
+
 def open_loop(header, cells, vdd, period, folder, points):
     """Forward delay against vctrl in every band, from one transient.
 
@@ -174,7 +179,7 @@ def open_loop(header, cells, vdd, period, folder, points):
     """
     empty, settle = OPEN_EMPTY, OPEN_SETTLE
     cycles_each = empty + settle
-    order = [(band, v) for band in range(4) for v in points]
+    order = open_order(points)
     arm, b0, b1 = [], [], []
     vpoints = [f"0 {points[0]:.4f}"]
     for i, (band, v) in enumerate(order):
@@ -214,7 +219,7 @@ def open_loop(header, cells, vdd, period, folder, points):
     rref = measure.crossings(t, w["rref"], mid, "rise")
     linein = measure.crossings(t, w["linein"], mid, "rise")
     rfb = measure.crossings(t, w["rfb"], mid, "rise")
-    table = {band: [] for band in range(4)}
+    table = {band: {} for band in range(4)}
     for i, (band, v) in enumerate(order):
         t_on = period * (0.6 + cycles_each * i + empty)
         t_end = t_on + period * settle
@@ -228,8 +233,8 @@ def open_loop(header, cells, vdd, period, folder, points):
             d = arrive[: keep + 1] - np.asarray(pads)
             if np.all(d > 0) and abs(d[keep] - d[keep - 1]) < 0.02 * d[keep]:
                 delay = d[keep]
-        table[band].append(delay)
-    return {band: np.asarray(values) for band, values in table.items()}
+        table[band][v] = delay
+    return {band: np.asarray([values[v] for v in points]) for band, values in table.items()}
 
 
 def refine(points, delays, step=0.005):

@@ -120,7 +120,20 @@ def wake_times(corner, folder):
     t_prechg = max(settle_time(t, w[name], T_EN, PRECHARGE_V) for name in ("vlo", "vhi"))
     final = abs(w["ipump"][-1])
     t_pump = settle_time(t, np.abs(w["ipump"]), T_PUMP, PUMP_SETTLED * final)
-    return {"rx_s": t_rx, "line_s": t_line, "prechg_s": t_prechg, "pump_s": t_pump}
+    return {"rx_s": t_rx, "line_s": t_line, "prechg_s": t_prechg, "pump_s": t_pump,
+            "line_mid_s": last_delay(rbuf, measure.crossings(t, w["lo_out"], mid, "rise"))}
+
+
+def last_delay(launch, arrive):
+    """Delay of the last arrival from the launch just before it."""
+    launch = np.asarray(launch, float)
+    arrive = np.asarray(arrive, float)
+    if arrive.size == 0:
+        raise CharacteriseError("no arrival")
+    before = launch[launch < arrive[-1]]
+    if before.size == 0:
+        raise CharacteriseError("the last arrival has no launch before it")
+    return float(arrive[-1] - before[-1])
 
 
 def characterise(corner, folder):

@@ -231,6 +231,22 @@ def relock_s(loop, fref, band, waits):
 # Figures
 # ------------------------------------------------------------------------------
 
+def line_delay(loop, period):
+    """The line's share of one period: the forward delay less the fixed path.
+
+    The fixed path is band 0's forward delay at v_mid less the line's own
+    delay there, from the wake deck. Without that figure the whole period is
+    taken, which overstates the line's jitter.
+    """
+    own = loop.wake.get("line_mid_s")
+    if own is None:
+        return period
+    fixed = float(loop.delay(0, loop.vdd / 2)) - own
+    if not 0 < fixed < period:
+        raise ModelError(f"fixed path of {fixed * 1e12:.0f} ps outside one period")
+    return period - fixed
+
+
 def random_jitter_s(loop, fref=500e6):
     """Added rms jitter at fref, an estimate from .noise of the line bias."""
     if not loop.noise_points:
@@ -245,7 +261,7 @@ def random_jitter_s(loop, fref=500e6):
         # the bias point nearest the lock point
         vs = np.asarray([p["vctrl"] for p in loop.noise_points])
         point = loop.noise_points[int(np.argmin(np.abs(vs - v)))]
-        corr, white = noise.line_jitter(point, period, bw)
+        corr, white = noise.line_jitter(point, line_delay(loop, period), bw)
         total = math.hypot(corr, white)
         if worst is None or total > worst[0]:
             worst = (total, corr, white, band)

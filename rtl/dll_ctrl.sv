@@ -9,7 +9,7 @@ module dll_ctrl #(
     parameter int unsigned BIAS_WAIT   = 6,   // bias and precharge, 40 ns
     parameter int unsigned EMPTY_WAIT  = 6,   // disarmed line empty and vctrl precharged
     parameter int unsigned PUMP_WAIT   = 3,   // pump settled after cp_en, 20 ns
-    parameter int unsigned READ_WAIT   = 3,   // first comparison through the synchroniser
+    parameter int unsigned READ_WAIT   = 5,   // arm register, first comparison, synchroniser
     parameter logic [7:0]  TIMEOUT_RST = 8'd16
 ) (
     input  logic       clk_div,

@@ -170,6 +170,8 @@ module dll_ctrl_tb;
         analog.pause = 25;
         #(30 * analog.period_ns);
         expect_locked(3000.0);
+        read_reg(2'd2, data);
+        check(data[2] === 1'b1, "the pause left no loss of lock");
 
         // standby and wake with the held band
         start("standby_wake", 0, 500.0);
@@ -209,8 +211,10 @@ module dll_ctrl_tb;
         read_reg(2'd1, data);
         check(data[1:0] === band, "band read back");
 
-        // forced band, written while the sequencer waits for the bias
+        // forced band, written after the reset synchroniser and before the bias wait ends
         start("band_forced", 0, 500.0);
+        @(negedge clk_div);
+        @(negedge clk_div);
         write_reg(2'd1, 8'd1);
         write_reg(2'd0, 8'd1);
         expect_locked(3000.0);

@@ -421,7 +421,7 @@ def open_delay(band, vctrl):
 def open_waves(delay=open_delay, point=None, thin=None, stop=None):
     """Receiver and line edges of the open-loop schedule, thinned at one point."""
     empty, settle = loop.OPEN_EMPTY, loop.OPEN_SETTLE
-    order = [(band, v) for band in range(4) for v in POINTS]
+    order = loop.open_order(POINTS)
     stop = stop or PERIOD * (0.6 + (empty + settle) * len(order))
     time = np.arange(0, stop + OPEN_DT / 2, OPEN_DT)
     rref = PERIOD / 4 + PERIOD * np.arange(int(stop / PERIOD)) + RX_DELAY

@@ -1,18 +1,18 @@
 # ==============================================================================
-# test_range_post.py     Range figures from a known delay table
+# test_range_figures.py  Range figures from a known delay table
 # ==============================================================================
 
 import numpy as np
 import pytest
 
-from benches import range_post
+from benches import range_figures
 
 VDD = 1.2
 
 
 def table(scale=1.0):
     """1/D linear in vctrl: 1/D = a_band + 1 GHz/V x vctrl, bands 1.2x apart."""
-    v = range_post.vctrl_points(VDD)
+    v = range_figures.vctrl_points(VDD)
     rows = []
     for band in range(4):
         inverse = (0.3e9 + 1.0e9 * v) / 1.2 ** band
@@ -20,18 +20,14 @@ def table(scale=1.0):
     return np.array(rows)
 
 
-def log_text(delays):
-    return "\n".join(f"d{b}{p} = {delays[b, p]:.9e}" for b in range(4) for p in range(7))
-
-
 def test_known_table():
     delays = table()
-    f = range_post.figures(range_post.read_delays(log_text(delays)), VDD)
+    f = range_figures.figures(delays, VDD)
     # band 0 at the window top 0.85 V: 1/D = 1.15 GHz
     assert f["fmax_mhz"] == pytest.approx(1150.0, rel=1e-6)
     # band 3 at the window bottom 0.35 V: 1/D = 0.65 GHz / 1.728
     assert f["fmin_mhz"] == pytest.approx(650.0 / 1.728, rel=1e-6)
-    # 600 MHz in band 0 needs 0.30 V, 550 mV below the top
+    # 600 MHz in band 0 needs 0.30 V, 550 mV below the top, outside the window
     assert f["margin_top_mv"] == pytest.approx(550.0, rel=1e-6)
     # 400 MHz in band 3 needs 1/D = 0.4 GHz x 1.728
     assert f["margin_bottom_mv"] == pytest.approx((0.4 * 1.728 - 0.3) * 1e3 - 350.0, rel=1e-6)
@@ -41,7 +37,7 @@ def test_known_table():
 
 def test_overlap_known():
     delays = table()
-    f = range_post.figures(delays, VDD)
+    f = range_figures.figures(delays, VDD)
     # band n spans 1/0.65 to 1/1.15 ns, band n+1 the same times 1.2
     d_slow, d_fast = 1 / 0.65, 1 / 1.15
     shared = d_slow - 1.2 * d_fast
@@ -52,38 +48,44 @@ def test_overlap_picks_the_worst_pair_in_either_order():
     for worst in (0, 2):
         delays = table()
         delays[worst + 1] *= 1.1
-        f = range_post.figures(delays, VDD)
-        low, high = 1, 5
+        f = range_figures.figures(delays, VDD)
+        low, high = 0, 6
         span = min(delays[worst, low] - delays[worst, high],
                    delays[worst + 1, low] - delays[worst + 1, high])
         expected = 100 * (delays[worst, low] - delays[worst + 1, high]) / span
         assert f["overlap_pct"] == pytest.approx(expected, rel=1e-9)
-        assert f["overlap_pct"] < range_post.figures(table(), VDD)["overlap_pct"]
+        assert f["overlap_pct"] < range_figures.figures(table(), VDD)["overlap_pct"]
 
 
 def test_slower_line_moves_margins_the_right_way():
-    slow = range_post.figures(table(1.1), VDD)
-    fast = range_post.figures(table(1.0), VDD)
+    slow = range_figures.figures(table(1.1), VDD)
+    fast = range_figures.figures(table(1.0), VDD)
     assert slow["margin_top_mv"] < fast["margin_top_mv"]
     assert slow["margin_bottom_mv"] > fast["margin_bottom_mv"]
     assert slow["fmax_mhz"] == pytest.approx(fast["fmax_mhz"] / 1.1)
 
 
 def test_missing_delay_fails():
-    text = log_text(table()).replace("d25 =", "x25 =")
-    with pytest.raises(range_post.RangeError, match="d25"):
-        range_post.read_delays(text)
+    delays = table()
+    delays[2, 5] = np.nan
+    with pytest.raises(range_figures.RangeError):
+        range_figures.figures(delays, VDD)
+
+
+def test_short_table_fails():
+    with pytest.raises(range_figures.RangeError):
+        range_figures.figures(table()[:3], VDD)
 
 
 def test_garbled_delay_fails():
     delays = table()
     delays[1, 3] = -delays[1, 3]
-    with pytest.raises(range_post.RangeError):
-        range_post.read_delays(log_text(delays))
+    with pytest.raises(range_figures.RangeError):
+        range_figures.figures(delays, VDD)
 
 
 def test_rising_delay_fails():
     delays = table()
     delays[2] = delays[2][::-1]
-    with pytest.raises(range_post.RangeError):
-        range_post.read_delays(log_text(delays))
+    with pytest.raises(range_figures.RangeError):
+        range_figures.figures(delays, VDD)
