@@ -7,7 +7,7 @@ CORNER  ?= tt
 FREF    ?= 500
 BUILD   := build
 
-.PHONY: setup loop test signoff blocks plot clean
+.PHONY: setup loop test signoff blocks plot logic model range pump tables clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -17,7 +17,7 @@ setup: $(BUILD)/.setup
 $(BUILD)/.setup: requirements.txt
 	mkdir -p $(BUILD)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice signoff; do \
+	@for tool in ngspice iverilog vvp signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	touch $@
 
@@ -30,6 +30,29 @@ loop: setup
 
 plot: setup
 	$(PYTHON) doc/lock_transient.py $(BUILD)/loop/tt_500 doc/lock_transient.png
+
+# ------------------------------------------------------------------------------
+# Logic, model, range and pump at one corner
+# ------------------------------------------------------------------------------
+logic: setup
+	$(PYTHON) -m benches.logic --folder $(BUILD)/logic
+
+model: setup
+	$(PYTHON) -m model.bench --corner $(CORNER) --folder $(BUILD)/model/$(CORNER)
+
+range: setup
+	$(PYTHON) -m benches.range --corner $(CORNER) --folder $(BUILD)/range/$(CORNER)
+
+pump: setup
+	$(PYTHON) -m benches.deck pump_enable --corner $(CORNER)
+	$(PYTHON) -m benches.deck pump_hold --corner $(CORNER)
+
+# model tables committed for the logic bench, from tt and ff
+tables: setup
+	for corner in tt ff ss; do \
+	  $(PYTHON) -m model.bench --corner $$corner --folder $(BUILD)/model/$$corner \
+	    --save model/params/$$corner.json || exit 1; done
+	$(PYTHON) -m model.tb_tables model/params/tt.json model/params/ff.json --out tb/loop_tables.svh
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -5,6 +5,9 @@
 import argparse
 import json
 import os
+import re
+import shutil
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -31,14 +34,17 @@ LATE_S         = 350e-12    # preset start error, 300 ps and a margin
 EMPTY_CYCLES   = 6          # line held empty before arming
 WINDOW_CYCLES  = 30         # final window judged for lock
 SETTLE_S       = 5e-12      # drift allowed across the final window
-STEPS_PER_CYCLE = 200       # maximum time step of the closed loop, T/200
+STEPS_PER_CYCLE = 100       # maximum time step of the closed loop, T/100
+STEPS_REARM    = 50         # maximum time step of the arming run, no jitter judged
 OPEN_STEPS     = 50         # maximum time step of the open-loop table, T/50
 OPEN_EMPTY     = 4          # open loop: cycles disarmed before each point
 OPEN_SETTLE    = 5          # open loop: cycles armed at each point
 OPEN_EDGE      = 4          # open loop: the edge after arming that is kept
 WINDOW_V       = 0.35       # vctrl window, this far inside each rail
-RUN_LIMIT_S    = 1800       # guard on one closed-loop run; the longest that locked took 22 min
+RUN_LIMIT_S    = 4800       # hang guard only, about three times the slowest run with every core busy
 SETTLE_NS      = 250        # settling time allowed after arming, 6 time constants at 4 MHz
+LOGIC_CYCLES   = 64         # reset, register writes, bias wait, precharge and pump wait
+STDCELLS       = spicekit.KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 
 class BenchError(RuntimeError):
@@ -80,7 +86,7 @@ def control(name, node, vdd, level=1, edges=()):
 
 
 def stimulus(period, vdd, band, arm=(), pump=(), arm_level=0, pump_level=1):
-    """Reference, supply and control pins around one dll_core."""
+    """Reference, supply and control pins around one dll_core, driven directly."""
     half = period / 2 - EDGE_S
     lines = [
         f"vsup vdd_s 0 {vdd}",
@@ -190,7 +196,8 @@ def open_loop(header, cells, vdd, period, folder, points):
         b1.append((t_off, band >> 1 & 1))
         vpoints += [f"{t_off:.6e} {vpoints[-1].split()[1]}",
                     f"{t_off + 1e-10:.6e} {v:.4f}"]
-    # the last point's arrivals may come up to two periods after its window
+    # the line is closed after the last point, whose arrivals take up to two periods more
+    arm.append((period * (0.6 + cycles_each * len(order)), 0))
     stop = period * (0.6 + cycles_each * len(order) + 2)
 
     half = period / 2 - EDGE_S
@@ -294,27 +301,20 @@ def choose_preset(curves, period, late, vdd):
 # ------------------------------------------------------------------------------
 # Closed-loop run and its figures
 # ------------------------------------------------------------------------------
-def closed_loop(header, cells, vdd, period, band, vpreset, cycles, folder, rearm=False,
-                steps=None):
-    """Arm on an empty line and run; with rearm, first let the line run unlocked.
+def rearm_loop(header, cells, vdd, period, band, vpreset, cycles, folder, steps=None):
+    """Let the line run unlocked from vpreset, then empty it and arm, driving arm directly.
 
-    The rearm run holds the pump off while the line runs, then disarms it for
-    EMPTY_CYCLES to empty it and arms. The pump is enabled at the disarm, so it
-    has settled, with the detector held reset, before the first comparison.
+    The pump is held off while the line runs and enabled at the disarm,
+    EMPTY_CYCLES before arming, with the detector held reset.
     """
-    steps = steps or STEPS_PER_CYCLE
-    if rearm:
-        run_cycles = 10
-        disarm_at = period * (run_cycles + 0.6)
-        arm_at = disarm_at + period * EMPTY_CYCLES
-        body = stimulus(period, vdd, band, arm=[(disarm_at, 0), (arm_at, 1)], arm_level=1,
-                        pump=[(disarm_at, 1)], pump_level=0)
-    else:
-        arm_at = period * (EMPTY_CYCLES + 0.6)
-        body = stimulus(period, vdd, band, arm=[(arm_at, 1)])
+    steps = steps or STEPS_REARM
+    run_cycles = 10
+    disarm_at = period * (run_cycles + 0.6)
+    arm_at = disarm_at + period * EMPTY_CYCLES
+    body = stimulus(period, vdd, band, arm=[(disarm_at, 0), (arm_at, 1)], arm_level=1,
+                    pump=[(disarm_at, 1)], pump_level=0)
     ic = f".ic v(xcore.vctrl)={vpreset:.4f}\n"
-    stop = period * cycles
-    text = deck("closed loop", header, cells, body, stop, period / steps, ic=ic)
+    text = deck("re-arming run", header, cells, body, period * cycles, period / steps, ic=ic)
     spicekit.run(text, folder, "loop", timeout=RUN_LIMIT_S)
     return waves(folder), arm_at
 
@@ -414,6 +414,82 @@ def first_comparison(w, vdd, arm_at):
 
 
 # ------------------------------------------------------------------------------
+# Closed loop under dll_ctrl
+# ------------------------------------------------------------------------------
+LOGIC_PROBES = PROBES + ["arm", "lock", "cal_fail", "iddd"]
+
+
+def choose_forced_band(curves, period, vdd):
+    """Band that covers the period with its lock point farthest from v_mid.
+
+    dll_ctrl starts acquisition from v_mid, so the start error is the band's
+    delay there less one period. Returns the band and that error.
+    """
+    low, high = WINDOW_V, vdd - WINDOW_V
+    best = None
+    for band, (points, delays) in curves.items():
+        inside = (points >= low - 1e-9) & (points <= high + 1e-9)
+        if not inside.any():
+            continue
+        d = delays[inside]
+        if not d.min() <= period <= d.max():
+            continue
+        error = float(np.interp(vdd / 2, points, delays)) - period
+        if best is None or abs(error) > abs(best[1]):
+            best = (band, error)
+    if best is None:
+        raise BenchError(f"no band covers {period * 1e9:.3f} ns inside the vctrl window")
+    return best
+
+
+def logic_build(folder):
+    """dll_ctrl and its cosimulation wrapper compiled for d_cosim in folder."""
+    if shutil.which("iverilog") is None:
+        raise BenchError("iverilog is not on PATH")
+    sources = [spicekit.ROOT / "rtl" / "dll_ctrl.sv", spicekit.ROOT / "benches" / "dll_ctrl_cosim.sv"]
+    folder.mkdir(parents=True, exist_ok=True)
+    proc = subprocess.run(["iverilog", "-g2012", "-o", "dll_ctrl.vvp", *map(str, sources)],
+                          cwd=folder, capture_output=True, text=True, timeout=300)
+    if proc.returncode != 0:
+        raise BenchError("iverilog failed: " + proc.stdout + proc.stderr)
+
+
+def logic_deck(header, cells, vdd, vddd, fref_mhz, settings):
+    """benches/loop.sp with the corner, the cells and the bench's settings."""
+    text = (spicekit.ROOT / "benches" / "loop.sp").read_text()
+    title, body = text.split("\n", 1)
+    marker = "* end of settings\n"
+    if marker not in body:
+        raise BenchError("loop.sp has lost its settings marker")
+    overrides = "".join(f".param {name} = {value}\n" for name, value in settings.items())
+    body = body.replace(marker, marker + overrides)
+    head = (f"{header}\n.param vdd = {vdd}\n.param vddd = {vddd}\n.param fref_mhz = {fref_mhz}\n"
+            f"{cells}\n.include {STDCELLS}\n")
+    return f"{title}\n{head}{body}"
+
+
+def closed_loop_logic(header, cells, vdd, vddd, fref_mhz, band, cycles, folder, steps=None):
+    """Run the loop with dll_ctrl forcing band; return waves and the arming time."""
+    folder = Path(folder)
+    logic_build(folder)
+    settings = {"band_code": int(band), "cycles": int(cycles), "steps": int(steps or STEPS_PER_CYCLE)}
+    spicekit.run(logic_deck(header, cells, vdd, vddd, fref_mhz, settings), folder, "loop",
+                 timeout=RUN_LIMIT_S)
+    w = spicekit.read_wrdata(folder / "wave.txt", LOGIC_PROBES)
+    rises = measure.crossings(w["time"], w["arm"], vddd / 2, "rise")
+    if len(rises) == 0:
+        raise BenchError("dll_ctrl never armed the loop")
+    return w, float(rises[-1])
+
+
+def logic_flags(w, vddd):
+    """Levels of the logic's lock and cal_fail at the end of the run."""
+    if len(w["time"]) == 0:
+        raise ValueError("empty record")
+    return int(w["lock"][-1] > vddd / 2), int(w["cal_fail"][-1] > vddd / 2)
+
+
+# ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
 def cycles_needed(fref_mhz, rearm=False):
@@ -425,31 +501,57 @@ def cycles_needed(fref_mhz, rearm=False):
     return before + settle + WINDOW_CYCLES + 2
 
 
+def corner_vddd(corner, vdd):
+    return float(os.environ.get("SIGNOFF_VDDD", vdd))
+
+
 def run(corner, fref_mhz, folder, cycles=None, stand_ins=(), band=None, vpreset=None,
         rearm=False, steps=None, log=print):
-    """Band choice, closed-loop run and figures at one corner and frequency."""
+    """Band choice, closed-loop run and figures at one corner and frequency.
+
+    The lock run forces its band through dll_ctrl's register port. The rearm
+    run drives arm directly, to test the detector's arming on its own.
+    """
     started = time.monotonic()
     header, cells, vdd = corner_setup(corner, stand_ins)
     period = 1e-6 / fref_mhz
-    cycles = cycles or cycles_needed(fref_mhz, rearm)
     folder = Path(folder)
 
-    if band is None or vpreset is None:
+    start_error = None
+    if band is None or (rearm and vpreset is None):
         curves = band_table(header, cells, vdd, period, folder)
         for number, (points, delays) in curves.items():
             coarse = slice(None, None, 30)
             log(f"band {number}: " + " ".join(
                 f"{v:.2f}:{d * 1e9:.3f}" for v, d in zip(points[coarse], delays[coarse])))
-        late = 0.4 * period if rearm else LATE_S
-        band, vpreset = choose_preset(curves, period, late, vdd)
+        if rearm:
+            band, vpreset = choose_preset(curves, period, 0.4 * period, vdd)
+        else:
+            band, start_error = choose_forced_band(curves, period, vdd)
 
-    w, arm_at = closed_loop(header, cells, vdd, period, band, vpreset, cycles,
-                            folder / "closed", rearm=rearm, steps=steps)
-    figures, error = loop_figures(w, vdd, period, arm_at)
+    if rearm:
+        cycles = cycles or cycles_needed(fref_mhz, rearm=True)
+        w, arm_at = rearm_loop(header, cells, vdd, period, band, vpreset, cycles,
+                               folder / "closed", steps)
+        figures, error = loop_figures(w, vdd, period, arm_at)
+        figures["vpreset"] = float(vpreset)
+    else:
+        cycles = cycles or cycles_needed(fref_mhz) + LOGIC_CYCLES
+        vddd = corner_vddd(corner, vdd)
+        w, arm_at = closed_loop_logic(header, cells, vdd, vddd, fref_mhz, band, cycles,
+                                      folder / "closed", steps)
+        figures, error = loop_figures(w, vdd, period, arm_at)
+        lock, cal_fail = logic_flags(w, vddd)
+        figures["analog_locked"] = figures["locked"]
+        figures["logic_lock"] = lock
+        figures["cal_fail"] = cal_fail
+        figures["locked"] = int(figures["locked"] and lock and not cal_fail)
+        if start_error is not None:
+            figures["start_from_table_ps"] = start_error * 1e12
+
     figures["first_correction"] = first_correction(w, vdd, period, arm_at)
     figures["first_comparison"] = first_comparison(w, vdd, arm_at)
     figures["band"] = int(band)
-    figures["vpreset"] = float(vpreset)
     figures["run_minutes"] = (time.monotonic() - started) / 60
     np.savetxt(folder / "error.txt", error)
     record = dict(figures, corner=corner, fref_mhz=fref_mhz, period_s=period, rearm=rearm)

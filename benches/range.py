@@ -20,10 +20,6 @@ def run(corner, folder):
     points = range_figures.vctrl_points(vdd)
     delays = loop.open_loop(header, cells, vdd, 1e-6 / TABLE_FREF_MHZ, Path(folder), points)
     table = np.array([delays[band] for band in range(4)])
-    if np.isnan(table).any():
-        bad = [f"band {b} at {points[p]:.3f} V" for b in range(4) for p in range(len(points))
-               if np.isnan(table[b, p])]
-        raise range_figures.RangeError("no clean delay for " + ", ".join(bad))
     for band in range(4):
         print(f"d{band} = " + " ".join(f"{d * 1e9:.4f}" for d in table[band]), file=sys.stderr)
     return range_figures.figures(table, vdd)

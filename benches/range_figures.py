@@ -20,14 +20,23 @@ def vctrl_points(vdd):
 
 
 def check_table(delays):
-    """A 4 x 7 table of positive delays, each band falling with vctrl."""
+    """A 4 x 7 table of delays falling with vctrl in each band.
+
+    A point may be missing (NaN) where the line swallowed or could not pair
+    edges, which happens only far above one period at the slow end. The top
+    and v_mid points of every band and three points in all must be there.
+    """
     delays = np.asarray(delays, float)
     if delays.shape != (4, POINTS):
         raise RangeError(f"expected a 4 x {POINTS} delay table, got {delays.shape}")
-    if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
-        raise RangeError("a delay is missing or not positive")
-    if np.any(np.diff(delays, axis=1) >= 0):
-        raise RangeError("a band's delay does not fall with vctrl")
+    for band, row in enumerate(delays):
+        good = np.isfinite(row)
+        if not (good[-1] and good[POINTS // 2]) or good.sum() < 3:
+            raise RangeError(f"band {band}: the top, v_mid or three points in all are missing")
+        if np.any(row[good] <= 0):
+            raise RangeError(f"band {band}: a delay is not positive")
+        if np.any(np.diff(row[good]) >= 0):
+            raise RangeError(f"band {band}: delay does not fall with vctrl")
     return delays
 
 
@@ -46,22 +55,37 @@ def lock_vctrl(v, delay, period):
 
 
 def figures(delays, vdd):
+    """Range, least overlap, R13 margins and the reach ratio of a delay table.
+
+    Where a band's bottom point is missing, its lowest clean point stands in,
+    which understates the slow end, so fmin reads high and the overlap low.
+    """
     delays = check_table(delays)
     v = vctrl_points(vdd)
-    low, mid, high = 0, POINTS // 2, POINTS - 1
+    mid, high = POINTS // 2, POINTS - 1
+
+    def slow_end(band):
+        good = np.isfinite(delays[band])
+        return delays[band][good][0]
+
+    def span(band):
+        return slow_end(band) - delays[band, high]
+
     out = {
         "fmax_mhz": 1e-6 / delays[0, high],
-        "fmin_mhz": 1e-6 / delays[3, low],
+        "fmin_mhz": 1e-6 / slow_end(3),
     }
     overlaps = []
     for band in range(3):
-        slow_end = delays[band, low]
-        fast_end = delays[band + 1, high]
-        span = min(delays[band, low] - delays[band, high],
-                   delays[band + 1, low] - delays[band + 1, high])
-        overlaps.append(100 * (slow_end - fast_end) / span)
+        shared = slow_end(band) - delays[band + 1, high]
+        overlaps.append(100 * shared / min(span(band), span(band + 1)))
     out["overlap_pct"] = min(overlaps)
-    out["margin_top_mv"] = 1e3 * (v[high] - lock_vctrl(v, delays[0], 1e-6 / FAST_MHZ))
-    out["margin_bottom_mv"] = 1e3 * (lock_vctrl(v, delays[3], 1e-6 / SLOW_MHZ) - v[low])
+
+    def lock(band, mhz):
+        good = np.isfinite(delays[band])
+        return lock_vctrl(v[good], delays[band][good], 1e-6 / mhz)
+
+    out["margin_top_mv"] = 1e3 * (v[high] - lock(0, FAST_MHZ))
+    out["margin_bottom_mv"] = 1e3 * (lock(3, SLOW_MHZ) - v[0])
     out["reach_ratio"] = max(delays[band + 1, high] / delays[band, mid] for band in range(3))
     return out

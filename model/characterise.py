@@ -143,6 +143,7 @@ def characterise(corner, folder):
     vdd, bands = band_tables(corner, folder)
     pump, c_vctrl = pump_table(corner, folder)
     params = {
+        "generated_by": f"python3 -m model.bench --corner {corner}, schematic run",
         "corner": corner,
         "source": "schematic",
         "vdd": vdd,

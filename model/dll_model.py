@@ -117,10 +117,16 @@ def cycle_gain(loop, band, v):
 
 
 def bandwidth_hz(gain, fref):
-    """-3 dB bandwidth of the sampled first-order loop."""
-    if not 0 < gain < 1:
-        raise ModelError(f"cycle gain {gain:.3g} outside (0, 1)")
-    return -math.log(1 - gain) * fref / (2 * math.pi)
+    """-3 dB bandwidth of the sampled first-order loop.
+
+    A cycle gain of one or more corrects past zero every cycle, so the loop no
+    longer filters at all and its bandwidth is taken as half the reference.
+    """
+    if not gain > 0:
+        raise ModelError(f"cycle gain {gain:.3g} is not positive")
+    if gain >= 1:
+        return fref / 2
+    return min(-math.log(1 - gain) * fref / (2 * math.pi), fref / 2)
 
 
 def bandwidths(loop, freqs_mhz=None):

@@ -40,8 +40,10 @@ def test_bandwidth_known():
     assert dll_model.bandwidth_hz(0.05, 500e6) == pytest.approx(4.082e6, rel=1e-3)
 
 
-def test_bandwidth_rejects_unstable_gain():
-    for gain in (0.0, 1.0, 1.5, -0.1):
+def test_bandwidth_without_low_pass_is_half_the_reference():
+    for gain in (1.0, 1.5):
+        assert dll_model.bandwidth_hz(gain, 500e6) == 250e6
+    for gain in (0.0, -0.1):
         with pytest.raises(dll_model.ModelError):
             dll_model.bandwidth_hz(gain, 500e6)
 

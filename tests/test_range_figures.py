@@ -65,11 +65,21 @@ def test_slower_line_moves_margins_the_right_way():
     assert slow["fmax_mhz"] == pytest.approx(fast["fmax_mhz"] / 1.1)
 
 
-def test_missing_delay_fails():
+def test_missing_top_fails():
     delays = table()
-    delays[2, 5] = np.nan
+    delays[2, 6] = np.nan
     with pytest.raises(range_figures.RangeError):
         range_figures.figures(delays, VDD)
+
+
+def test_missing_bottom_uses_the_next_point():
+    delays = table()
+    full = range_figures.figures(delays, VDD)
+    delays[3, 0] = np.nan
+    f = range_figures.figures(delays, VDD)
+    assert f["fmin_mhz"] == pytest.approx(1e-6 / table()[3, 1], rel=1e-9)
+    assert f["fmin_mhz"] > full["fmin_mhz"]
+    assert f["overlap_pct"] <= full["overlap_pct"]
 
 
 def test_short_table_fails():

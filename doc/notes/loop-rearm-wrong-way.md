@@ -21,3 +21,7 @@ So in the loop, near 0.34 to 0.37 V, the pump sources almost nothing, while the 
 The same block run shows a second fault. With equal 100 ps pulses, as at lock, the pump removes about 1.6 fC a cycle, which is about 80 ps of equivalent phase offset at 20 uA of pump current. That matches the sign of the static phase error of the loop at tt and ss (-12 ps and -35 ps) and must be mended before the mismatch budget can be met.
 
 Until the arming fault is mended, the two arming checks that follow from it are listed misses. The normal loop runs, which start about 350 ps late in the middle of the window, lock at every corner.
+
+## Cause found
+
+A copy of the arming run that armed 200 cycles after the pump enable corrected the right way and locked at one period. The pump took 100 to 250 ns to start because its mirror gates were parked at the rails while it was disabled, so the source was still off when the first long up pulses came. The note on the slow pump start gives the fix. With it, the arming run corrects the right way and locks at one period, and its two checks are no longer listed misses.

@@ -1,0 +1,17 @@
+# Random jitter estimate over its limit
+
+## 1. Failure
+
+The model's estimate of added random jitter, 10 kHz to 250 MHz at 500 MHz, is over the 3 ps limit at tt and ff. With the line as first drawn it was 3.85 ps at tt, 3.51 ps at ff and 2.98 ps at ss (model bench, schematic tables). With the degeneration resistor at 32 um it was 3.38 ps at ff and 2.82 ps at ss.
+
+## 2. Cause
+
+The estimate has two parts. The correlated part, 2.3 to 3.0 ps, is the noise of the line's bias (V-to-I, rppd and the diodes), which reaches every starving device at once and moves the whole line's delay. Its pole lies near 100 MHz, so nearly all of it between the loop bandwidth and 250 MHz passes. The white part, 1.8 to 2.5 ps, is each starving device's thermal noise over its stage's switching time.
+
+The estimate is conservative in two ways that are known. The bias leg into ibias carries its own noise as well as the shared part, and all of it is counted as shared. The white part takes the leg's noise at 1 GHz, which still holds some shared noise. Receivers, spine driver and pump are not in the estimate yet.
+
+## 3. Attempts
+
+1. A 1 pF cap_cmim on each bias node, to put the bias pole near 20 MHz. The open-loop table at ss then lost band 0's top point and gave unsteady delays elsewhere, because the bias no longer settled within a table point's nine cycles. The caps were taken out and the run gave no jitter figure. The tables would need longer points, which the run time cannot afford now.
+
+The row stays pending with its best figure. The next attempts are a longer channel for the bias diodes and starving devices, which lowers both their flicker noise and their gm over I, and a bias filter together with longer table points.
