@@ -36,6 +36,7 @@ WINDOW_CYCLES  = 30         # final window judged for lock
 SETTLE_S       = 5e-12      # drift allowed across the final window
 STEPS_PER_CYCLE = 100       # maximum time step of the closed loop, T/100
 STEPS_REARM    = 50         # maximum time step of the arming run, no jitter judged
+REARM_LATE     = 0.3        # arming run: line 1.3 periods long when it is armed again
 OPEN_STEPS     = 50         # maximum time step of the open-loop table, T/50
 OPEN_EMPTY     = 4          # open loop: cycles disarmed before each point
 OPEN_SETTLE    = 5          # open loop: cycles armed at each point
@@ -525,7 +526,7 @@ def run(corner, fref_mhz, folder, cycles=None, stand_ins=(), band=None, vpreset=
             log(f"band {number}: " + " ".join(
                 f"{v:.2f}:{d * 1e9:.3f}" for v, d in zip(points[coarse], delays[coarse])))
         if rearm:
-            band, vpreset = choose_preset(curves, period, 0.4 * period, vdd)
+            band, vpreset = choose_preset(curves, period, REARM_LATE * period, vdd)
         else:
             band, start_error = choose_forced_band(curves, period, vdd)
 

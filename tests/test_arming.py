@@ -9,9 +9,10 @@ import pytest
 from benches import loop
 
 
-# At 600 MHz a start 1.4 periods late (2.33 ns) and lock at one period fall in
-# one band at tt, away from the slow end where the line's bias is still settling.
-# No jitter is judged here, so the run takes the coarser step of frequency runs.
+# At 600 MHz a start 1.3 periods late (2.17 ns) and lock at one period fall in
+# one band at tt. Longer delays lie where the line holds more than one edge and
+# its open-loop table is no longer clean. No jitter is judged here, so the run
+# takes the coarser step of frequency runs.
 FREF_MHZ = 600.0
 PERIOD_PS = 1e6 / FREF_MHZ
 STEPS = 50
