@@ -18,7 +18,7 @@ COARSE_PS   = 100           # step from the flag threshold to half a period
 FLAG_PS     = 300
 WINDOW_LOW  = 60            # the window rows' limits, for picking the worst frequency
 WINDOW_HIGH = 300
-STEPS       = 100           # time steps a cycle at the fastest reference
+STEPS       = 50            # time steps a cycle at the fastest reference
 PROBES      = ["ref", "fb", "lead_ok", "lag_ok", "pass"]
 
 

@@ -263,8 +263,10 @@ def refine(points, delays, step=0.005):
     return fine, 1.0 / np.interp(fine, points, 1.0 / delays)
 
 
-def band_table(header, cells, vdd, period, folder):
-    points = np.round(np.linspace(0.30, vdd - 0.30, 7), 3)
+def band_table(header, cells, vdd, period, folder, points=None):
+    """Open-loop curves of every band, 50 mV past the window at both ends by default."""
+    if points is None:
+        points = np.round(np.linspace(0.30, vdd - 0.30, 7), 3)
     delays = open_loop(header, cells, vdd, period, Path(folder) / "open", points)
     curves = {}
     for band, values in delays.items():
@@ -502,8 +504,10 @@ def cycles_needed(fref_mhz, rearm=False):
     return before + settle + WINDOW_CYCLES + 2
 
 
-def corner_vddd(corner, vdd):
-    return float(os.environ.get("SIGNOFF_VDDD", vdd))
+def corner_vddd(vdd):
+    """The logic's supply: the corner's vddd under signoff, else the analog level."""
+    value = os.environ.get("SIGNOFF_VDDD")
+    return float(value) if value else vdd
 
 
 def run(corner, fref_mhz, folder, cycles=None, stand_ins=(), band=None, vpreset=None,
@@ -520,7 +524,9 @@ def run(corner, fref_mhz, folder, cycles=None, stand_ins=(), band=None, vpreset=
 
     start_error = None
     if band is None or (rearm and vpreset is None):
-        curves = band_table(header, cells, vdd, period, folder)
+        # the lock run needs only each band's ends and v_mid
+        points = None if rearm else np.round(np.linspace(WINDOW_V, vdd - WINDOW_V, 5), 3)
+        curves = band_table(header, cells, vdd, period, folder, points)
         for number, (points, delays) in curves.items():
             coarse = slice(None, None, 30)
             log(f"band {number}: " + " ".join(
@@ -538,7 +544,7 @@ def run(corner, fref_mhz, folder, cycles=None, stand_ins=(), band=None, vpreset=
         figures["vpreset"] = float(vpreset)
     else:
         cycles = cycles or cycles_needed(fref_mhz) + LOGIC_CYCLES
-        vddd = corner_vddd(corner, vdd)
+        vddd = corner_vddd(vdd)
         w, arm_at = closed_loop_logic(header, cells, vdd, vddd, fref_mhz, band, cycles,
                                       folder / "closed", steps)
         figures, error = loop_figures(w, vdd, period, arm_at)

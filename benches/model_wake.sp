@@ -53,7 +53,7 @@ xpu    vpu pen hi lo lo hi vdd 0  pump_leg
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 10p 260n 0 10p
+tran 10p 260n 0 20p
 wrdata wake.txt v(ref) v(rout) v(rbuf) v(lo_out) v(hi_out) v(vlo) v(vhi) i(vpu)
 .endc
 .end

@@ -612,3 +612,54 @@ def test_first_comparison_without_pulses_fails():
     run = {"time": TIME, "up": np.zeros(TIME.size), "dn": np.zeros(TIME.size)}
     with pytest.raises(loop.BenchError):
         loop.first_comparison(run, VDD, ARM_AT)
+
+
+# ------------------------------------------------------------------------------
+# Loop under dll_ctrl
+# ------------------------------------------------------------------------------
+
+def forced_curves():
+    v = np.round(np.linspace(0.35, 0.85, 11), 3)
+    # band b: 1/D = (0.3 + v) GHz / 1.2^b
+    return {b: (v, 1.2 ** b / ((0.3e9 + 1e9 * v))) for b in range(4)}
+
+
+def test_forced_band_farthest_from_v_mid():
+    curves = forced_curves()
+    period = 1.6e-9
+    band, error = loop.choose_forced_band(curves, period, 1.2)
+    # bands 1 to 3 cover 1.6 ns; at v_mid they give 1.333, 1.6 and 1.92 ns
+    assert band == 3
+    assert error == pytest.approx(1.728 / 0.9e9 - period, rel=1e-6)
+    # 1.2 ns: bands 0 and 1 only; band 1 at v_mid is 133 ps late, band 0 89 ps early
+    band, error = loop.choose_forced_band(curves, 1.2e-9, 1.2)
+    assert band == 1
+    assert error == pytest.approx(1.2 / 0.9e9 - 1.2e-9, rel=1e-6)
+
+
+def test_forced_band_skips_bands_that_miss_the_period():
+    curves = forced_curves()
+    # only band 3 reaches 2.6 ns (1.728 / 0.65 GHz = 2.66 ns at the bottom)
+    band, error = loop.choose_forced_band(curves, 2.6e-9, 1.2)
+    assert band == 3
+    assert error == pytest.approx(1.728 / 0.9e9 - 2.6e-9, rel=1e-6)
+    with pytest.raises(loop.BenchError):
+        loop.choose_forced_band(curves, 5e-9, 1.2)
+
+
+def test_logic_flags_read_at_the_end():
+    w = {"time": np.array([0.0, 1e-9, 2e-9]), "lock": np.array([0.0, 1.2, 1.2]),
+         "cal_fail": np.array([1.2, 0.0, 0.0])}
+    assert loop.logic_flags(w, 1.2) == (1, 0)
+    w["lock"] = np.array([1.2, 1.2, 0.1])
+    assert loop.logic_flags(w, 1.2) == (0, 0)
+    with pytest.raises(ValueError):
+        loop.logic_flags({"time": np.array([]), "lock": np.array([]), "cal_fail": np.array([])}, 1.2)
+
+
+def test_logic_deck_settings_follow_the_marker():
+    text = loop.logic_deck("* header", "* cells", 1.2, 1.2, 500.0, {"band_code": 2, "cycles": 10})
+    assert text.splitlines()[0].startswith("Closed deskew loop")
+    body = text[text.index("* end of settings"):]
+    assert ".param band_code = 2" in body and ".param cycles = 10" in body
+    assert text.index(".param band_code = 0") < text.index(".param band_code = 2")

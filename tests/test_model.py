@@ -221,3 +221,45 @@ def test_settle_time_garbled_fails():
     x = np.full(11, np.nan)
     with pytest.raises(characterise.CharacteriseError):
         characterise.settle_time(t, x, 0.0, 0.01)
+
+
+# ------------------------------------------------------------------------------
+# Agreement on the frequency step
+# ------------------------------------------------------------------------------
+
+from model import agree  # noqa: E402
+
+
+def test_normalised_known():
+    errors = [80e-12, 40e-12, 20e-12, 10e-12, 0.0]
+    assert agree.normalised(errors, 0.0) == pytest.approx([1, 0.5, 0.25, 0.125, 0], abs=1e-12)
+    # a settled offset is taken out before scaling
+    shifted = np.asarray(errors) - 5e-12
+    assert agree.normalised(shifted, -5e-12) == pytest.approx([1, 0.5, 0.25, 0.125, 0], abs=1e-12)
+
+
+def test_normalised_garbled_fails():
+    with pytest.raises(agree.AgreeError):
+        agree.normalised([1e-12, np.nan], 0.0)
+    with pytest.raises(agree.AgreeError):
+        agree.normalised([0.0, 0.0], 0.0)
+
+
+def test_step_error_known_in_either_order():
+    model = 0.9 ** np.arange(60)
+    slower = 0.93 ** np.arange(60)
+    gap = np.max(np.abs(slower - model)[model >= 0.05]) * 100
+    assert agree.step_error_pct(slower, model) == pytest.approx(gap, rel=1e-12)
+    # a gap late in the response counts as much as an early one
+    late = model.copy()
+    late[20] += 0.1
+    assert agree.step_error_pct(late, model) == pytest.approx(10.0, rel=1e-9)
+    early = model.copy()
+    early[1] -= 0.1
+    assert agree.step_error_pct(early, model) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_step_error_short_run_fails():
+    model = 0.9 ** np.arange(60)
+    with pytest.raises(agree.AgreeError):
+        agree.step_error_pct(model[:10], model)
