@@ -10,7 +10,7 @@ import matplotlib
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import loop, measure  # noqa: E402
+from benches import loop, measure, spicekit  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 def main(run_folder, png):
     run_folder = Path(run_folder)
     figures = json.loads((run_folder / "figures.json").read_text())
-    w = loop.waves(run_folder / "closed")
+    w = spicekit.read_wrdata(run_folder / "closed" / "wave.txt", loop.LOGIC_PROBES)
     t = w["time"]
     vdd = float(np.max(w["ref_in"]))
     period = float(figures["period_s"])
@@ -32,7 +32,7 @@ def main(run_folder, png):
     error = measure.delays_by_count(ref_in[k0:], far) - period
     t_error = far[: len(error)]
 
-    fig, axes = plt.subplots(3, 1, figsize=(6.4, 5.6), sharex=True)
+    fig, axes = plt.subplots(4, 1, figsize=(6.4, 6.8), sharex=True)
     axes[0].plot(t_error * 1e9, error * 1e12, ".-", ms=3)
     axes[0].axhline(0, color="0.6", lw=0.8)
     axes[0].set_ylabel("phase error (ps)")
@@ -40,7 +40,11 @@ def main(run_folder, png):
     axes[1].set_ylabel("vctrl (V)")
     axes[2].plot(t * 1e9, w["pass"], lw=0.8)
     axes[2].set_ylabel("checker pass (V)")
-    axes[2].set_xlabel("time (ns)")
+    axes[3].plot(t * 1e9, w["arm"], lw=0.8, label="arm")
+    axes[3].plot(t * 1e9, w["lock"], lw=0.8, label="lock")
+    axes[3].set_ylabel("dll_ctrl (V)")
+    axes[3].legend(loc="center right", fontsize=8)
+    axes[3].set_xlabel("time (ns)")
     axes[0].set_title(f"Closed loop, {figures['corner']}, {figures['fref_mhz']:.0f} MHz, "
                       f"band {figures['band']} (schematic)", fontsize=10)
     fig.tight_layout()

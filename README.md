@@ -30,7 +30,14 @@ The figures below are on the schematic of every cell, with estimated wire loads,
 
 The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms on an empty line and sets lock. The figures come from hand runs of `python3 -m benches.loop` at a maximum time step of T/100, with all eight cores busy.
 
-LOOP_TABLE
+| Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz |
+|---|---|---|---|---|---|---|
+| Locked at one period, logic lock high | 1 | 1 | 1 | 1 | 1 | 1 |
+| Static phase error, far end against pad (ps) | 50 | -12.9 | -7.9 | -12.6 | -14.9 | -9.3 |
+| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 1.91 | 3.13 | 2.15 | 2.53 | 0.74 |
+| Analog supply power (mW) | 2.5 at tt | 1.33 | 1.29 | 1.48 | 1.48 | 1.25 |
+| Start error from v_mid in the forced band (ps) | 300 or more | -499 | +391 | -853 | +226 | -1064 |
+| Run time of one core, with eight busy (minutes) | 30 | 27.1 | 24.8 | 30.4 | 25.2 | 29.7 |
 
 The range bench (`python3 -m benches.range`), the model bench (`python3 -m model.bench`) and the pump decks gave the figures below in hand runs. Model figures are from the phase-domain model on tables that the model bench measured on transistors at the same corner.
 
@@ -45,8 +52,8 @@ The range bench (`python3 -m benches.range`), the model bench (`python3 -m model
 | Relock from standby, worst of 400, 500, 600 MHz (ns, model) | 300 | 196 | 168 | 189 |
 | Cold lock (ns, model) | 2000, stretch | 685 | 655 | 680 |
 | Added random jitter (ps rms, model estimate) | 3 | 3.75 | 2.79 | 3.38 |
-| Pump current error 20 ns after enable (%) | 10 | PE_TT | PE_SS | PE_FF |
-| Checker lead and lag windows, no mismatch (ps) | 60 to 300 | 90, 150 | 130, 220 | CHK_FF |
+| Pump current error 20 ns after enable (%) | 10 | 5.1 | 4.9 | 3.6 |
+| Checker lead and lag windows, no mismatch (ps) | 60 to 300 | 90, 150 | 130, 220 | 70, 110 |
 
 The random jitter is an estimate from .noise of the line's bias and the thermal noise of the starving devices over their switching time, high-passed by the loop. It is over its limit at tt and ff, and it leaves out the receivers, the spine driver and the pump. The detector-and-pump bench with 20 mismatch samples at ss gave an offset sigma of 51.6 ps against 16.7 ps, because the two receivers' delays differ by up to 57 ps in one sample (doc/notes/rx-mismatch-offset.md). Both rows stand in signoff/pending.
 
@@ -82,4 +89,4 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## 5. Continuous integration
 
-.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending and the test log. CI_TEXT
+.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending and the test log. The wall time of the last clean-clone run is not recorded yet for this revision.

@@ -89,7 +89,14 @@ Every figure below names its run. All runs are on the schematic of every cell, w
 
 The loop bench runs the whole analog loop on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms and sets lock. The figures are from hand runs of `python3 -m benches.loop` at each corner, with a maximum time step of T/100.
 
-LOOP_TABLE
+| Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz |
+|---|---|---|---|---|---|---|
+| Locked at one period, logic lock high | 1 | 1 | 1 | 1 | 1 | 1 |
+| Static phase error, far end against pad (ps) | 50 | -12.9 | -7.9 | -12.6 | -14.9 | -9.3 |
+| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 1.91 | 3.13 | 2.15 | 2.53 | 0.74 |
+| Analog supply power (mW) | 2.5 at tt | 1.33 | 1.29 | 1.48 | 1.48 | 1.25 |
+| Start error from v_mid in the forced band (ps) | 300 or more | -499 | +391 | -853 | +226 | -1064 |
+| Run time of one core, with eight busy (minutes) | 30 | 27.1 | 24.8 | 30.4 | 25.2 | 29.7 |
 
 A negative phase error means that the far end is early. The jitter is that of a noiseless run at T/100, which overstates it by about 0.7 ps against T/200 (design note on the loop time step).
 
@@ -128,7 +135,7 @@ The model bench characterises the band tables, the pump current against vctrl, t
 
 The random jitter is an estimate from .noise of the line's bias at three vctrl points and from each starving device's thermal noise over its stage's switching time, high-passed by the loop, from 10 kHz to 250 MHz at 500 MHz. It does not include the receivers, the spine driver or the pump. It is over its limit at tt and ff, and the design note on the random jitter estimate gives the cause and the attempts.
 
-The agreement figure compares the loop's response to a reference frequency step from 500 to 520 MHz on transistors with the model's response at the same band and vctrl, both normalised to the step. step_error_pct is the largest difference between the two normalised responses, in percent of the step, over the cycles in which the model's response is above 5%. A frequency step is used because a phase step of the reference passes through the line and corrects itself after one cycle, leaving only a residue of the cycle gain. AGREE_TEXT
+The agreement figure compares the loop's response to a reference frequency step from 500 to 520 MHz on transistors with the model's response at the same band and vctrl, both normalised to the step. step_error_pct is the largest difference between the two normalised responses, in percent of the step, over the cycles in which the model's response is above 5%. A frequency step is used because a phase step of the reference passes through the line and corrects itself after one cycle, leaving only a residue of the cycle gain. A hand run of `python3 -m model.agree` at tt gave 11.7% against 20%, in band 3 with a step of 79 ps and a cycle gain of 0.073 (schematic).
 
 ### 4.4 Pump
 
@@ -136,22 +143,22 @@ The pump_enable and pump_hold decks run dll_cp on the bias of an enabled dll_vcd
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Error of either current 20 ns after en (%) | 6.5 | 4.9 | 4.8 | 10 |
-| Up current at the window bottom (uA) | 19.8 | 18.1 | 24.3 | |
-| Up current at the window top (uA) | 54.7 | 40.9 | 73.4 | |
-| vctrl drift, pump disabled, 100 cycles (mV) | 0.014 | 0.24 | PUMP_HOLD_FF | 2 |
+| Error of either current 20 ns after en (%) | 5.1 | 4.9 | 3.6 | 10 |
+| Up current at the window bottom (uA) | 20.4 | 18.8 | 24.9 | |
+| Up current at the window top (uA) | 61.0 | 44.9 | 82.6 | |
+| vctrl drift, pump disabled, 100 cycles (mV) | 0.014 | 0.24 | 0.006 | 2 |
 
-These pump figures were taken with the degeneration resistor at 38 um. The line's bias, and so the pump current, is about 25% higher at the window top with the 30 um resistor of this revision.
+The drift figures were taken with the line's degeneration resistor at 38 um, before it was shortened to 30 um. CI runs the deck again on this revision.
 
 ### 4.5 Checker and detector offset
 
-The checker bench drives both receivers and the checker with the reference and a feedback stepped in phase, at 400, 500 and 600 MHz in one transient. Each window is the largest error of its sign that passes with every smaller error passing, and missed_flags counts errors between 300 ps and half a period that pass. The pdcp bench drives the receivers, detector, pump and filter on the line's bias with errors of -30, 0 and +30 ps, and the offset is the error at which the pump's net charge per cycle is zero, with vctrl starting at v_mid. CHECKER_TEXT
+The checker bench drives both receivers and the checker with the reference and a feedback stepped in phase, at 400, 500 and 600 MHz in one transient. Each window is the largest error of its sign that passes with every smaller error passing, and missed_flags counts errors between 300 ps and half a period that pass. The pdcp bench drives the receivers, detector, pump and filter on the line's bias with errors of -30, 0 and +30 ps, and the offset is the error at which the pump's net charge per cycle is zero, with vctrl starting at v_mid. The windows in the table come from hand runs of `python3 -m benches.checker` without mismatch (schematic), and are the same at 400, 500 and 600 MHz except the lag window at ff and 400 MHz (120 ps). The signoff runs add ten mismatch samples at each corner. The pdcp bench without mismatch gave an offset of -6.3 ps at tt, and with 20 mismatch samples at ss a sigma of 51.6 ps, against 16.7 ps, because of the receivers (design note on receiver mismatch).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lead window (ps) | 90 | 130 | CHK_FF_LEAD | 60 to 300 |
-| Lag window (ps) | 150 | 220 | CHK_FF_LAG | 60 to 300 |
-| Missed flags | 0 | 0 | CHK_FF_MISS | 0 |
+| Lead window (ps) | 90 | 130 | 70, 110_LEAD | 60 to 300 |
+| Lag window (ps) | 150 | 220 | 70, 110_LAG | 60 to 300 |
+| Missed flags | 0 | 0 | 70, 110_MISS | 0 |
 
 ## 5. Known limitations
 
