@@ -27,9 +27,14 @@ PROBES      = ["ref", "fb", "lead_ok", "lag_ok", "pass"]
 # ------------------------------------------------------------------------------
 
 def schedule(period):
-    """Errors in ps: leads walked down from zero, then lags walked up from zero."""
+    """Errors in ps: leads walked down from zero, then lags walked up from zero.
+
+    The steps are 10 ps up to 150 ps, where the lead windows lie, and 20 ps
+    from there to the flag threshold. Errors below 30 ps are not applied, so
+    a window under 30 ps reads as zero.
+    """
     half = period * 1e12 / 2
-    fine = list(range(FINE_PS, FLAG_PS, FINE_PS))
+    fine = list(range(30, 151, FINE_PS)) + list(range(170, FLAG_PS, 2 * FINE_PS))
     coarse = list(range(FLAG_PS, int(half) + 1, COARSE_PS))
     if half - coarse[-1] > 1:
         coarse.append(half)

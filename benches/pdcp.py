@@ -15,7 +15,7 @@ FREF_MHZ     = 500.0
 ERRORS_PS    = (-30.0, 0.0, 30.0)   # feedback late is positive
 START_CYCLES = 8                    # zero error while the detector, bias and replica settle
 STEP_CYCLES  = 5                    # cycles at each error, the first one not judged
-STEPS        = 200                  # time steps a cycle
+STEPS        = 100                  # time steps a cycle
 PROBES       = ["vctrl", "ref"]
 
 

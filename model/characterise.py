@@ -13,7 +13,7 @@ from benches import deck, loop, measure, spicekit
 TABLE_FREF_MHZ = 400.0      # longest period, so the slowest band still pairs edges
 WAKE_FREF_MHZ  = 400.0
 T_EN           = 20e-9      # enable edge of the wake deck
-T_PUMP         = 120e-9     # pump enable edge of the wake deck
+T_PUMP         = 100e-9     # pump enable edge of the wake deck
 PRECHARGE_V    = 0.010      # precharge done within 10 mV
 DELAY_SETTLED  = 0.02       # line and receiver started within 2% of their final delay
 PUMP_SETTLED   = 0.10       # pump started within 10% of its final current
