@@ -28,18 +28,19 @@ Each analog block is one hand-written SPICE subcircuit in spice/, on sg13_lv dev
 
 The figures below are on the schematic of every cell, with estimated wire loads, because no block is drawn yet. Each table names the run that made it. The datasheet (doc/datasheet.md) gives every figure with its limit and its definition.
 
-The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms on an empty line and sets lock. The figures come from hand runs of `python3 -m benches.loop` at a maximum time step of T/100, with all eight cores busy.
+The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms on an empty line and sets lock. The figures come from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone (bench loop, maximum time step T/100). The start error at ss and 600 MHz is short of 300 ps, because no band that covers the period there lies farther from v_mid.
 
 | Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|---|---|---|---|
 | Locked at one period, logic lock high | 1 | 1 | 1 | 1 | 1 | 1 |
-| Static phase error, far end against pad (ps) | 50 | -12.9 | -7.9 | -12.6 | -14.9 | -9.3 |
-| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 1.91 | 3.13 | 2.15 | 2.53 | 0.74 |
+| Band forced | | 0 | 2 | 0 | 0 | 2 |
+| Static phase error, far end against pad (ps) | 50 | -12.9 | -7.9 | -12.3 | -15.0 | -9.2 |
+| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 2.02 | 3.18 | 1.52 | 2.51 | 0.72 |
 | Analog supply power (mW) | 2.5 at tt | 1.33 | 1.29 | 1.48 | 1.48 | 1.25 |
 | Start error from v_mid in the forced band (ps) | 300 or more | -499 | +391 | -853 | +226 | -1064 |
-| Run time of one core, with eight busy (minutes) | 30 | 27.1 | 24.8 | 30.4 | 25.2 | 29.7 |
+| Run time of one core in CI, eight cores busy (minutes) | 30 | 24.7 | 18.2 | 26.0 | 18.9 | 24.7 |
 
-The range bench (`python3 -m benches.range`), the model bench (`python3 -m model.bench`) and the pump decks gave the figures below in hand runs. Model figures are from the phase-domain model on tables that the model bench measured on transistors at the same corner.
+The range, model, agree, pump, checker and pdcp benches gave the figures below in the same CI run. Model figures are from the phase-domain model on tables that the model bench measured on transistors at the same corner. Checker and pdcp figures are over ten and twenty mismatch samples.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -52,10 +53,15 @@ The range bench (`python3 -m benches.range`), the model bench (`python3 -m model
 | Relock from standby, worst of 400, 500, 600 MHz (ns, model) | 300 | 196 | 168 | 189 |
 | Cold lock (ns, model) | 2000, stretch | 685 | 655 | 680 |
 | Added random jitter (ps rms, model estimate) | 3 | 3.75 | 2.79 | 3.38 |
+| Model against transistors on a frequency step (%) | 20 | 11.7 | 10.4 | 12.9 |
 | Pump current error 20 ns after enable (%) | 10 | 5.1 | 4.9 | 3.6 |
-| Checker lead and lag windows, no mismatch (ps) | 60 to 300 | 90, 150 | 130, 220 | 70, 110 |
+| vctrl drift with the pump disabled, 100 cycles (mV) | 2 | 0.013 | 0.24 | 0.006 |
+| Checker lead window over mismatch (ps) | 60 to 300 | 70 to 140 | 90 to 210 | 60 to 90 |
+| Checker lag window over mismatch (ps) | 60 to 300 | 90 to 170 | 130 to 250 | 80 to 120 |
+| Errors of 300 ps to half a period not flagged | 0 | 0 | 0 | 0 |
+| Detector and pump offset, one sigma over mismatch (ps) | 16.7 | 30.5 | 51.7 | 13.0 |
 
-The random jitter is an estimate from .noise of the line's bias and the thermal noise of the starving devices over their switching time, high-passed by the loop. It is over its limit at tt and ff, and it leaves out the receivers, the spine driver and the pump. The detector-and-pump bench with 20 mismatch samples at ss gave an offset sigma of 51.6 ps against 16.7 ps, because the two receivers' delays differ by up to 57 ps in one sample (doc/notes/rx-mismatch-offset.md). Both rows stand in signoff/pending.
+The random jitter is an estimate from .noise of the line's bias and the thermal noise of the starving devices over their switching time, high-passed by the loop. It is over its limit at tt and ff, and it leaves out the receivers, the spine driver and the pump. The detector-and-pump offset is over its limit at tt and ss, because the two receivers' delays differ by up to 57 ps in one sample (doc/notes/rx-mismatch-offset.md). Both rows stand in signoff/pending. The lead window at ff meets its 60 ps floor with no margin.
 
 The logic bench (`python3 -m benches.logic`) runs dll_ctrl in Icarus around a behavioural loop built from the model's tt and ff tables. It passes its 12 cases: cold lock at 400, 500 and 600 MHz, references above band 0 and below band 3 (both set cal_fail), ff at 400 MHz where band 3 is still early, loss of lock and relock, a reference pause of 25 periods, standby and wake with the held band, wake after the reference moves from 400 to 600 MHz, the register port and a forced band. No output is unknown after reset.
 
@@ -89,4 +95,4 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## 5. Continuous integration
 
-.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending and the test log. The wall time of the last clean-clone run is not recorded yet for this revision.
+.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending and the test log. The last run from a clean clone beside ../shared, with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0, 389 tests passed and the three planted faults caught. It took 3442 s (57 minutes) of wall time, and the run before it, on the same benches without other work on the machine, 3047 s (51 minutes). Both are over the 45 minutes that CI must stay within. The five loop runs end within 26 minutes, and the checker's thirty mismatch samples after them, but signoff reruns the model bench for the model fault one corner after another at the end, which adds 10 to 15 minutes. This stands in signoff/pending.

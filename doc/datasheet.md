@@ -87,22 +87,23 @@ Every figure below names its run. All runs are on the schematic of every cell, w
 
 ### 4.1 Closed loop
 
-The loop bench runs the whole analog loop on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms and sets lock. The figures are from hand runs of `python3 -m benches.loop` at each corner, with a maximum time step of T/100.
+The loop bench runs the whole analog loop on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms and sets lock. The figures are from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, bench loop, with a maximum time step of T/100.
 
 | Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|---|---|---|---|
 | Locked at one period, logic lock high | 1 | 1 | 1 | 1 | 1 | 1 |
-| Static phase error, far end against pad (ps) | 50 | -12.9 | -7.9 | -12.6 | -14.9 | -9.3 |
-| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 1.91 | 3.13 | 2.15 | 2.53 | 0.74 |
+| Band forced | | 0 | 2 | 0 | 0 | 2 |
+| Static phase error, far end against pad (ps) | 50 | -12.9 | -7.9 | -12.3 | -15.0 | -9.2 |
+| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 2.02 | 3.18 | 1.52 | 2.51 | 0.72 |
 | Analog supply power (mW) | 2.5 at tt | 1.33 | 1.29 | 1.48 | 1.48 | 1.25 |
 | Start error from v_mid in the forced band (ps) | 300 or more | -499 | +391 | -853 | +226 | -1064 |
-| Run time of one core, with eight busy (minutes) | 30 | 27.1 | 24.8 | 30.4 | 25.2 | 29.7 |
+| Run time of one core in CI, eight cores busy (minutes) | 30 | 24.7 | 18.2 | 26.0 | 18.9 | 24.7 |
 
 A negative phase error means that the far end is early. The jitter is that of a noiseless run at T/100, which overstates it by about 0.7 ps against T/200 (design note on the loop time step).
 
 ### 4.2 Range
 
-The range bench measures the forward delay, reference receiver to feedback receiver, of every band at seven vctrl points across the window, 0.35 V to vdd - 0.35 V, at 400 MHz. The overlap is the delay range shared by two adjacent bands over the narrower of their two ranges. The margins are the distances of the lock point from the window's ends where the range is tightest. The reach ratio is the window-top delay of band n+1 over the v_mid delay of band n, and must stay below 1 so that the search never keeps a band that cannot reach the period. The figures are from hand runs of `python3 -m benches.range` (schematic).
+The range bench measures the forward delay, reference receiver to feedback receiver, of every band at seven vctrl points across the window, 0.35 V to vdd - 0.35 V, at 400 MHz. The overlap is the delay range shared by two adjacent bands over the narrower of their two ranges. The margins are the distances of the lock point from the window's ends where the range is tightest. The reach ratio is the window-top delay of band n+1 over the v_mid delay of band n, and must stay below 1 so that the search never keeps a band that cannot reach the period. The figures are from the last CI run, bench range (schematic).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -115,7 +116,7 @@ The range bench measures the forward delay, reference receiver to feedback recei
 
 ### 4.3 Loop dynamics and jitter (model)
 
-The model bench characterises the band tables, the pump current against vctrl, the capacitance of the vctrl node, the wake-up times and the noise of the line's bias at its corner, then runs the model. Bandwidths are over every band whose lock point lies inside the window, from 400 to 600 MHz. Relock and cold lock are the worst of 400, 500 and 600 MHz and follow dll_ctrl's waits, read from its source. The figures are from hand runs of `python3 -m model.bench` (schematic tables).
+The model bench characterises the band tables, the pump current against vctrl, the capacitance of the vctrl node, the wake-up times and the noise of the line's bias at its corner, then runs the model. Bandwidths are over every band whose lock point lies inside the window, from 400 to 600 MHz. Relock and cold lock are the worst of 400, 500 and 600 MHz and follow dll_ctrl's waits, read from its source. The figures are from the last CI run, bench model (schematic tables).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -135,30 +136,34 @@ The model bench characterises the band tables, the pump current against vctrl, t
 
 The random jitter is an estimate from .noise of the line's bias at three vctrl points and from each starving device's thermal noise over its stage's switching time, high-passed by the loop, from 10 kHz to 250 MHz at 500 MHz. It does not include the receivers, the spine driver or the pump. It is over its limit at tt and ff, and the design note on the random jitter estimate gives the cause and the attempts.
 
-The agreement figure compares the loop's response to a reference frequency step from 500 to 520 MHz on transistors with the model's response at the same band and vctrl, both normalised to the step. step_error_pct is the largest difference between the two normalised responses, in percent of the step, over the cycles in which the model's response is above 5%. A frequency step is used because a phase step of the reference passes through the line and corrects itself after one cycle, leaving only a residue of the cycle gain. A hand run of `python3 -m model.agree` at tt gave 11.7% against 20%, in band 3 with a step of 79 ps and a cycle gain of 0.073 (schematic).
+The agreement figure compares the loop's response to a reference frequency step from 500 to 520 MHz on transistors with the model's response at the same band and vctrl, both normalised to the step. step_error_pct is the largest difference between the two normalised responses, in percent of the step, over the cycles in which the model's response is above 5%. A frequency step is used because a phase step of the reference passes through the line and corrects itself after one cycle, leaving only a residue of the cycle gain. The last CI run gave 11.7% at tt, 10.4% at ss and 12.9% at ff against 20% (bench agree, schematic). At tt the step was 79 ps in band 3 with a cycle gain of 0.073.
 
 ### 4.4 Pump
 
-The pump_enable and pump_hold decks run dll_cp on the bias of an enabled dll_vcdl (schematic).
+The pump_enable and pump_hold decks run dll_cp on the bias of an enabled dll_vcdl.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Error of either current 20 ns after en (%) | 5.1 | 4.9 | 3.6 | 10 |
 | Up current at the window bottom (uA) | 20.4 | 18.8 | 24.9 | |
 | Up current at the window top (uA) | 61.0 | 44.9 | 82.6 | |
-| vctrl drift, pump disabled, 100 cycles (mV) | 0.014 | 0.24 | 0.006 | 2 |
+| vctrl drift, pump disabled, 100 cycles (mV) | 0.013 | 0.24 | 0.006 | 2 |
 
-The drift figures were taken with the line's degeneration resistor at 38 um, before it was shortened to 30 um. CI runs the deck again on this revision.
+These figures come from the last CI run (schematic).
 
 ### 4.5 Checker and detector offset
 
-The checker bench drives both receivers and the checker with the reference and a feedback stepped in phase, at 400, 500 and 600 MHz in one transient. Each window is the largest error of its sign that passes with every smaller error passing, and missed_flags counts errors between 300 ps and half a period that pass. The pdcp bench drives the receivers, detector, pump and filter on the line's bias with errors of -30, 0 and +30 ps, and the offset is the error at which the pump's net charge per cycle is zero, with vctrl starting at v_mid. The windows in the table come from hand runs of `python3 -m benches.checker` without mismatch (schematic), and are the same at 400, 500 and 600 MHz except the lag window at ff and 400 MHz (120 ps). The signoff runs add ten mismatch samples at each corner. The pdcp bench without mismatch gave an offset of -6.3 ps at tt, and with 20 mismatch samples at ss a sigma of 51.6 ps, against 16.7 ps, because of the receivers (design note on receiver mismatch).
+The checker bench drives both receivers and the checker with the reference and a feedback stepped in phase, at 400, 500 and 600 MHz in one transient. Each window is the largest error of its sign that passes with every smaller error passing, on steps of 10 ps up to 150 ps and 20 ps to 290 ps, and missed_flags counts errors between 300 ps and half a period that pass. The pdcp bench drives the receivers, detector, pump and filter on the line's bias with errors of -30, 0 and +30 ps, and the offset is the error at which the pump's net charge per cycle is zero, with vctrl starting at v_mid. The figures come from the last CI run, over ten mismatch samples for the checker and twenty for pdcp at each corner (schematic). Without mismatch the windows are 110 and 130 ps at tt, so the stretch row on the lead window at typical (100 ps) is not met.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lead window (ps) | 90 | 130 | 70, 110_LEAD | 60 to 300 |
-| Lag window (ps) | 150 | 220 | 70, 110_LAG | 60 to 300 |
-| Missed flags | 0 | 0 | 70, 110_MISS | 0 |
+| Lead window, least to greatest (ps) | 70 to 140 | 90 to 210 | 60 to 90 | 60 to 300 |
+| Lag window, least to greatest (ps) | 90 to 170 | 130 to 250 | 80 to 120 | 60 to 300 |
+| Missed flags | 0 | 0 | 0 | 0 |
+| Detector and pump offset, mean (ps) | -14.7 | -33.7 | -3.7 | |
+| Detector and pump offset, one sigma (ps) | 30.5 | 51.7 | 13.0 | 16.7 |
+
+The offset sigma is over its limit at tt and ss because of the receivers (design note on receiver mismatch).
 
 ## 5. Known limitations
 
