@@ -14,4 +14,6 @@ The estimate is conservative in two ways that are known. The bias leg into ibias
 
 1. A 1 pF cap_cmim on each bias node, to put the bias pole near 20 MHz. The open-loop table at ss then lost band 0's top point and gave unsteady delays elsewhere, because the bias no longer settled within a table point's nine cycles. The caps were taken out and the run gave no jitter figure. The tables would need longer points, which the run time cannot afford now.
 
-The row stays pending with its best figure. The next attempts are a longer channel for the bias diodes and starving devices, which lowers both their flicker noise and their gm over I, and a bias filter together with longer table points.
+2. The bias diodes, the bias legs and every starving device at twice their width and length, so the same currents flow at the same density through four times the area. In a copy of the project the model bench gave 2.83 ps at tt (1.44 ps from the bias, 2.44 ps from the stages) and 2.50 ps at ff (model bench, schematic tables). The bias part halves, because flicker noise falls with gate area, and the stage part is unchanged. The line bias then takes 42 ns to start at tt instead of 27 ns, which raises the model's relock to 214 ns, and the larger drains slow the line. The change is not taken into the design yet, because the range, loop and checker benches must run on the changed line first.
+
+The row stays pending with the figure of the design as it stands. Attempt 2 meets the limit at tt and ff in the model, and the next step is to run the whole set of benches on it.
