@@ -105,7 +105,7 @@ cwire_x    x    vss 1f                                   ; wire estimate
 * lead chain, also the data input of the lag sampler
 xxb   x    xb   vdd vss chk_inv wn=0.4u wp=0.6u          ; light load on the XNOR
 xxd   xb   xd   vdd vss chk_inv wn=0.6u wp=0.9u          ; drives both sampler inputs
-xxl   xb   xbl  vdd vss chk_inv wn=0.6u wp=0.9u          ; gate load, widens the lead window by about 20 ps at ff
+xxl   xb   xbl  vdd vss chk_inv wn=0.6u wp=0.9u          ; gate load, widens the lead window by about 10 ps at ff
 cwire_xb   xb   vss 1f                                   ; wire estimate
 cwire_xbl  xbl  vss 1f                                   ; wire estimate
 cwire_xd   xd   vss 2f                                   ; wire estimate
