@@ -14,6 +14,6 @@ The estimate is conservative in two ways that are known. The bias leg into ibias
 
 1. A 1 pF cap_cmim on each bias node, to put the bias pole near 20 MHz. The open-loop table at ss then lost band 0's top point and gave unsteady delays elsewhere, because the bias no longer settled within a table point's nine cycles. The caps were taken out and the run gave no jitter figure. The tables would need longer points, which the run time cannot afford now.
 
-2. The bias diodes, the bias legs and every starving device at twice their width and length, so the same currents flow at the same density through four times the area. In a copy of the project the model bench gave 2.83 ps at tt (1.44 ps from the bias, 2.44 ps from the stages) and 2.50 ps at ff (model bench, schematic tables). The bias part halves, because flicker noise falls with gate area, and the stage part is unchanged. The line bias then takes 42 ns to start at tt instead of 27 ns, which raises the model's relock to 214 ns, and the larger drains slow the line. The change is not taken into the design yet, because the range, loop and checker benches must run on the changed line first.
+2. The bias diodes, the bias legs and every starving device at twice their width and length, so the same currents flow at the same density through four times the area. In a copy of the project the model bench gave 2.83 ps at tt (1.44 ps from the bias, 2.44 ps from the stages) and 2.50 ps at ff (model bench, schematic tables). The bias part halves, because flicker noise falls with gate area, and the stage part is unchanged. At ss it gave 2.92 ps. The line bias then takes 42 ns to start at tt and 50 ns at ss, instead of 27 and 35 ns, which raises the model's relock to 214 ns at tt. The line also gets faster, because the longer starving devices hold their current better at low drain voltage: the range bench on the same copy gave 678 MHz at the top at ss, but 406 MHz at the bottom at ff, where band 3's lock point at 400 MHz falls 5 mV below the window. The change is not taken into the design yet, because the band plan must first be centred again on it, and the loop and checker benches run on it.
 
-The row stays pending with the figure of the design as it stands. Attempt 2 meets the limit at tt and ff in the model, and the next step is to run the whole set of benches on it.
+The row stays pending with the figure of the design as it stands. Attempt 2 meets the limit at every corner in the model, and the next step is to centre the band plan on it and run the whole set of benches.
