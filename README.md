@@ -40,6 +40,10 @@ The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd
 | Start error from v_mid in the forced band (ps) | 300 or more | -499 | +391 | -853 | +226 | -1064 |
 | Run time of one core in CI, eight cores busy (minutes) | 30 | 24.7 | 18.2 | 26.0 | 18.9 | 24.7 |
 
+![Lock transient at tt under dll_ctrl](doc/lock_transient.png)
+
+The lock transient above is drawn by doc/lock_transient.py from the tt run of the loop bench in the same CI run (schematic, band 0). vctrl is preset to vdd, precharged to v_mid, and the loop is armed about 120 ns after reset. The checker passes once the far end is within its lead window, and dll_ctrl sets lock two clk_div samples later. The phase error is that of each far-end edge against the pad edge one period earlier.
+
 The range, model, agree, pump, checker and pdcp benches gave the figures below in the same CI run. Model figures are from the phase-domain model on tables that the model bench measured on transistors at the same corner. Checker and pdcp figures are over ten and twenty mismatch samples.
 
 | Row | Limit | tt | ss | ff |
