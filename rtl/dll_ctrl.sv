@@ -245,6 +245,7 @@ module dll_ctrl #(
                                 cal_fail    <= 1'b0;
                                 fail_prev   <= 1'b0;
                                 at_top      <= 1'b0;
+                                from_wake   <= 1'b0;
                                 failed_once <= 1'b0;
                             end else if (slip_s || count == acq_limit - 11'd1) begin
                                 failed_once <= !from_wake;
