@@ -69,7 +69,7 @@ The random jitter is an estimate from .noise of the line's bias and the thermal 
 
 The logic bench (`python3 -m benches.logic`) runs dll_ctrl in Icarus around a behavioural loop built from the model's tt and ff tables. It passes its 12 cases: cold lock at 400, 500 and 600 MHz, references above band 0 and below band 3 (both set cal_fail), ff at 400 MHz where band 3 is still early, loss of lock and relock, a reference pause of 25 periods, standby and wake with the held band, wake after the reference moves from 400 to 600 MHz, the register port and a forced band. No output is unknown after reset.
 
-The arming test (tests/test_arming.py, tt, 600 MHz, T/50) lets the line run unlocked 1.3 periods late, empties it and arms again. The first comparison asks for a shorter line, the first correction shortens it, and the loop locks at one period.
+The arming test (tests/test_arming.py, tt, 600 MHz, T/50, schematic, run by make test in the same CI run) lets the line run unlocked 1.3 periods late, empties it and arms again. The first comparison asks for a shorter line, the first correction shortens it, and the loop locks at one period.
 
 ## 3. Use
 
