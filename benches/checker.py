@@ -12,13 +12,14 @@ import numpy as np
 from benches import chk, loop, spicekit
 
 FREQS_MHZ   = (400.0, 500.0, 600.0)
-LOCK_CYCLES = chk.LOCK_CYCLES   # zero error before the steps of each frequency
-FINE_PS     = 10            # step below the flag threshold
-COARSE_PS   = 100           # step from the flag threshold to half a period
+LOCK_CYCLES = chk.LOCK_CYCLES   # zero error before the walk of each frequency
+FINE_START  = 50            # smallest error applied; a smaller window reads as zero
+FINE_PS     = 10            # step up to 150 ps, where the lead windows lie
+MID_PS      = 20            # step from 150 ps to the flag threshold
+COARSE_PS   = 200           # step from the flag threshold to half a period
 FLAG_PS     = 300
 WINDOW_LOW  = 60            # the window rows' limits, for picking the worst frequency
 WINDOW_HIGH = 300
-STEPS       = 50            # time steps a cycle at the fastest reference
 PROBES      = ["ref", "fb", "lead_ok", "lag_ok", "pass"]
 
 
@@ -27,40 +28,48 @@ PROBES      = ["ref", "fb", "lead_ok", "lag_ok", "pass"]
 # ------------------------------------------------------------------------------
 
 def schedule(period):
-    """Errors in ps: leads walked down from zero, then lags walked up from zero.
+    """Error in ps at each reference edge of one frequency, after its lock cycles.
 
-    The steps are 10 ps up to 150 ps, where the lead windows lie, and 20 ps
-    from there to the flag threshold. Errors below 30 ps are not applied, so
-    a window under 30 ps reads as zero.
+    The feedback walks later through a whole period: lags from FINE_START up
+    to half a period, then, one period behind, leads from half a period down
+    to FINE_START. Every step moves the feedback later by at most COARSE_PS,
+    so its low phase is never squeezed.
     """
-    half = period * 1e12 / 2
-    fine = list(range(30, 151, FINE_PS)) + list(range(170, FLAG_PS, 2 * FINE_PS))
-    coarse = list(range(FLAG_PS, int(half) + 1, COARSE_PS))
-    if half - coarse[-1] > 1:
-        coarse.append(half)
-    magnitudes = [float(e) for e in fine + coarse]
-    return [-e for e in magnitudes] + [0.0] + magnitudes
+    half = round(period * 1e12 / 2, 3)
+    fine = list(range(FINE_START, 151, FINE_PS)) + list(range(150 + MID_PS, FLAG_PS, MID_PS))
+    coarse = list(range(FLAG_PS, int(half), COARSE_PS))
+    if half - coarse[-1] < COARSE_PS / 4:
+        coarse.pop()
+    magnitudes = [float(e) for e in fine + coarse] + [half]
+    return magnitudes + [-e for e in reversed(magnitudes)]
 
 
 def segments(start=2e-9):
     """Reference and feedback rises of every frequency, one after another.
 
-    After its last lag the feedback walks back to zero in coarse steps, since
-    a large early jump would squeeze its low phase to nothing.
+    A lead of e at reference edge n puts the feedback at edge n less e. At
+    half a period the lag of one edge and the lead of the next are the same
+    feedback edge, which is kept once.
     """
     ref, fb, plan = [], [], []
     t = start
     for mhz in FREQS_MHZ:
         period = 1e-6 / mhz
         errors = schedule(period)
-        back = list(np.arange(errors[-1] - COARSE_PS, 0, -COARSE_PS)) + [0.0, 0.0]
-        shifts = [0.0] * LOCK_CYCLES + [e * 1e-12 for e in errors + back]
+        shifts = [0.0] * LOCK_CYCLES + [e * 1e-12 for e in errors]
         for n, shift in enumerate(shifts):
             ref.append(t + n * period)
-            fb.append(t + n * period + shift)
+            edge = t + n * period + shift
+            if not fb or edge - fb[-1] > period / 4:
+                fb.append(edge)
         plan.append(dict(mhz=mhz, period=period, start=t, errors=errors))
         t += len(shifts) * period
-    return ref, fb, plan, t + 1e-6 / FREQS_MHZ[-1]
+    # the last frequency ends at zero error, and one more cycle reads its last flags
+    for _ in range(2):
+        ref.append(t)
+        fb.append(t)
+        t += period
+    return ref, fb, plan, t + period
 
 
 def source(vdd, rises, periods):
@@ -84,45 +93,18 @@ def periods_of(rises, plan):
     return out
 
 
-def deck(header, cells, vdd):
+def stimulus(vdd):
+    """stimulus.spice for checker.sp, with the schedule and the run's end."""
     ref, fb, plan, stop = segments()
-    step = 1e-6 / FREQS_MHZ[-1] / STEPS
-    text = f"""checker windows through both receivers
-{header}
-.param vdd = {vdd}
-{cells}
-vsup   vdd    0 {vdd}
-vref   sref   0 pwl({source(vdd, ref, periods_of(ref, plan))})
-rref   sref   ref_in 50
-cpr    ref_in 0 50f
-vfb    sfb    0 pwl({source(vdd, fb, periods_of(fb, plan))})
-rfb    sfb    fb_in 50
-cpf    fb_in  0 50f
-xrxr   ref_in ref rbuf vdd vdd 0  dll_rx
-xrxf   fb_in  fb  fbuf vdd vdd 0  dll_rx
-crb    rbuf   0 15f
-cfb    fbuf   0 15f
-xchk   ref fb vdd pass lead_ok lag_ok vdd 0  dll_chk
-xsp    pass    spass vdd 0  chk_load
-xsl    lead_ok slead vdd 0  chk_load
-xsg    lag_ok  slag  vdd 0  chk_load
+    text = ("* written by benches/checker.py: the phase walk at 400, 500 and 600 MHz\n"
+            f"vref sref 0 pwl({source(vdd, ref, periods_of(ref, plan))})\n"
+            f"vfb  sfb  0 pwl({source(vdd, fb, periods_of(fb, plan))})\n")
+    return text, plan, stop
 
-.subckt chk_load in out vdd vss
-xp     out in vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xn     out in vss vss sg13_lv_nmos w=0.3u l=0.13u
-.ends chk_load
 
-.options method=trap reltol=1e-3 rshunt=1e12
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-tran {step:.4e} {stop:.6e} 0 {step:.4e}
-wrdata chk.dat {" ".join(f"v({n})" for n in PROBES)}
-.endc
-.end
-"""
-    return text, plan
+def deck(header, cells, vdd, stop):
+    """checker.sp with the corner, the cells and the run's end."""
+    return spicekit.plain_deck("checker", header, cells, vdd, t_stop=f"{stop:.6e}")
 
 
 # ------------------------------------------------------------------------------
@@ -155,8 +137,11 @@ def figures(wave, vdd, plan):
 
 def run(corner, folder):
     header, cells, vdd = loop.corner_setup(corner)
-    text, plan = deck(header, cells, vdd)
-    spicekit.run(text, folder, "checker")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text, plan, stop = stimulus(vdd)
+    (folder / "stimulus.spice").write_text(text)
+    spicekit.run(deck(header, cells, vdd, stop), folder, "checker")
     wave = spicekit.read_wrdata(Path(folder) / "chk.dat", PROBES)
     return figures(wave, vdd, plan)
 

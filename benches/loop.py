@@ -10,6 +10,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -86,51 +87,32 @@ def control(name, node, vdd, level=1, edges=()):
     return f"v{name} {node}_s 0 pwl({' '.join(points)})\nr{name} {node}_s {node} {CONTROL_OHM}\n"
 
 
-def stimulus(period, vdd, band, arm=(), pump=(), arm_level=0, pump_level=1):
-    """Reference, supply and control pins around one dll_core, driven directly."""
+def direct_run(header, cells, vdd, folder, name, pins, band, vpreset, period, steps, stop,
+               timeout=None):
+    """benches/loop_direct.sp in folder, with pins (vref, varm, vcp) in its stimulus.
+
+    Returns the probe waveforms. steps counts time steps in period.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stimulus.spice").write_text(f"* written by the driver of {name}\n" + pins)
+    text = spicekit.plain_deck("loop_direct", header, cells, vdd, band=int(band),
+                               vpreset=f"{vpreset:.4f}", period=f"{period:.6e}",
+                               steps=int(steps), t_stop=f"{stop:.6e}")
+    spicekit.run(text, folder, name, timeout=timeout or RUN_LIMIT_S)
+    return waves(folder)
+
+
+def pin_source(name, node, vdd, level, edges=()):
+    """The source line of a control pin; its 200 ohm drive is in the deck."""
+    return control(name, node, vdd, level, edges).splitlines()[0] + "\n"
+
+
+def pulse_reference(period, vdd):
+    """The reference at the source, 80 ps edges, rising a quarter period in."""
     half = period / 2 - EDGE_S
-    lines = [
-        f"vsup vdd_s 0 {vdd}",
-        "vmeas vdd_s vdd_m 0",
-        f"rsup vdd_m vdd_l {SUPPLY_OHM}",
-        f"lsup vdd_l vdda {SUPPLY_HENRY}",
-        f"vref ref_s 0 pulse(0 {vdd} {period / 4:.6e} {EDGE_S:.3e} {EDGE_S:.3e} "
-        f"{half:.6e} {period:.6e})",
-        f"rref ref_s ref_in {SOURCE_OHM}",
-        "cpad ref_in 0 50f",
-    ]
-    text = "\n".join(lines) + "\n"
-    text += control("b0", "band0", vdd, band & 1)
-    text += control("b1", "band1", vdd, band >> 1 & 1)
-    text += control("arm", "arm", vdd, arm_level, arm)
-    text += control("cp_en", "cp_en", vdd, pump_level, pump)
-    for pin in ("line_en", "rx_en", "spine_en", "chk_en"):
-        text += control(pin, pin, vdd, 1)
-    for pin in ("preset", "prechg", "top"):
-        text += control(pin, pin, vdd, 0)
-    text += ("xcore ref_in far arm band0 band1 preset prechg top cp_en line_en rx_en "
-             "spine_en chk_en pass lead_ok lag_ok early clk_div vdda 0 dll_core\n")
-    text += "cclk clk_div 0 10f\n"
-    return text
-
-
-def probe_vectors():
-    return ("v(ref_in) v(far) v(xcore.rref) v(xcore.rfb) v(xcore.linein) "
-            "v(xcore.vctrl) v(pass) v(lead_ok) v(lag_ok) v(early) v(xcore.up) "
-            "v(xcore.dn) v(clk_div) i(vmeas)")
-
-
-def deck(title, header, cells, body, stop, step, extra_control="", ic=""):
-    return (
-        f"{title}\n{header}\n{cells}\n{body}\n{ic}\n"
-        ".options method=trap reltol=1e-3 rshunt=1e12\n"
-        ".control\n"
-        "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
-        f"{extra_control}"
-        f"tran {step:.3e} {stop:.6e} 0 {step:.3e}\n"
-        f"wrdata wave.txt {probe_vectors()}\n"
-        ".endc\n.end\n"
-    )
+    return (f"vref ref_s 0 pulse(0 {vdd} {period / 4:.6e} {EDGE_S:.3e} {EDGE_S:.3e} "
+            f"{half:.6e} {period:.6e})\n")
 
 
 def waves(folder):
@@ -159,66 +141,59 @@ def forward_delays(w, vdd, period):
     return np.asarray(launch[: len(delay)]), delay
 
 
-FORWARD = """
-.subckt loop_forward ref_in far arm band0 band1 vctrl vdd vss
-xrx_ref  ref_in rref rrefbuf vdd vdd vss  dll_rx
-xrx_fb   far    rfb  rfbbuf  vdd vdd vss  dll_rx
-xpfd     rref rrefbuf rfb arm linein up upb dn dnb early vdd vss  dll_pfd
-xcp      up upb dn dnb vss ibias vctrl vdd vss  dll_cp
-xline    linein lineout vctrl band0 band1 vdd ibias vdd vss  dll_vcdl
-xdrv     lineout near vdd vdd vss  dll_spine_drv
-xspine   near far vss  dll_spine
-.ends loop_forward
-"""
+def open_order(points, band):
+    """vctrl of each open-loop point of one band, walked one step at a time.
 
-
-def open_order(points):
-    """(band, vctrl) of each open-loop point, serpentine so vctrl moves one step at a time."""
-    return [(band, v) for band in range(4) for v in (points if band % 2 else points[::-1])]
+    Even bands walk down and odd bands up, so a table read in band order is
+    a serpentine, as when the bands ran in one transient.
+    """
+    return list(points if band % 2 else points[::-1])
 
 
 def open_loop(header, cells, vdd, period, folder, points):
-    """Forward delay against vctrl in every band, from one transient.
+    """Forward delay against vctrl in every band, one transient a band.
+
+    The four bands run side by side, one ngspice process each, in folders
+    band0 to band3 under folder.
+    """
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        runs = {band: pool.submit(open_band, header, cells, vdd, period,
+                                  Path(folder) / f"band{band}", points, band)
+                for band in range(4)}
+        return {band: run.result() for band, run in runs.items()}
+
+
+def open_band(header, cells, vdd, period, folder, points, band):
+    """Forward delay against vctrl in one band, from one transient.
 
     Only the forward path is simulated, with the pump parked as the bias sink.
-    Each point disarms the line, sets its band and vctrl at once so the bias
-    settles while the line empties, arms, and keeps the delay of edge OPEN_EDGE.
+    Each point disarms the line, sets vctrl at once so the bias settles while
+    the line empties, arms, and keeps the delay of edge OPEN_EDGE.
     """
     empty, settle = OPEN_EMPTY, OPEN_SETTLE
     cycles_each = empty + settle
-    order = open_order(points)
-    arm, b0, b1 = [], [], []
-    vpoints = [f"0 {points[0]:.4f}"]
-    for i, (band, v) in enumerate(order):
+    order = open_order(points, band)
+    arm = []
+    vpoints = [f"0 {order[0]:.4f}"]
+    for i, v in enumerate(order):
         t_off = period * (0.6 + cycles_each * i)
         t_on = t_off + period * empty
         arm += [(t_off, 0), (t_on, 1)]
-        b0.append((t_off, band & 1))
-        b1.append((t_off, band >> 1 & 1))
         vpoints += [f"{t_off:.6e} {vpoints[-1].split()[1]}",
                     f"{t_off + 1e-10:.6e} {v:.4f}"]
     # the line is closed after the last point, whose arrivals take up to two periods more
     arm.append((period * (0.6 + cycles_each * len(order)), 0))
     stop = period * (0.6 + cycles_each * len(order) + 2)
 
-    half = period / 2 - EDGE_S
-    body = (
-        f"vsup vdda 0 {vdd}\n"
-        f"vref ref_s 0 pulse(0 {vdd} {period / 4:.6e} {EDGE_S:.3e} {EDGE_S:.3e} "
-        f"{half:.6e} {period:.6e})\n"
-        f"rref ref_s ref_in {SOURCE_OHM}\ncpad ref_in 0 50f\n"
-        + control("arm", "arm", vdd, 1, arm)
-        + control("b0", "band0", vdd, 0, b0)
-        + control("b1", "band1", vdd, 0, b1)
-        + f"vhold vctrl 0 pwl({' '.join(vpoints)})\n"
-        + "xfwd ref_in far arm band0 band1 vctrl vdda 0 loop_forward\n"
-    )
-    text = (f"open loop\n{header}\n{cells}\n{FORWARD}\n{body}\n"
-            ".options method=trap reltol=1e-3 rshunt=1e12\n.control\n"
-            "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
-            f"tran {period / OPEN_STEPS:.3e} {stop:.6e} 0 {period / OPEN_STEPS:.3e}\n"
-            "wrdata open.txt v(xfwd.rref) v(xfwd.linein) v(xfwd.rfb)\n"
-            ".endc\n.end\n")
+    pins = (pin_source("arm", "arm", vdd, 1, arm)
+            + f"vhold vctrl 0 pwl({' '.join(vpoints)})\n")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stimulus.spice").write_text(
+        f"* written by benches/loop.py: arm and vctrl of band {band}'s points\n" + pins)
+    text = spicekit.plain_deck("open_loop", header, cells, vdd, band=band,
+                               period=f"{period:.6e}", t_stop=f"{stop:.6e}",
+                               steps=OPEN_STEPS, edge=f"{EDGE_S:.3e}")
     spicekit.run(text, folder, "open")
     w = spicekit.read_wrdata(Path(folder) / "open.txt", ["rref", "linein", "rfb"])
 
@@ -227,8 +202,8 @@ def open_loop(header, cells, vdd, period, folder, points):
     rref = measure.crossings(t, w["rref"], mid, "rise")
     linein = measure.crossings(t, w["linein"], mid, "rise")
     rfb = measure.crossings(t, w["rfb"], mid, "rise")
-    table = {band: {} for band in range(4)}
-    for i, (band, v) in enumerate(order):
+    table = {}
+    for i, v in enumerate(order):
         t_on = period * (0.6 + cycles_each * i + empty)
         t_end = t_on + period * settle
         launch = linein[(linein > t_on) & (linein < t_end)]
@@ -241,8 +216,8 @@ def open_loop(header, cells, vdd, period, folder, points):
             d = arrive[: keep + 1] - np.asarray(pads)
             if np.all(d > 0) and abs(d[keep] - d[keep - 1]) < 0.02 * d[keep]:
                 delay = d[keep]
-        table[band][v] = delay
-    return {band: np.asarray([values[v] for v in points]) for band, values in table.items()}
+        table[v] = delay
+    return np.asarray([table[v] for v in points])
 
 
 def refine(points, delays, step=0.005):
@@ -314,12 +289,12 @@ def rearm_loop(header, cells, vdd, period, band, vpreset, cycles, folder, steps=
     run_cycles = 10
     disarm_at = period * (run_cycles + 0.6)
     arm_at = disarm_at + period * EMPTY_CYCLES
-    body = stimulus(period, vdd, band, arm=[(disarm_at, 0), (arm_at, 1)], arm_level=1,
-                    pump=[(disarm_at, 1)], pump_level=0)
-    ic = f".ic v(xcore.vctrl)={vpreset:.4f}\n"
-    text = deck("re-arming run", header, cells, body, period * cycles, period / steps, ic=ic)
-    spicekit.run(text, folder, "loop", timeout=RUN_LIMIT_S)
-    return waves(folder), arm_at
+    pins = (pulse_reference(period, vdd)
+            + pin_source("arm", "arm", vdd, 1, [(disarm_at, 0), (arm_at, 1)])
+            + pin_source("cp", "cp_en", vdd, 0, [(disarm_at, 1)]))
+    w = direct_run(header, cells, vdd, folder, "loop", pins, band, vpreset, period, steps,
+                   period * cycles)
+    return w, arm_at
 
 
 def loop_figures(w, vdd, period, arm_at):
@@ -419,7 +394,7 @@ def first_comparison(w, vdd, arm_at):
 # ------------------------------------------------------------------------------
 # Closed loop under dll_ctrl
 # ------------------------------------------------------------------------------
-LOGIC_PROBES = PROBES + ["arm", "lock", "cal_fail", "iddd"]
+LOGIC_PROBES = PROBES + ["arm", "lock", "cal_fail", "iddd", "band0", "band1"]
 
 
 def choose_forced_band(curves, period, vdd):
@@ -483,6 +458,16 @@ def closed_loop_logic(header, cells, vdd, vddd, fref_mhz, band, cycles, folder, 
     if len(rises) == 0:
         raise BenchError("dll_ctrl never armed the loop")
     return w, float(rises[-1])
+
+
+def band_at(w, vdd, at):
+    """Band code on the line's band pins at time at."""
+    if len(w["time"]) == 0 or not w["time"][0] <= at <= w["time"][-1]:
+        raise ValueError("the record does not cover that time")
+    bits = [np.interp(at, w["time"], w[name]) for name in ("band0", "band1")]
+    if any(vdd * 0.2 < b < vdd * 0.8 for b in bits):
+        raise BenchError("a band pin is between levels")
+    return int(bits[0] > vdd / 2) + 2 * int(bits[1] > vdd / 2)
 
 
 def logic_flags(w, vddd):
@@ -549,6 +534,10 @@ def run(corner, fref_mhz, folder, cycles=None, stand_ins=(), band=None, vpreset=
                                       folder / "closed", steps)
         figures, error = loop_figures(w, vdd, period, arm_at)
         lock, cal_fail = logic_flags(w, vddd)
+        # the band that dll_ctrl drove on the line when it armed
+        figures["band_pins"] = band_at(w, vdd, arm_at)
+        if figures["band_pins"] != band:
+            raise BenchError(f"dll_ctrl armed in band {figures['band_pins']}, not the forced {band}")
         figures["analog_locked"] = figures["locked"]
         figures["logic_lock"] = lock
         figures["cal_fail"] = cal_fail

@@ -131,6 +131,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 tran $&t_step $&t_end 0 $&t_step
-wrdata wave.txt v(ref_in) v(far) v(xcore.rref) v(xcore.rfb) v(xcore.linein) v(xcore.vctrl) v(pass) v(lead_ok) v(lag_ok) v(early) v(xcore.up) v(xcore.dn) v(clk_div) i(vmeas) v(arm) v(lock) v(cal_fail) i(vddd)
+wrdata wave.txt v(ref_in) v(far) v(xcore.rref) v(xcore.rfb) v(xcore.linein) v(xcore.vctrl) v(pass) v(lead_ok) v(lag_ok) v(early) v(xcore.up) v(xcore.dn) v(clk_div) i(vmeas) v(arm) v(lock) v(cal_fail) i(vddd) v(band0) v(band1)
 .endc
 .end

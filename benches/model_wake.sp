@@ -5,7 +5,7 @@ Wake-up of receiver, line bias, precharge and pump
 
 .param period = {1u / fref_mhz}
 .param t_en   = 20n
-.param t_pump = 100n
+.param t_pump = 80n
 .param v_mid  = {vdd / 2}
 
 .subckt pump_leg vctrl en up upb dn dnb vdd vss
@@ -53,7 +53,7 @@ xpu    vpu pen hi lo lo hi vdd 0  pump_leg
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 10p 200n 0 20p
+tran 10p 140n 0 20p
 wrdata wake.txt v(ref) v(rout) v(rbuf) v(lo_out) v(hi_out) v(vlo) v(vhi) i(vpu)
 .endc
 .end

@@ -27,50 +27,24 @@ def schedule():
     return shifts
 
 
-def deck(header, cells, vdd):
+def stimulus(vdd):
+    """stimulus.spice for pdcp.sp, with the period and the run's end."""
     period = 1e-6 / FREF_MHZ
     shifts = schedule()
     start = 2e-9
     ref = [start + n * period for n in range(len(shifts) + 1)]
     fb = [start + n * period + s for n, s in enumerate(shifts)] + [ref[-1]]
     periods = [period] * len(ref)
-    stop = ref[-1] + period
-    step = period / STEPS
-    # vctrl starts at v_mid, the centre of the lock points over bands and range
-    text = f"""detector and pump offset on the line's bias
-{header}
-.param vdd = {vdd}
-{cells}
-vsup   vdd    0 {vdd}
-vref   sref   0 pwl({checker.source(vdd, ref, periods)})
-rref   sref   ref_in 50
-cpr    ref_in 0 50f
-vfb    sfb    0 pwl({checker.source(vdd, fb, periods)})
-rfb    sfb    fb_in 50
-cpf    fb_in  0 50f
-xrxr   ref_in rref rrefbuf vdd vdd 0  dll_rx
-xrxf   fb_in  rfb  rfbbuf  vdd vdd 0  dll_rx
-crb    rrefbuf 0 12f
-cfb    rfbbuf  0 12f
-xpfd   rref rrefbuf rfb vdd linein up upb dn dnb early vdd 0  dll_pfd
-xcp    up upb dn dnb vdd ibias vctrl vdd 0  dll_cp
-xlf    vctrl 0 0 0 vdd 0  dll_lf
-xline  0 lout vctrl 0 0 vdd ibias vdd 0  dll_vcdl
-clin   linein 0 5f
-clout  lout   0 10f
-.ic v(vctrl)={vdd / 2}
+    text = ("* written by benches/pdcp.py: zero error, then -30, 0 and +30 ps\n"
+            f"vref sref 0 pwl({checker.source(vdd, ref, periods)})\n"
+            f"vfb  sfb  0 pwl({checker.source(vdd, fb, periods)})\n")
+    return text, dict(period=period, start=start, stop=ref[-1] + period)
 
-.options method=trap reltol=1e-3 rshunt=1e12
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-tran {step:.4e} {stop:.6e} 0 {step:.4e}
-wrdata pdcp.dat v(vctrl) v(ref_in)
-.endc
-.end
-"""
-    return text, dict(period=period, start=start)
+
+def deck(header, cells, vdd, info):
+    """pdcp.sp with the corner, the cells, the period and the run's end."""
+    return spicekit.plain_deck("pdcp", header, cells, vdd, period=f"{info['period']:.6e}",
+                               t_stop=f"{info['stop']:.6e}")
 
 
 # ------------------------------------------------------------------------------
@@ -122,8 +96,11 @@ def figures(w, vdd, info):
 
 def run(corner, folder):
     header, cells, vdd = loop.corner_setup(corner)
-    text, info = deck(header, cells, vdd)
-    spicekit.run(text, folder, "pdcp")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text, info = stimulus(vdd)
+    (folder / "stimulus.spice").write_text(text)
+    spicekit.run(deck(header, cells, vdd, info), folder, "pdcp")
     w = spicekit.read_wrdata(Path(folder) / "pdcp.dat", PROBES)
     return figures(w, vdd, info)
 

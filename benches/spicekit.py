@@ -55,6 +55,25 @@ def cells(*names):
     return "".join(f".include {ROOT / 'spice' / (n + '.spice')}\n" for n in names)
 
 
+def plain_deck(name, header, cells, vdd, **params):
+    """benches/NAME.sp with the corner, vdd and the cells after its title.
+
+    Each keyword sets the value of the deck's one '.param KEY = ...' line; a
+    deck without that line is an error, so a renamed parameter cannot be
+    silently left at its default.
+    """
+    path = ROOT / "benches" / f"{name}.sp"
+    if not path.exists():
+        raise FileNotFoundError(f"no bench deck {path}")
+    title, body = path.read_text().split("\n", 1)
+    for key, value in params.items():
+        body, count = re.subn(rf"^\.param {re.escape(key)}\s*=\s*\S+",
+                              f".param {key} = {value}", body, flags=re.M)
+        if count != 1:
+            raise ValueError(f"{name}.sp has {count} '.param {key}' lines, not one")
+    return f"{title}\n{header}\n.param vdd = {vdd}\n{cells}\n{body}"
+
+
 def spiceinit():
     # the kit's own .spiceinit reads $PDK, which other kits on this machine also set
     return (

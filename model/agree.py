@@ -14,7 +14,9 @@ from model import characterise, dll_model
 
 STEP          = 0.04        # reference frequency step, 500 to 520 MHz at typical
 LOCK_CYCLES   = 40          # cycles from the preset to the step
-STEP_CYCLES   = 100         # cycles after the step, about three time constants at ss
+MIN_CYCLES    = 40          # cycles after the step, at least
+MAX_CYCLES    = 100         # cycles after the step, at most: three time constants at ss
+SETTLED       = 0.01        # the model's response this close to its end when the run ends
 STEPS         = 100         # time steps a cycle
 FINAL_CYCLES  = 10          # the settled error after the step
 
@@ -57,32 +59,40 @@ def step_error_pct(transistor, model):
     return float(np.max(np.abs(transistor[:count] - model[:count])) * 100)
 
 
+def step_cycles(predicted):
+    """Cycles after the step for the transistor run, sized on the model's response.
+
+    The run lasts until the model's response has come within SETTLED of its
+    end, plus FINAL_CYCLES for the settled error, kept between MIN_CYCLES and
+    MAX_CYCLES.
+    """
+    response = np.abs(normalised(predicted, 0.0))
+    outside = np.nonzero(response >= SETTLED)[0]
+    needed = (outside[-1] + 1 if outside.size else 0) + FINAL_CYCLES
+    return int(min(MAX_CYCLES, max(MIN_CYCLES, needed)))
+
+
 # ------------------------------------------------------------------------------
 # Transistor run
 # ------------------------------------------------------------------------------
 
-def reference_edges(t1, t2, start):
+def reference_edges(t1, t2, start, cycles):
     before = [start + n * t1 for n in range(LOCK_CYCLES)]
-    after = [before[-1] + n * t2 for n in range(1, STEP_CYCLES + 2)]
+    after = [before[-1] + n * t2 for n in range(1, cycles + 2)]
     return np.array(before + after), [t1] * len(before) + [t2] * (len(after))
 
 
-def transistor_errors(corner, folder, band, vpreset, t1, t2):
+def transistor_errors(corner, folder, band, vpreset, t1, t2, cycles):
     """Far-end error of every edge launched after the step, against the new period."""
     header, cells, vdd = loop.corner_setup(corner)
     start = t1 / 4
-    edges, periods = reference_edges(t1, t2, start)
+    edges, periods = reference_edges(t1, t2, start, cycles)
     arm_at = t1 * (loop.EMPTY_CYCLES + 0.6)
-    body = loop.stimulus(t1, vdd, band, arm=[(arm_at, 1)])
-    pulse = [line for line in body.splitlines() if line.startswith("vref ")]
-    if len(pulse) != 1:
-        raise AgreeError("the loop stimulus has lost its reference source")
-    body = body.replace(pulse[0], f"vref ref_s 0 pwl({checker.source(vdd, edges, periods)})")
-    ic = f".ic v(xcore.vctrl)={vpreset:.4f}\n"
+    pins = (f"vref ref_s 0 pwl({checker.source(vdd, edges, periods)})\n"
+            + loop.pin_source("arm", "arm", vdd, 0, [(arm_at, 1)])
+            + loop.pin_source("cp", "cp_en", vdd, 1))
     stop = edges[-1] + t2
-    text = loop.deck("frequency step", header, cells, body, stop, t2 / STEPS, ic=ic)
-    spicekit.run(text, folder, "agree", timeout=loop.RUN_LIMIT_S)
-    w = loop.waves(folder)
+    w = loop.direct_run(header, cells, vdd, folder, "agree", pins, band, vpreset, t2, STEPS, stop)
 
     t = w["time"]
     ref_in = measure.crossings(t, w["ref_in"], vdd / 2, "rise")
@@ -97,7 +107,7 @@ def transistor_errors(corner, folder, band, vpreset, t1, t2):
     launches = ref_in[k0:k0 + total.size]
     step_at = edges[LOCK_CYCLES - 1]
     after = launches > step_at - t1 / 2
-    if np.sum(after) < STEP_CYCLES // 2:
+    if np.sum(after) < cycles // 2:
         raise AgreeError("too few edges after the step")
     return total[after] - t2
 
@@ -123,19 +133,21 @@ def run(corner, folder, fref_mhz):
     band = min(choices, key=lambda b: abs(model.lock_point(b, t1) - v_mid))
     v1 = model.lock_point(band, t1)
 
-    errors = transistor_errors(corner, folder / "step", band, v1, t1, t2)
-    final = float(np.mean(errors[-FINAL_CYCLES:]))
-    measured = normalised(errors, final)
-    predicted, _, slipped = dll_model.settle(model, band, v1, t2, errors.size)
+    predicted, _, slipped = dll_model.settle(model, band, v1, t2, MAX_CYCLES + 2)
     if slipped:
         raise AgreeError("the model slipped past two periods")
-    expected = normalised(predicted, 0.0)
+    cycles = step_cycles(predicted)
+    errors = transistor_errors(corner, folder / "step", band, v1, t1, t2, cycles)
+    final = float(np.mean(errors[-FINAL_CYCLES:]))
+    measured = normalised(errors, final)
+    expected = normalised(predicted[:errors.size], 0.0)
     return {
         "step_error_pct": step_error_pct(measured, expected),
         "band": band,
         "step_ps": (errors[0] - final) * 1e12,
         "settled_error_ps": final * 1e12,
         "cycle_gain": dll_model.cycle_gain(model, band, v1),
+        "step_cycles": cycles,
     }
 
 

@@ -4,16 +4,18 @@
 
 import json
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from benches import deck, loop, measure, spicekit
+from model import noise
 
 TABLE_FREF_MHZ = 400.0      # longest period, so the slowest band still pairs edges
 WAKE_FREF_MHZ  = 400.0
 T_EN           = 20e-9      # enable edge of the wake deck
-T_PUMP         = 100e-9     # pump enable edge of the wake deck
+T_PUMP         = 80e-9      # pump enable edge of the wake deck
 PRECHARGE_V    = 0.010      # precharge done within 10 mV
 DELAY_SETTLED  = 0.02       # line and receiver started within 2% of their final delay
 PUMP_SETTLED   = 0.10       # pump started within 10% of its final current
@@ -140,8 +142,13 @@ def characterise(corner, folder):
     """Every table of the model at one corner, saved as params.json in folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    vdd, bands = band_tables(corner, folder)
-    pump, c_vctrl = pump_table(corner, folder)
+    # the band table (four decks) runs beside the short decks, one process each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tables = pool.submit(band_tables, corner, folder)
+        pump, c_vctrl = pump_table(corner, folder)
+        wake = wake_times(corner, folder)
+        bias_noise = noise.characterise(corner, folder)
+        vdd, bands = tables.result()
     params = {
         "generated_by": f"python3 -m model.bench --corner {corner}, schematic run",
         "corner": corner,
@@ -150,10 +157,9 @@ def characterise(corner, folder):
         "bands": bands,
         "pump": pump,
         "c_vctrl": c_vctrl,
-        "wake": wake_times(corner, folder),
+        "wake": wake,
+        "noise": bias_noise,
     }
-    from model import noise
-    params["noise"] = noise.characterise(corner, folder)
     (folder / "params.json").write_text(json.dumps(params, indent=1))
     return params
 

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from benches import checker, pdcp
+from benches import checker, pdcp, spicekit
 
 
 # ------------------------------------------------------------------------------
@@ -25,23 +25,62 @@ def test_worst_window_empty_fails():
         checker.worst_window([])
 
 
-def test_schedule_covers_both_signs_to_half_a_period():
+def test_schedule_walks_the_feedback_later_through_a_period():
     errors = checker.schedule(2e-9)
-    assert min(errors) == -1000.0 and max(errors) == 1000.0
-    assert 0.0 in errors
-    # leads walk down, lags walk up, by no more than the coarse step
-    leads = errors[:errors.index(0.0)]
-    lags = errors[errors.index(0.0) + 1:]
-    assert np.all(np.diff(leads) < 0) and np.all(np.diff(lags) > 0)
-    assert max(np.abs(np.diff(leads))) <= checker.COARSE_PS
+    assert max(errors) == 1000.0 and min(errors) == -1000.0
+    assert errors[0] == checker.FINE_START and errors[-1] == -checker.FINE_START
+    assert 0.0 not in errors
+    # lags rise to half a period, then leads fall from it, as one later walk
+    split = errors.index(1000.0) + 1
+    lags, leads = errors[:split], errors[split:]
+    assert np.all(np.diff(lags) > 0) and np.all(np.diff(leads) > 0)
+    assert all(e > 0 for e in lags) and all(e < 0 for e in leads)
+    assert max(np.diff(lags)) <= checker.COARSE_PS and max(np.diff(leads)) <= checker.COARSE_PS
+    assert [e for e in lags if e <= 150] == list(range(checker.FINE_START, 151, checker.FINE_PS))
 
 
-def test_segments_never_jump_the_feedback_early():
+def test_segments_move_the_feedback_only_later():
     ref, fb, plan, stop = checker.segments()
-    shift = np.asarray(fb) - np.asarray(ref)
-    assert np.min(np.diff(shift)) >= -checker.COARSE_PS * 1e-12 - 1e-15
     assert [p["mhz"] for p in plan] == list(checker.FREQS_MHZ)
+    # one feedback edge is shared at each half-period wrap
+    assert len(fb) == len(ref) - len(plan)
+    fb = np.asarray(fb)
+    spacing = np.diff(fb)
+    # each step is taken in the period of the edge before it
+    periods = np.asarray(checker.periods_of(fb[:-1], plan))
+    assert np.all(spacing >= periods * 0.999)
+    assert np.all(spacing <= periods + checker.COARSE_PS * 1e-12 + 1e-15)
     assert stop > ref[-1]
+
+
+def test_segments_put_each_error_at_its_reference_edge():
+    ref, fb, plan, stop = checker.segments()
+    ref = np.asarray(ref)
+    fb = np.asarray(fb)
+    for seg in plan:
+        first = int(np.argmin(np.abs(ref - seg["start"]))) + checker.LOCK_CYCLES
+        for k, e in enumerate(seg["errors"]):
+            nearest = fb[np.argmin(np.abs(fb - ref[first + k]))]
+            assert (nearest - ref[first + k]) * 1e12 == pytest.approx(e, abs=1e-3)
+
+
+def test_deck_sets_the_stop_time():
+    text = checker.deck("* header", "* cells", 1.2, 4.25e-7)
+    assert ".param t_stop = 4.250000e-07" in text
+    assert text.splitlines()[0].startswith("Checker windows")
+    assert ".include stimulus.spice" in text
+
+
+def test_plain_deck_fails_without_the_parameter_line(monkeypatch, tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "bare.sp").write_text("title\n.param steps = 50\n.param steps = 60\n")
+    monkeypatch.setattr(spicekit, "ROOT", tmp_path)
+    with pytest.raises(ValueError):
+        spicekit.plain_deck("bare", "", "", 1.2, t_stop="1e-7")
+    with pytest.raises(ValueError):
+        spicekit.plain_deck("bare", "", "", 1.2, steps=40)
+    with pytest.raises(FileNotFoundError):
+        spicekit.plain_deck("missing", "", "", 1.2)
 
 
 # ------------------------------------------------------------------------------

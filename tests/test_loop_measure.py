@@ -418,16 +418,16 @@ def open_delay(band, vctrl):
     return (1.0 + 0.4 * band + (0.9 - vctrl)) * NS
 
 
-def open_waves(delay=open_delay, point=None, thin=None, stop=None):
-    """Receiver and line edges of the open-loop schedule, thinned at one point."""
+def open_waves(band, delay=open_delay, point=None, thin=None, stop=None):
+    """Receiver and line edges of one band's open-loop schedule, thinned at one point."""
     empty, settle = loop.OPEN_EMPTY, loop.OPEN_SETTLE
-    order = loop.open_order(POINTS)
+    order = loop.open_order(POINTS, band)
     stop = stop or PERIOD * (0.6 + (empty + settle) * len(order))
     time = np.arange(0, stop + OPEN_DT / 2, OPEN_DT)
     rref = PERIOD / 4 + PERIOD * np.arange(int(stop / PERIOD)) + RX_DELAY
 
     launches, arrivals = [], []
-    for i, (band, v) in enumerate(order):
+    for i, v in enumerate(order):
         t_on = PERIOD * (0.6 + (empty + settle) * i + empty)
         edges = rref[(rref > t_on) & (rref < t_on + settle * PERIOD)]
         launches += list(edges + LAUNCH)
@@ -442,14 +442,20 @@ def open_waves(delay=open_delay, point=None, thin=None, stop=None):
 def fake_run(columns_written=3, **options):
     def run(deck, folder, name):
         assert "wrdata open.txt" in deck
-        stop = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
-        time, columns = open_waves(stop=stop, **options)
+        band = int(re.search(r"^\.param band = (\d)", deck, re.M).group(1))
+        stop = float(re.search(r"^\.param t_stop = (\S+)", deck, re.M).group(1))
+        time, columns = open_waves(band, stop=stop, **options)
         folder.mkdir(parents=True, exist_ok=True)
         data = np.column_stack([time] + columns[:columns_written])
         names = ["time", "rref", "linein", "rfb"][:columns_written + 1]
         np.savetxt(folder / f"{name}.txt", data, header=" ".join(names), comments="")
         return ""
     return run
+
+
+def test_open_order_walks_each_band_one_step_at_a_time():
+    assert loop.open_order(POINTS, 0) == list(POINTS[::-1])
+    assert loop.open_order(POINTS, 1) == list(POINTS)
 
 
 def test_open_loop_table(tmp_path, monkeypatch):
@@ -663,3 +669,26 @@ def test_logic_deck_settings_follow_the_marker():
     body = text[text.index("* end of settings"):]
     assert ".param band_code = 2" in body and ".param cycles = 10" in body
     assert text.index(".param band_code = 0") < text.index(".param band_code = 2")
+
+
+# ------------------------------------------------------------------------------
+# Band on the line's pins
+# ------------------------------------------------------------------------------
+
+def band_waves(b0, b1):
+    t = np.linspace(0, 10 * NS, 101)
+    return {"time": t, "band0": np.where(t > 2 * NS, b0, 0.0), "band1": np.where(t > 2 * NS, b1, 0.0)}
+
+
+def test_band_at_reads_both_bits_in_order():
+    assert loop.band_at(band_waves(1.2, 0.0), 1.2, 5 * NS) == 1
+    assert loop.band_at(band_waves(0.0, 1.2), 1.2, 5 * NS) == 2
+    assert loop.band_at(band_waves(1.2, 1.2), 1.2, 5 * NS) == 3
+    assert loop.band_at(band_waves(1.2, 1.2), 1.2, 1 * NS) == 0
+
+
+def test_band_at_rejects_a_pin_between_levels_and_a_short_record():
+    with pytest.raises(loop.BenchError):
+        loop.band_at(band_waves(0.6, 0.0), 1.2, 5 * NS)
+    with pytest.raises(ValueError):
+        loop.band_at(band_waves(1.2, 0.0), 1.2, 20 * NS)

@@ -263,3 +263,16 @@ def test_step_error_short_run_fails():
     model = 0.9 ** np.arange(60)
     with pytest.raises(agree.AgreeError):
         agree.step_error_pct(model[:10], model)
+
+
+def test_step_cycles_known():
+    # a response of 0.9 ** n is last at or above 1% at n = 43, so 44 cycles and 10 more
+    assert agree.step_cycles(0.9 ** np.arange(200) * 80e-12) == 54
+    # slow responses are held to the longest run, fast ones to the shortest
+    assert agree.step_cycles(0.99 ** np.arange(600) * 80e-12) == agree.MAX_CYCLES
+    assert agree.step_cycles(0.5 ** np.arange(60) * 80e-12) == agree.MIN_CYCLES
+
+
+def test_step_cycles_garbled_fails():
+    with pytest.raises(agree.AgreeError):
+        agree.step_cycles([80e-12, np.nan, 1e-12])

@@ -1,0 +1,20 @@
+# CI over its 45 minutes
+
+## 1. Failure
+
+.ci/run from a clean clone took 3047 s and then 3442 s on 8 cores, against 45 minutes (2700 s). In the second run the spec check took 2523 s and the faults 917 s.
+
+## 2. Cause
+
+The run folders of that CI run give each bench's start and end. The benches of the spec check took 17428 s of one core in all: the five loop runs 6747 s, the thirty checker samples and the typical checker run 4685 s, the three agreement runs 2906 s, the sixty pdcp samples 1550 s, the model bench 963 s and the range bench 588 s. With the arming test of make test beside them (about 13 minutes of one core), eight cores could not finish that in under 38 minutes.
+
+The faults ran after the spec check. signoff runs each planted fault with two jobs, so the model fault ran the model bench at tt and ss side by side and then at ff, about 7 minutes each, while six cores stood idle: 15 minutes at the end of every run.
+
+A checker sample at tt took 113 s of analysis for 24334 time points and 93387 Newton iterations (ngspice rusage), and 98 s with the maximum step raised from 33 ps to 100 ps. Its time goes with its reference cycles, because the steps cluster at the edges, not with the step limit.
+
+## 3. Fix
+
+- The open-loop table runs one deck a band, four ngspice processes side by side, in the loop, range, model and agree benches. A band's first point then starts from the operating point, not from the end of the band before, and band 2 at 0.30 V, which settled too slowly in the single deck at tt, is now in the model's table.
+- The model bench runs its band table beside the pump, wake and noise decks. The wake deck ends at 140 ns with the pump enabled at 80 ns, against 200 ns and 100 ns; the line bias, the slowest start, settles by 55 ns at ss.
+- The checker walks its feedback later through a whole period, lags up to half a period and then leads down from it, so no walk back to zero is needed, and the coarse step above the 300 ps flag threshold is 200 ps. Errors start at 50 ps; a window under 50 ps reads as zero, which fails its 60 ps row either way. A sample is 152 reference cycles instead of 222. At tt the nominal sample gave the same windows in all three frequencies, in 79 s of one core against 139 s.
+- The agreement run lasts until the model's response to the step is within 1% of its end, plus the ten cycles of the settled error, between 40 and 100 cycles after the step, instead of 100 cycles at every corner. The model gives 72 cycles at tt, 100 at ss and 45 at ff.
