@@ -24,9 +24,9 @@ xnrsw   rsw   en    vss   vss   sg13_lv_nmos w=4u    l=0.13u   ; on-resistance u
 * ------------------------------------------------------------------------------
 * The replica output is the starving gate vbn itself. A trip point above vref
 * raises vbn, which strengthens the pull-down until the trip point sits at vref.
-xpr1    vbn   vref  vdd   vdd   sg13_lv_pmos w=0.5u  l=0.13u   ; quarter of xp1
-xnr1    vbn   vref  rn1   vss   sg13_lv_nmos w=0.4u  l=0.13u   ; quarter of xn1
-xnr2    rn1   vbn   vss   vss   sg13_lv_nmos w=0.8u  l=0.13u   ; quarter of xn2
+xpr1    vbn   vref  vdd   vdd   sg13_lv_pmos w=2u    l=0.52u   ; xp1's W/L over four, long: its trip sets vbn
+xnr1    vbn   vref  rn1   vss   sg13_lv_nmos w=1.6u  l=0.52u   ; xn1's W/L over four, long: its trip sets vbn
+xnr2    rn1   vbn   vss   vss   sg13_lv_nmos w=3.2u  l=0.52u   ; quarter of xn2, same length to match it
 xnvoff  vbn   enb   vss   vss   sg13_lv_nmos w=0.3u  l=0.13u   ; parks vbn at vss when disabled
 * The hold capacitor returns to enl, not vss. The replica pull-up carries only
 * a few uA, so from vss vbn took over 20 ns to settle. The rising enl lifts vbn
@@ -42,7 +42,7 @@ cwire_vref  vref  vss   1f                                     ; wire estimate
 * to vss, and vref at vdd turns the replica pull-up off.
 xp1     n1    in    vdd   vdd   sg13_lv_pmos w=2u    l=0.13u   ; rise edge into 6 fF
 xn1     n1    in    n2    vss   sg13_lv_nmos w=1.6u  l=0.13u   ; fall edge into 6 fF
-xn2     n2    vbn   vss   vss   sg13_lv_nmos w=3.2u  l=0.13u   ; starving device set by replica
+xn2     n2    vbn   vss   vss   sg13_lv_nmos w=12.8u l=0.52u   ; starving device set by replica, 16x area for matching
 xpup    n1    en    vdd   vdd   sg13_lv_pmos w=0.3u  l=0.13u   ; holds n1 high so out is low when disabled
 cwire_n1    n1    vss   1f                                     ; wire estimate
 

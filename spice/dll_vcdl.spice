@@ -35,8 +35,8 @@ xn_enb     enb   en    vss vss sg13_lv_nmos w=0.15u l=0.13u      ; static contro
 * V-to-I
 xn_enable  pbias en    vi_d  vss sg13_lv_nmos w=2u   l=0.13u     ; series switch, wide to keep the mirror headroom
 xn_vtoi    vi_d  vctrl vi_s  vss sg13_lv_nmos w=4u   l=0.5u      ; wide for a low VGS, long for matching
-xr_degen   vi_s  vss   vss rppd w=0.5u l=30u                     ; about 16 kohm sets the 1/R gain and the range top
-xr_floor   vi_d  vss   vss rppd w=0.5u l=360u                    ; 3.2 uA floor keeps the delay finite and sets the range bottom
+xr_degen   vi_s  vss   vss rppd w=0.5u l=28u                     ; about 15 kohm sets the 1/R gain and the range top
+xr_floor   vi_d  vss   vss rppd w=0.5u l=370u                    ; 3.1 uA floor keeps the delay finite and sets the range bottom
 xp_diode   pbias pbias vdd vdd sg13_lv_pmos w=2u   l=0.26u ng=2  ; reference of every mirror leg
 xp_park    pbias en    vdd vdd sg13_lv_pmos w=0.3u l=0.13u       ; turns every PMOS leg off
 
