@@ -28,17 +28,17 @@ Each analog block is one hand-written SPICE subcircuit in spice/, on sg13_lv dev
 
 The figures below are on the schematic of every cell, with estimated wire loads, because no block is drawn yet. Each table names the run that made it. The datasheet (doc/datasheet.md) gives every figure with its limit and its definition.
 
-The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms on an empty line and sets lock. The figures come from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone (bench loop, maximum time step T/100). The start error at ss and 600 MHz is short of 300 ps, because no band that covers the period there lies farther from v_mid.
+The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms on an empty line and sets lock. The figures come from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit cac2f49 (bench loop, maximum time step T/100). The start error at ss and 600 MHz is short of 300 ps, because no band that covers the period there lies farther from v_mid.
 
 | Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|---|---|---|---|
 | Locked at one period, logic lock high | 1 | 1 | 1 | 1 | 1 | 1 |
-| Band forced | | 0 | 2 | 0 | 0 | 2 |
-| Static phase error, far end against pad (ps) | 50 | -12.9 | -7.9 | -12.3 | -15.0 | -9.2 |
-| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 2.02 | 3.18 | 1.52 | 2.51 | 0.72 |
-| Analog supply power (mW) | 2.5 at tt | 1.33 | 1.29 | 1.48 | 1.48 | 1.25 |
-| Start error from v_mid in the forced band (ps) | 300 or more | -499 | +391 | -853 | +226 | -1064 |
-| Run time of one core in CI, eight cores busy (minutes) | 30 | 24.7 | 18.2 | 26.0 | 18.9 | 24.7 |
+| Band forced, and read on the line's band pins at arming | | 0 | 2 | 0 | 0 | 2 |
+| Static phase error, far end against pad (ps) | 50 | -13.7 | -8.9 | -11.7 | -13.3 | -9.0 |
+| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 2.26 | 3.01 | 1.99 | 2.55 | 0.96 |
+| Analog supply power (mW) | 2.5 at tt | 1.34 | 1.31 | 1.50 | 1.49 | 1.27 |
+| Start error from v_mid in the forced band (ps) | 300 or more | -508 | +377 | -864 | +225 | -1085 |
+| Run time of one core in CI, eight cores busy (minutes) | 30 | 29.1 | 22.5 | 27.6 | 22.6 | 26.8 |
 
 ![Lock transient at tt under dll_ctrl](doc/lock_transient.png)
 
@@ -48,28 +48,30 @@ The range, model, agree, pump, checker and pdcp benches gave the figures below i
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Highest frequency covered (MHz) | 600 or more | 826 | 616 | 1092 |
-| Lowest frequency covered (MHz) | 400 or less | 314 | 305 | 335 |
-| Least band overlap (%) | 10 or more | 89.6 | 83.9 | 91.9 |
-| Band 0 lock point at 600 MHz below the window top (mV) | 50 or more | 321 | 54 | 484 |
-| Band 3 lock point at 400 MHz above the window bottom (mV) | 50 or more | 139 | 258 | 61 |
-| Loop bandwidth, least and greatest over bands and range (MHz, model) | 1.5 to 12 | 3.68 to 6.77 | 1.63 to 4.14 | 8.38 to 10.66 |
-| Relock from standby, worst of 400, 500, 600 MHz (ns, model) | 300 | 196 | 168 | 189 |
-| Cold lock (ns, model) | 2000, stretch | 685 | 655 | 680 |
-| Added random jitter (ps rms, model estimate) | 3 | 3.75 | 2.79 | 3.38 |
-| Model against transistors on a frequency step (%) | 20 | 11.7 | 10.4 | 12.9 |
-| Pump current error 20 ns after enable (%) | 10 | 5.1 | 4.9 | 3.6 |
+| Highest frequency covered (MHz) | 600 or more | 822 | 618 | 1110 |
+| Lowest frequency covered (MHz) | 400 or less | 303 | 294 | 335 |
+| Least band overlap (%) | 10 or more | 90.4 | 84.3 | 91.9 |
+| Band 0 lock point at 600 MHz below the window top (mV) | 50 or more | 323 | 58 | 486 |
+| Band 3 lock point at 400 MHz above the window bottom (mV) | 50 or more | 134 | 252 | 56 |
+| Loop bandwidth, least and greatest over bands and range (MHz, model) | 1.5 to 12 | 5.34 to 7.33 | 1.83 to 4.28 | 8.75 to 11.25 |
+| Relock from standby, worst of 400, 500, 600 MHz (ns, model) | 300 | 189 | 160 | 186 |
+| Cold lock (ns, model) | 2000, stretch | 683 | 648 | 680 |
+| Added random jitter (ps rms, model estimate) | 3 | 3.69 | 2.69 | 3.32 |
+| Model against transistors on a frequency step (%) | 20 | 9.3 | 6.9 | 9.3 |
+| Pump current error 20 ns after enable (%) | 10 | 4.8 | 4.9 | 3.3 |
 | vctrl drift with the pump disabled, 100 cycles (mV) | 2 | 0.013 | 0.24 | 0.006 |
-| Checker lead window over mismatch (ps) | 60 to 300 | 70 to 140 | 90 to 210 | 60 to 90 |
-| Checker lag window over mismatch (ps) | 60 to 300 | 90 to 170 | 130 to 250 | 80 to 120 |
+| Checker lead window over mismatch (ps) | 60 to 300 | 100 to 120 | 140 to 170 | 70 to 90 |
+| Checker lag window over mismatch (ps) | 60 to 300 | 130 to 150 | 170 to 210 | 90 to 110 |
+| Lead window, mean less three sigma (ps) | 38 or more | 82 | 118 | 54 |
+| Lag window, mean less three sigma (ps) | 38 or more | 117 | 144 | 83 |
 | Errors of 300 ps to half a period not flagged | 0 | 0 | 0 | 0 |
-| Detector and pump offset, one sigma over mismatch (ps) | 16.7 | 30.5 | 51.7 | 13.0 |
+| Detector and pump offset, one sigma over mismatch (ps) | 16.7 | 10.9 | 19.0 | 7.2 |
 
-The random jitter is an estimate from .noise of the line's bias and the thermal noise of the starving devices over their switching time, high-passed by the loop. It is over its limit at tt and ff, and it leaves out the receivers, the spine driver and the pump. The detector-and-pump offset is over its limit at tt and ss, because the two receivers' delays differ by up to 57 ps in one sample (doc/notes/rx-mismatch-offset.md). Both rows stand in signoff/pending. The lead window at ff meets its 60 ps floor with no margin.
+The random jitter is an estimate from .noise of the line's bias and the thermal noise of the starving devices over their switching time, high-passed by the loop. It is over its limit at tt and ff, and it leaves out the receivers, the spine driver and the pump; three recorded attempts at the line (doc/notes/model-rj-bias-noise.md) gave at best 3.41 ps at tt and 3.02 ps at ff (model bench in copies of the project), at the cost of a third of the loop gain, and were not taken in. The detector-and-pump offset is over its limit at ss: the receivers' starving device, its replica and the replica's input pair were made larger, which took the sigma at ss from 51.7 ps (CI run of commit 4b543cb) to 19.0 ps; what is left comes mostly from the receivers' minimum-length input pair (doc/notes/rx-mismatch-offset.md). The goal on the total static error, the loop's error plus three sigma of offset, is 70.6 ps against 50. These rows stand in signoff/pending.
 
 The logic bench (`python3 -m benches.logic`) runs dll_ctrl in Icarus around a behavioural loop built from the model's tt and ff tables. It passes its 12 cases: cold lock at 400, 500 and 600 MHz, references above band 0 and below band 3 (both set cal_fail), ff at 400 MHz where band 3 is still early, loss of lock and relock, a reference pause of 25 periods, standby and wake with the held band, wake after the reference moves from 400 to 600 MHz, the register port and a forced band. No output is unknown after reset.
 
-The arming test (tests/test_arming.py, tt, 600 MHz, T/50, schematic, run by make test in the same CI run) lets the line run unlocked 1.3 periods late, empties it and arms again. The first comparison asks for a shorter line, the first correction shortens it, and the loop locks at one period.
+The arming test (tests/test_arming.py, tt, 600 MHz, T/50, schematic, run by make test in the same CI run, deck benches/loop_direct.sp) lets the line run unlocked 1.3 periods late, empties it and arms again. The first comparison asks for a shorter line, the first correction shortens it, and the loop locks at one period.
 
 ## 3. Use
 
@@ -99,4 +101,4 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## 5. Continuous integration
 
-.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending and the test log. The last run from a clean clone beside ../shared, with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0, 389 tests passed and the three planted faults caught. It took 3442 s (57 minutes) of wall time, and the run before it, on the same benches without other work on the machine, 3047 s (51 minutes). Both are over the 45 minutes that CI must stay within. The five loop runs end within 26 minutes, and the checker's thirty mismatch samples after them, but signoff reruns the model bench for the model fault one corner after another at the end, which adds 10 to 15 minutes. This stands in signoff/pending.
+.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending and the test log. The last run, from a clean clone of commit cac2f49 beside ../shared with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0: 30 of 37 spec items passed, everything that failed stands in signoff/pending, the three planted faults each turned their row failing, and 397 tests passed. It took 2116 s (35 minutes) of wall time: 1975 s for the spec check, 139 s for the faults. The open-loop tables run one deck a band side by side, the model bench runs its decks side by side, the checker walks its feedback through one period, and the agreement run is sized on the model's response (doc/notes/ci-wall-time.md). The run before these changes took 3442 s.

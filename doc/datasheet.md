@@ -87,17 +87,17 @@ Every figure below names its run. All runs are on the schematic of every cell, w
 
 ### 4.1 Closed loop
 
-The loop bench runs the whole analog loop on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms and sets lock. The figures are from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, bench loop, with a maximum time step of T/100.
+The loop bench runs the whole analog loop on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms and sets lock. The figures are from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit cac2f49, bench loop, with a maximum time step of T/100. A run at tt and 600 MHz by hand (design before the receiver change of that commit) gave -13.7 ps and 1.03 ps.
 
 | Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|---|---|---|---|
 | Locked at one period, logic lock high | 1 | 1 | 1 | 1 | 1 | 1 |
-| Band forced | | 0 | 2 | 0 | 0 | 2 |
-| Static phase error, far end against pad (ps) | 50 | -12.9 | -7.9 | -12.3 | -15.0 | -9.2 |
-| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 2.02 | 3.18 | 1.52 | 2.51 | 0.72 |
-| Analog supply power (mW) | 2.5 at tt | 1.33 | 1.29 | 1.48 | 1.48 | 1.25 |
-| Start error from v_mid in the forced band (ps) | 300 or more | -499 | +391 | -853 | +226 | -1064 |
-| Run time of one core in CI, eight cores busy (minutes) | 30 | 24.7 | 18.2 | 26.0 | 18.9 | 24.7 |
+| Band forced, and read on the line's band pins at arming | | 0 | 2 | 0 | 0 | 2 |
+| Static phase error, far end against pad (ps) | 50 | -13.7 | -8.9 | -11.7 | -13.3 | -9.0 |
+| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 2.26 | 3.01 | 1.99 | 2.55 | 0.96 |
+| Analog supply power (mW) | 2.5 at tt | 1.34 | 1.31 | 1.50 | 1.49 | 1.27 |
+| Start error from v_mid in the forced band (ps) | 300 or more | -508 | +377 | -864 | +225 | -1085 |
+| Run time of one core in CI, eight cores busy (minutes) | 30 | 29.1 | 22.5 | 27.6 | 22.6 | 26.8 |
 
 A negative phase error means that the far end is early. The jitter is that of a noiseless run at T/100, which overstates it by about 0.7 ps against T/200 (design note on the loop time step).
 
@@ -107,12 +107,14 @@ The range bench measures the forward delay, reference receiver to feedback recei
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Highest frequency, band 0 at the window top (MHz) | 826 | 616 | 1092 | 600 or more |
-| Lowest frequency, band 3 at the window bottom (MHz) | 314 | 305 | 335 | 400 or less |
-| Least overlap of adjacent bands (%) | 89.6 | 83.9 | 91.9 | 10 or more |
-| Band 0 lock point at 600 MHz below the window top (mV) | 321 | 54 | 484 | 50 or more |
-| Band 3 lock point at 400 MHz above the window bottom (mV) | 139 | 258 | 61 | 50 or more |
-| Reach ratio, largest over the bands | 0.888 | 0.939 | 0.874 | below 1 |
+| Highest frequency, band 0 at the window top (MHz) | 822 | 618 | 1110 | 600 or more |
+| Lowest frequency, band 3 at the window bottom (MHz) | 303 | 294 | 335 | 400 or less |
+| Least overlap of adjacent bands (%) | 90.4 | 84.3 | 91.9 | 10 or more |
+| Band 0 lock point at 600 MHz below the window top (mV) | 323 | 58 | 486 | 50 or more |
+| Band 3 lock point at 400 MHz above the window bottom (mV) | 134 | 252 | 56 | 50 or more |
+| Reach ratio, largest over the bands | 0.894 | 0.940 | 0.869 | below 1 |
+
+The open-loop table runs one transient a band, the four side by side (benches/open_loop.sp).
 
 ### 4.3 Loop dynamics and jitter (model)
 
@@ -120,23 +122,23 @@ The model bench characterises the band tables, the pump current against vctrl, t
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Least loop bandwidth (MHz) | 3.68 | 1.63 | 8.38 | 1.5 or more |
-| Greatest loop bandwidth (MHz) | 6.77 | 4.14 | 10.66 | 12 or less |
+| Least loop bandwidth (MHz) | 5.34 | 1.83 | 8.75 | 1.5 or more |
+| Greatest loop bandwidth (MHz) | 7.33 | 4.28 | 11.25 | 12 or less |
 | Locks in every band over the range | yes | yes | yes | yes |
-| Relock from standby to the lock flag (ns) | 196 | 168 | 189 | 300 |
-| Cold lock from reset to the lock flag (ns) | 685 | 655 | 680 | 2000 (stretch) |
-| Added random jitter, estimate (ps rms) | 3.75 | 2.79 | 3.38 | 3 |
-| of which the line's bias (ps rms) | 2.91 | 2.18 | 2.69 | |
-| of which the stages' thermal noise (ps rms) | 2.37 | 1.73 | 2.04 | |
-| Receiver start after enable (ns) | 11.2 | 11.2 | 8.6 | |
+| Relock from standby to the lock flag (ns) | 189 | 160 | 186 | 300 |
+| Cold lock from reset to the lock flag (ns) | 683 | 648 | 680 | 2000 (stretch) |
+| Added random jitter, estimate (ps rms) | 3.69 | 2.69 | 3.32 | 3 |
+| of which the line's bias (ps rms) | 2.86 | 2.11 | 2.65 | |
+| of which the stages' thermal noise (ps rms) | 2.33 | 1.67 | 2.01 | |
+| Receiver start after enable (ns) | 6.2 | 8.7 | 6.1 | |
 | Line start from either rail (ns) | 27.3 | 35.1 | 19.5 | |
-| Precharge to v_mid within 10 mV (ns) | 23.9 | 32.9 | 17.1 | |
-| Pump start within 10% (ns) | 0.6 | 1.2 | 0.4 | 20 |
+| Precharge to v_mid within 10 mV (ns) | 23.9 | 32.8 | 17.1 | |
+| Pump start within 10% (ns) | 0.6 | 1.3 | 0.5 | 20 |
 | Capacitance of the vctrl node (pF) | 1.62 | 1.78 | 1.47 | |
 
-The random jitter is an estimate from .noise of the line's bias at three vctrl points and from each starving device's thermal noise over its stage's switching time, high-passed by the loop, from 10 kHz to 250 MHz at 500 MHz. It does not include the receivers, the spine driver or the pump. It is over its limit at tt and ff, and the design note on the random jitter estimate gives the cause and the attempts.
+The random jitter is an estimate from .noise of the line's bias at three vctrl points and from each starving device's thermal noise over its stage's switching time, high-passed by the loop, from 10 kHz to 250 MHz at 500 MHz. It does not include the receivers, the spine driver or the pump. It is over its limit at tt and ff, and the design note on the random jitter estimate gives the cause and three recorded attempts, of which none is in the design.
 
-The agreement figure compares the loop's response to a reference frequency step from 500 to 520 MHz on transistors with the model's response at the same band and vctrl, both normalised to the step. step_error_pct is the largest difference between the two normalised responses, in percent of the step, over the cycles in which the model's response is above 5%. A frequency step is used because a phase step of the reference passes through the line and corrects itself after one cycle, leaving only a residue of the cycle gain. The last CI run gave 11.7% at tt, 10.4% at ss and 12.9% at ff against 20% (bench agree, schematic). At tt the step was 79 ps in band 3 with a cycle gain of 0.073.
+The agreement figure compares the loop's response to a reference frequency step from 500 to 520 MHz on transistors with the model's response at the same band and vctrl, both normalised to the step. step_error_pct is the largest difference between the two normalised responses, in percent of the step, over the cycles in which the model's response is above 5%. A frequency step is used because a phase step of the reference passes through the line and corrects itself after one cycle, leaving only a residue of the cycle gain. The transistor run lasts until the model's response is within 1% of its end, plus ten cycles for the settled error, between 40 and 100 cycles after the step (deck benches/loop_direct.sp). The last CI run gave 9.3% at tt, 6.9% at ss and 9.3% at ff against 20% (bench agree, schematic). At tt the step was 79 ps in band 3 with a cycle gain of 0.071, over 74 cycles.
 
 ### 4.4 Pump
 
@@ -144,26 +146,28 @@ The pump_enable and pump_hold decks run dll_cp on the bias of an enabled dll_vcd
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Error of either current 20 ns after en (%) | 5.1 | 4.9 | 3.6 | 10 |
-| Up current at the window bottom (uA) | 20.4 | 18.8 | 24.9 | |
-| Up current at the window top (uA) | 61.0 | 44.9 | 82.6 | |
+| Error of either current 20 ns after en (%) | 4.8 | 4.9 | 3.3 | 10 |
+| Up current at the window bottom (uA) | 20.5 | 19.1 | 25.1 | |
+| Up current at the window top (uA) | 62.9 | 46.0 | 85.4 | |
 | vctrl drift, pump disabled, 100 cycles (mV) | 0.013 | 0.24 | 0.006 | 2 |
 
 These figures come from the last CI run (schematic).
 
 ### 4.5 Checker and detector offset
 
-The checker bench (benches/checker.sp) drives both receivers and the checker with the reference and a feedback that walks later through a whole period, one phase error a reference cycle, at 400, 500 and 600 MHz in one transient: lags from 50 ps up to half a period, then leads from half a period down to 50 ps. Each window is the largest error of its sign that passes with every smaller error passing, on steps of 10 ps up to 150 ps and 20 ps to 290 ps; a window under 50 ps reads as zero. missed_flags counts errors between 300 ps and half a period, in steps of 200 ps, that pass. The rows checker_lead_margin and checker_lag_margin hold each window's mean less three sigma over the samples above 38 ps, the loop's static error, half its deterministic jitter and six times its random jitter at their limits (15, 5 and 18 ps). The pdcp bench drives the receivers, detector, pump and filter on the line's bias with errors of -30, 0 and +30 ps, and the offset is the error at which the pump's net charge per cycle is zero, with vctrl starting at v_mid. The figures come from the last CI run, over ten mismatch samples for the checker and twenty for pdcp at each corner (schematic). Without mismatch the windows are 110 and 130 ps at tt, so the stretch row on the lead window at typical (100 ps) is not met.
+The checker bench (benches/checker.sp) drives both receivers and the checker with the reference and a feedback that walks later through a whole period, one phase error a reference cycle, at 400, 500 and 600 MHz in one transient: lags from 50 ps up to half a period, then leads from half a period down to 50 ps. Each window is the largest error of its sign that passes with every smaller error passing, on steps of 10 ps up to 150 ps and 20 ps to 290 ps; a window under 50 ps reads as zero. missed_flags counts errors between 300 ps and half a period, in steps of 200 ps, that pass. The rows checker_lead_margin and checker_lag_margin hold each window's mean less three sigma over the samples above 38 ps, the loop's static error, half its deterministic jitter and six times its random jitter at their limits (15, 5 and 18 ps). The pdcp bench drives the receivers, detector, pump and filter on the line's bias with errors of -30, 0 and +30 ps, and the offset is the error at which the pump's net charge per cycle is zero, with vctrl starting at v_mid. The figures come from the last CI run, over ten mismatch samples for the checker and twenty for pdcp at each corner (schematic). Without mismatch the windows are 110 and 140 ps at tt, so the stretch row on the lead window at typical (100 ps) is not met.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lead window, least to greatest (ps) | 70 to 140 | 90 to 210 | 60 to 90 | 60 to 300 |
-| Lag window, least to greatest (ps) | 90 to 170 | 130 to 250 | 80 to 120 | 60 to 300 |
+| Lead window, least to greatest (ps) | 100 to 120 | 140 to 170 | 70 to 90 | 60 to 300 |
+| Lag window, least to greatest (ps) | 130 to 150 | 170 to 210 | 90 to 110 | 60 to 300 |
+| Lead window, mean less three sigma (ps) | 82 | 118 | 54 | 38 or more |
+| Lag window, mean less three sigma (ps) | 117 | 144 | 83 | 38 or more |
 | Missed flags | 0 | 0 | 0 | 0 |
-| Detector and pump offset, mean (ps) | -14.7 | -33.7 | -3.7 | |
-| Detector and pump offset, one sigma (ps) | 30.5 | 51.7 | 13.0 | 16.7 |
+| Detector and pump offset, mean (ps) | -8.4 | -17.2 | -2.3 | |
+| Detector and pump offset, one sigma (ps) | 10.9 | 19.0 | 7.2 | 16.7 |
 
-The offset sigma is over its limit at tt and ss because of the receivers (design note on receiver mismatch).
+The offset sigma is over its limit at ss. Five recorded attempts at the receiver took it from 51.7 ps (CI run of commit 4b543cb) to 19.0 ps; the fourth is in the design, and the rest lies mostly in the receivers' minimum-length input pair (design note on receiver mismatch). With the loop's error, the total static error is 70.6 ps against the 50 ps goal.
 
 ## 5. Known limitations
 
@@ -175,5 +179,7 @@ The following are open in this revision.
 | dll_ctrl's OpenROAD flow and logic power | not run |
 | slip flag | dll_ctrl has the input, but no analog cell drives it, so a loss of lock through a paused reference relies on the checker |
 | Random jitter estimate | over 3 ps at tt and ff, see section 4.3 |
-| Systematic static phase error | not yet brought to 15 ps at every corner and frequency |
+| Systematic static phase error | -8.9 to -13.7 ps at the five CI points and at tt and 600 MHz, against the 15 ps target; 400 MHz at tt and ss and 600 MHz at ff not run |
+| Detector and pump offset | 19.0 ps one sigma at ss against 16.7 ps, see section 4.5 |
+| Checker lead window at ff | mean less three sigma 54 ps; it holds the loop's errors at their limits (38 ps), but not with three sigma of offset added (about 75 ps) |
 | Detector power | 0.25 mW at tt, above its 0.15 mW share of the budget (pfd bench) |

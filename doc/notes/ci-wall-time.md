@@ -18,3 +18,7 @@ A checker sample at tt took 113 s of analysis for 24334 time points and 93387 Ne
 - The model bench runs its band table beside the pump, wake and noise decks. The wake deck ends at 140 ns with the pump enabled at 80 ns, against 200 ns and 100 ns; the line bias, the slowest start, settles by 55 ns at ss.
 - The checker walks its feedback later through a whole period, lags up to half a period and then leads down from it, so no walk back to zero is needed, and the coarse step above the 300 ps flag threshold is 200 ps. Errors start at 50 ps; a window under 50 ps reads as zero, which fails its 60 ps row either way. A sample is 152 reference cycles instead of 222. At tt the nominal sample gave the same windows in all three frequencies, in 79 s of one core against 139 s.
 - The agreement run lasts until the model's response to the step is within 1% of its end, plus the ten cycles of the settled error, between 40 and 100 cycles after the step, instead of 100 cycles at every corner. The model gives 72 cycles at tt, 100 at ss and 45 at ff.
+
+## 4. Result
+
+.ci/run from a clean clone of commit cac2f49, with an empty HOME on 8 cores, took 2116 s: 1975 s for the spec check and 139 s for the faults, with make test (397 tests, the arming run among them, 761 s) beside them. The five loop runs took 22.5 to 29.1 minutes of one core each and are now the longest path; the checker's thirty samples took about 80 s each.
