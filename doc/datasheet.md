@@ -87,7 +87,7 @@ Every figure below names its run. All runs are on the schematic of every cell, w
 
 ### 4.1 Closed loop
 
-The loop bench runs the whole analog loop on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms and sets lock. The figures are from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit cac2f49, bench loop, with a maximum time step of T/100. A run at tt and 600 MHz by hand (design before the receiver change of that commit) gave -13.7 ps and 1.03 ps.
+The loop bench runs the whole analog loop on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms and sets lock. The figures are from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit cac2f49, bench loop, with a maximum time step of T/100. Hand runs of the same design and bench gave -13.1 ps at tt and 400 MHz, -14.9 ps at tt and 600 MHz, -6.1 ps at ff and 600 MHz, and -29.7 ps at ss and 400 MHz in band 0, where the error was still settling at the end of the run.
 
 | Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|---|---|---|---|
@@ -179,7 +179,7 @@ The following are open in this revision.
 | dll_ctrl's OpenROAD flow and logic power | not run |
 | slip flag | dll_ctrl has the input, but no analog cell drives it, so a loss of lock through a paused reference relies on the checker |
 | Random jitter estimate | over 3 ps at tt and ff, see section 4.3 |
-| Systematic static phase error | -8.9 to -13.7 ps at the five CI points and at tt and 600 MHz, against the 15 ps target; 400 MHz at tt and ss and 600 MHz at ff not run |
+| Systematic static phase error | -6.1 to -14.9 ps at eight of the nine points of tt, ss and ff at 400, 500 and 600 MHz, against the 15 ps target; at ss and 400 MHz in band 0, near the window bottom, -29.7 ps and still settling at the end of the run (hand run, T/100) |
 | Detector and pump offset | 19.0 ps one sigma at ss against 16.7 ps, see section 4.5 |
 | Checker lead window at ff | mean less three sigma 54 ps; it holds the loop's errors at their limits (38 ps), but not with three sigma of offset added (about 75 ps) |
 | Detector power | 0.25 mW at tt, above its 0.15 mW share of the budget (pfd bench) |
