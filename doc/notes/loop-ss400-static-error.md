@@ -6,7 +6,7 @@ The loop bench at ss and 400 MHz (design of commit cac2f49, T/100, hand run) for
 
 ## 2. Cause, as far as read
 
-In the last ten cycles the up and dn pulses were 141.5 and 141.1 ps wide on average, so the detector sees its two inputs, the outputs of the reference and feedback receivers, within a fraction of a picosecond of each other. The error between the pad and the far end of the spine therefore lies outside the detector: the feedback receiver is driven by the spine's far end, whose edge is slower than the pad's, and its delay differs from the reference receiver's by the difference in input slew. In band 0 at the window bottom the line carries its least current, and the edges that reach the spine driver are at their slowest. The slow tail is the loop's own settling at that lock point: vctrl still fell by 5 mV in the last 60 cycles, with up wider than dn by 0.4 ps on average. The logic's own search would keep a higher band at 400 MHz; the bench forces band 0 to start far from lock.
+Not found yet. In the last ten cycles the up and dn pulses were 141.7 and 140.9 ps wide on average at vdd/2, up the wider, while vctrl still fell by 5 mV over the last 60 cycles and the error moved towards zero; so the pump's net charge is not set by the pulse widths alone at this point (switch timing, charge sharing at the window bottom), and the widths cannot show where the detector's inputs stand. Two terms are left to separate. The slow tail is the loop's own settling at a lock point where the line carries its least current and the pump's gain is low. The offset that the tail settles to comes from outside the pulse widths: the feedback receiver is driven by the spine's far end, whose edge is slower than the pad's, so the two receivers' delays differ by their input slew, and in band 0 at the window bottom the line's edges are at their slowest. The logic's own search would keep a higher band at 400 MHz; the bench forces band 0 to start far from lock.
 
 ## 3. Fix
 
