@@ -10,4 +10,4 @@ Not found yet. In the last ten cycles the up and dn pulses were 141.7 and 140.9 
 
 ## 3. Fix
 
-Not made yet. The candidates are a receiver whose delay depends less on its input slew, or a reference path that sees the same slew as the far end, and a loop gain that holds at the window bottom at ss. loop:spe_systematic stays in signoff/pending with these figures.
+In lock the feedback receiver took 181 ps and the reference receiver 155 ps: the spine's far end rose in 104 ps (20 to 80%) against 48 ps at the pad, and the receivers' delay grows with their input's edge, while the detector saw its two inputs within 2 ps. The spine driver's later stages were doubled and the spine segments widened (doc/notes/spine_drv-taper.md). The same run then gave -16.6 ps over the final window, still settling at the end, with an exponential fit of the last 30 cycles ending near -13 ps; at ss and 600 MHz the error went from -13.3 to -0.9 ps. The run at ss and 400 MHz is not long enough for band 0 near the window bottom, and the slow settling there is the other part of this failure; loop:spe_systematic stays in signoff/pending until a run shows the settled figure.
