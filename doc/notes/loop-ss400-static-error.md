@@ -4,10 +4,10 @@
 
 The loop bench at ss and 400 MHz (design of commit cac2f49, T/100, hand run) forced band 0, whose lock point lies about 40 mV above the window bottom, and locked at one period with the logic's lock flag. Its error over the final window was -29.7 ps, and it was still moving 5 ps across that window; an exponential fit of the last 30 cycles gives a time constant of about 57 cycles and an end near -20 ps. The review asks for 15 ps or less at every corner and at 400, 500 and 600 MHz (R14). The other eight points gave -6.1 to -14.9 ps.
 
-## 2. Cause, as far as read
+## 2. Cause
 
-Not found yet. In the last ten cycles the up and dn pulses were 141.7 and 140.9 ps wide on average at vdd/2, up the wider, while vctrl still fell by 5 mV over the last 60 cycles and the error moved towards zero; so the pump's net charge is not set by the pulse widths alone at this point (switch timing, charge sharing at the window bottom), and the widths cannot show where the detector's inputs stand. Two terms are left to separate. The slow tail is the loop's own settling at a lock point where the line carries its least current and the pump's gain is low. The offset that the tail settles to comes from outside the pulse widths: the feedback receiver is driven by the spine's far end, whose edge is slower than the pad's, so the two receivers' delays differ by their input slew, and in band 0 at the window bottom the line's edges are at their slowest. The logic's own search would keep a higher band at 400 MHz; the bench forces band 0 to start far from lock.
+Two terms. The offset comes from the receivers: in lock the feedback receiver took 181 ps and the reference receiver 155 ps, because the spine's far end rose in 104 ps (20 to 80%) against 48 ps at the pad, and the receivers' delay grows with their input's edge; the detector saw its two inputs within 2 ps. At tt and 400 MHz the difference was 16 ps, at ff and 600 MHz 7 ps. The slow tail is the loop's own settling at a lock point where the line carries its least current and the pump's gain is low; the up and dn pulses (141.7 and 140.9 ps wide at vdd/2) do not show the pump's net charge there to a picosecond. The logic's own search would keep a higher band at 400 MHz; the bench forces band 0 to start far from lock.
 
 ## 3. Fix
 
-In lock the feedback receiver took 181 ps and the reference receiver 155 ps: the spine's far end rose in 104 ps (20 to 80%) against 48 ps at the pad, and the receivers' delay grows with their input's edge, while the detector saw its two inputs within 2 ps. The spine driver's later stages were doubled and the spine segments widened (doc/notes/spine_drv-taper.md). The same run then gave -16.6 ps over the final window, still settling at the end, with an exponential fit of the last 30 cycles ending near -13 ps; at ss and 600 MHz the error went from -13.3 to -0.9 ps. The run at ss and 400 MHz is not long enough for band 0 near the window bottom, and the slow settling there is the other part of this failure; loop:spe_systematic stays in signoff/pending until a run shows the settled figure.
+The spine driver's later stages were doubled and the spine segments widened (doc/notes/spine_drv-taper.md). The same run then gave -16.6 ps over the final window, still settling at the end, with an exponential fit of the last 30 cycles ending near -13 ps; at ss and 600 MHz the error went from -13.3 to -0.9 ps. The run at ss and 400 MHz is not long enough for band 0 near the window bottom, and the slow settling there is the other part of this failure; loop:spe_systematic stays in signoff/pending until a run shows the settled figure.
