@@ -10,4 +10,4 @@ Two terms. The offset comes from the receivers: in lock the feedback receiver to
 
 ## 3. Fix
 
-The spine driver's later stages were doubled and the spine segments widened (doc/notes/spine_drv-taper.md). The same run then gave -16.6 ps over the final window, still settling at the end, with an exponential fit of the last 30 cycles ending near -13 ps; at ss and 600 MHz the error went from -13.3 to -0.9 ps. The run at ss and 400 MHz is not long enough for band 0 near the window bottom, and the slow settling there is the other part of this failure; loop:spe_systematic stays in signoff/pending until a run shows the settled figure.
+Not made. One attempt, recorded: a driver and spine that bring the far-end edge near the pad's took the error at ss and 400 MHz to -16.6 ps over the final window, still settling towards about -13 ps, and at ss and 600 MHz to -0.9 ps, but made the ff loop runs too slow for their bound (doc/notes/spine_drv-taper.md). The run at ss and 400 MHz is also not long enough for band 0 near the window bottom; that slow settling is the other part of this failure. loop:spe_systematic stays in signoff/pending.
