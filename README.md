@@ -28,7 +28,7 @@ Each analog block is one hand-written SPICE subcircuit in spice/, on sg13_lv dev
 
 The figures below are on the schematic of every cell, with estimated wire loads, because no block is drawn yet. Each table names the run that made it. The datasheet (doc/datasheet.md) gives every figure with its limit and its definition.
 
-The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms on an empty line and sets lock. The figures come from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit cac2f49 (bench loop, maximum time step T/100). The start error at ss and 600 MHz is short of 300 ps, because no band that covers the period there lies farther from v_mid. Hand runs of the same design and bench at the other four points of the three corners and three frequencies gave -13.1 ps at tt and 400 MHz, -14.9 ps at tt and 600 MHz and -6.1 ps at ff and 600 MHz, all locked; at ss and 400 MHz, in band 0 near the window bottom, the loop locked but its error, -29.7 ps, was still settling at the end of the run, so the 15 ps target on the systematic error (R14) is not met there.
+The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms on an empty line and sets lock. The figures come from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit cac2f49 (bench loop, maximum time step T/100). The start error at ss and 600 MHz is short of 300 ps, because no band that covers the period there lies farther from v_mid. Hand runs of the same design and bench at the other four points of the three corners and three frequencies gave -13.1 ps at tt and 400 MHz, -14.9 ps at tt and 600 MHz and -6.1 ps at ff and 600 MHz, all locked; at ss and 400 MHz, in band 0 near the window bottom, the loop locked but its error, -29.7 ps, was still settling at the end of the run, so the 15 ps target on the systematic error (R14) is not met there. The offset there is the feedback receiver's extra delay on the spine's slower far-end edge; a stronger spine driver, tried in a copy, took it to -16.6 ps but slowed the ff loop runs past their 30-minute bound, and is not in the design (doc/notes/loop-ss400-static-error.md).
 
 | Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|---|---|---|---|

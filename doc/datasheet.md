@@ -179,7 +179,7 @@ The following are open in this revision.
 | dll_ctrl's OpenROAD flow and logic power | not run |
 | slip flag | dll_ctrl has the input, but no analog cell drives it, so a loss of lock through a paused reference relies on the checker |
 | Random jitter estimate | over 3 ps at tt and ff, see section 4.3 |
-| Systematic static phase error | -6.1 to -14.9 ps at eight of the nine points of tt, ss and ff at 400, 500 and 600 MHz, against the 15 ps target; at ss and 400 MHz in band 0, near the window bottom, -29.7 ps and still settling at the end of the run (hand run, T/100) |
+| Systematic static phase error | -6.1 to -14.9 ps at eight of the nine points of tt, ss and ff at 400, 500 and 600 MHz, against the 15 ps target; at ss and 400 MHz in band 0, near the window bottom, -29.7 ps and still settling at the end of the run (hand run, T/100), from the feedback receiver's extra delay on the spine's slower far-end edge |
 | Detector and pump offset | 19.0 ps one sigma at ss against 16.7 ps, see section 4.5 |
 | Checker lead window at ff | mean less three sigma 54 ps; it holds the loop's errors at their limits (38 ps), but not with three sigma of offset added (about 75 ps) |
 | Detector power | 0.25 mW at tt, above its 0.15 mW share of the budget (pfd bench) |

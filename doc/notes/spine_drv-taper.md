@@ -12,4 +12,4 @@ The loop's static error at ss and 400 MHz was -29.7 ps in band 0 (loop bench, ha
 
 In a copy, the second, third and output stages of the driver were doubled (output 88/44 um, about 27 ohm) and the spine segments widened from 6 to 9 um (19 ohm each). benches/spine.py gave a far-end rise of 94 ps at ss and 71 ps at tt (10 to 90%), against 154 and 113 ps, with 5 ps more delay to the far end and 0.76 mW at tt against 0.54 mW, above the 0.55 mW that the plan gives the driver and the spine. The loop bench gave -5.6 ps at tt and 500 MHz, -6.7 ps at tt and 600 MHz, -0.9 ps at ss and 600 MHz, and -16.6 ps at ss and 400 MHz, still settling at the end of that run, with an exponential fit of its last 30 cycles ending near -13 ps (hand runs, T/100). The range margins stayed at 56 mV at ss and 59 mV at ff.
 
-It is not taken in. In the CI run that followed, the ff loop runs with the faster far-end edges had taken 34 minutes of one core each and were still running after 41 minutes of wall time, against 22 to 28 minutes before, so the loop corners broke their 30-minute bound and CI its 45 minutes; the run was stopped. The change needs the ff loop to end within its bound first, for example with a driver only as strong as the static error needs.
+It is not taken in. In the CI run that followed, the ff loop runs with the faster far-end edges had taken 34 minutes of one core each and were still running after 41 minutes of wall time, against 27.6 and 26.8 minutes in the CI run of cac2f49, so the loop corners broke their 30-minute bound and CI its 45 minutes; the run was stopped. The change needs the ff loop to end within its bound first, for example with a driver only as strong as the static error needs.
