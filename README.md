@@ -28,7 +28,7 @@ Each analog block is one hand-written SPICE subcircuit in spice/, on sg13_lv dev
 
 The figures below are on the schematic of every cell, with estimated wire loads, because no block is drawn yet. Each table names the run that made it. The datasheet (doc/datasheet.md) gives every figure with its limit and its definition.
 
-The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms on an empty line and sets lock. The figures come from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit cac2f49 (bench loop, maximum time step T/100). The start error at ss and 600 MHz is short of 300 ps, because no band that covers the period there lies farther from v_mid. Hand runs of the same design and bench at the other four points of the three corners and three frequencies gave -13.1 ps at tt and 400 MHz, -14.9 ps at tt and 600 MHz and -6.1 ps at ff and 600 MHz, all locked; at ss and 400 MHz, in band 0 near the window bottom, the loop locked but its error, -29.7 ps, was still settling at the end of the run, so the 15 ps target on the systematic error (R14) is not met there. The offset there is the feedback receiver's extra delay on the spine's slower far-end edge; a stronger spine driver, tried in a copy, took it to -16.6 ps but slowed the ff loop runs past their 30-minute bound, and is not in the design (doc/notes/loop-ss400-static-error.md).
+The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms on an empty line and sets lock. The figures come from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit cdd4c45 (bench loop, maximum time step T/100). The start error at ss and 600 MHz is short of 300 ps, because no band that covers the period there lies farther from v_mid. Hand runs of the same design and bench at the other four points of the three corners and three frequencies gave -13.1 ps at tt and 400 MHz, -14.9 ps at tt and 600 MHz and -6.1 ps at ff and 600 MHz, all locked; at ss and 400 MHz, in band 0 near the window bottom, the loop locked but its error, -29.7 ps, was still settling at the end of the run, so the 15 ps target on the systematic error (R14) is not met there. The offset there is the feedback receiver's extra delay on the spine's slower far-end edge; a stronger spine driver, tried in a copy, took it to -16.6 ps but slowed the ff loop runs past their 30-minute bound, and is not in the design (doc/notes/loop-ss400-static-error.md).
 
 | Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd
 | Deterministic jitter in lock, peak-to-peak (ps) | 10 | 2.26 | 3.01 | 1.99 | 2.55 | 0.96 |
 | Analog supply power (mW) | 2.5 at tt | 1.34 | 1.31 | 1.50 | 1.49 | 1.27 |
 | Start error from v_mid in the forced band (ps) | 300 or more | -508 | +377 | -864 | +225 | -1085 |
-| Run time of one core in CI, eight cores busy (minutes) | 30 | 29.1 | 22.5 | 27.6 | 22.6 | 26.8 |
+| Run time of one core in CI, eight cores busy (minutes) | 30 | 33.5 | 26.8 | 31.8 | 27.3 | 31.1 |
 
 ![Lock transient at tt under dll_ctrl](doc/lock_transient.png)
 
@@ -101,4 +101,4 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## 5. Continuous integration
 
-.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending and the test log. The last run, from a clean clone of commit cac2f49 beside ../shared with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0: 30 of 37 spec items passed, everything that failed stands in signoff/pending, the three planted faults each turned their row failing, and 397 tests passed. It took 2116 s (35 minutes) of wall time: 1975 s for the spec check, 139 s for the faults. The open-loop tables run one deck a band side by side, the model bench runs its decks side by side, the checker walks its feedback through one period, and the agreement run is sized on the model's response (doc/notes/ci-wall-time.md). The run before these changes took 3442 s.
+.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending and the test log. The last run, from a clean clone of commit cdd4c45 beside ../shared with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0: 30 of 37 spec items passed, everything that failed stands in signoff/pending, the three planted faults each turned their row failing, and 397 tests passed. It took 2448 s (41 minutes) of wall time: 2281 s for the spec check and 164 s for the faults. A run of the same design and benches at commit cac2f49 took 2116 s; in the later run the loop runs took 15 to 21% longer and the range bench 5.2 minutes against 3.3, and three loop runs took 31 to 34 minutes of one core against their 30-minute bound, which stands in signoff/pending. The open-loop tables run one deck a band side by side, the model bench runs its decks side by side, the checker walks its feedback through one period, and the agreement run is sized on the model's response (doc/notes/ci-wall-time.md). The run before these changes took 3442 s.

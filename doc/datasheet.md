@@ -87,7 +87,7 @@ Every figure below names its run. All runs are on the schematic of every cell, w
 
 ### 4.1 Closed loop
 
-The loop bench runs the whole analog loop on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms and sets lock. The figures are from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit cac2f49, bench loop, with a maximum time step of T/100. Hand runs of the same design and bench gave -13.1 ps at tt and 400 MHz, -14.9 ps at tt and 600 MHz, -6.1 ps at ff and 600 MHz, and -29.7 ps at ss and 400 MHz in band 0, where the error was still settling at the end of the run.
+The loop bench runs the whole analog loop on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms and sets lock. The figures are from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit cdd4c45, bench loop, with a maximum time step of T/100. Hand runs of the same design and bench gave -13.1 ps at tt and 400 MHz, -14.9 ps at tt and 600 MHz, -6.1 ps at ff and 600 MHz, and -29.7 ps at ss and 400 MHz in band 0, where the error was still settling at the end of the run.
 
 | Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|---|---|---|---|
@@ -97,7 +97,7 @@ The loop bench runs the whole analog loop on transistors with dll_ctrl cosimulat
 | Deterministic jitter in lock, peak-to-peak (ps) | 10 | 2.26 | 3.01 | 1.99 | 2.55 | 0.96 |
 | Analog supply power (mW) | 2.5 at tt | 1.34 | 1.31 | 1.50 | 1.49 | 1.27 |
 | Start error from v_mid in the forced band (ps) | 300 or more | -508 | +377 | -864 | +225 | -1085 |
-| Run time of one core in CI, eight cores busy (minutes) | 30 | 29.1 | 22.5 | 27.6 | 22.6 | 26.8 |
+| Run time of one core in CI, eight cores busy (minutes) | 30 | 33.5 | 26.8 | 31.8 | 27.3 | 31.1 |
 
 A negative phase error means that the far end is early. The jitter is that of a noiseless run at T/100, which overstates it by about 0.7 ps against T/200 (design note on the loop time step).
 
@@ -183,3 +183,4 @@ The following are open in this revision.
 | Detector and pump offset | 19.0 ps one sigma at ss against 16.7 ps, see section 4.5 |
 | Checker lead window at ff | mean less three sigma 54 ps; it holds the loop's errors at their limits (38 ps), but not with three sigma of offset added (about 75 ps) |
 | Detector power | 0.25 mW at tt, above its 0.15 mW share of the budget (pfd bench) |
+| Loop run time | 31 to 34 minutes of one core at tt, ff and ff 400 MHz in the last CI run, against 30 |

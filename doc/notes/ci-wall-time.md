@@ -22,3 +22,5 @@ A checker sample at tt took 113 s of analysis for 24334 time points and 93387 Ne
 ## 4. Result
 
 .ci/run from a clean clone of commit cac2f49, with an empty HOME on 8 cores, took 2116 s: 1975 s for the spec check and 139 s for the faults, with make test (397 tests, the arming run among them, 761 s) beside them. The five loop runs took 22.5 to 29.1 minutes of one core each and are now the longest path; the checker's thirty samples 59 to 77 s each, the model bench under 3 minutes a corner and the agreement run 8 to 11 minutes a corner.
+
+The next run, from a clean clone of commit cdd4c45 with the same design and benches, took 2448 s (2281 s for the spec check, 164 s for the faults) with the same figures; the loop runs took 15 to 21% longer and the range bench 5.2 minutes against 3.3, and the loop runs took 26.8 to 33.5 minutes of one core, so three of them were over their 30-minute bound. The loop runs hold the longest path, and their bound has too little margin.
