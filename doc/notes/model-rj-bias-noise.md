@@ -26,4 +26,4 @@ Attempt 3 also cost the loop a third of its gain. The line's gain fell with the 
 
 ## 5. State
 
-Attempt 3 is not taken into the design. Taking it in needs the pump's copy of the bias raised by about 1.4 times to give the loop its gain back, within the 12 MHz bandwidth limit at ff, longer table points, and a fixed capacitor on every stage for the stage part. The row stays pending with the design's figure, 3.75 ps at tt and 3.38 ps at ff, after three recorded attempts; the best attempt gave 3.41 and 3.02 ps.
+Attempt 3 is not taken into the design. Taking it in needs the pump's copy of the bias raised by about 1.4 times to give the loop its gain back, within the 12 MHz bandwidth limit at ff, longer table points, and a fixed capacitor on every stage for the stage part. The row stays pending with the design's figure, 3.69 ps at tt and 3.32 ps at ff (CI run of commit cdd4c45, with the receiver of the offset fix and the line centred for it), after three recorded attempts; the best attempt gave 3.41 and 3.02 ps.
