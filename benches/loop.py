@@ -508,8 +508,9 @@ def run(corner, fref_mhz, folder, cycles=None, stand_ins=(), band=None, vpreset=
 
     start_error = None
     if band is None or (rearm and vpreset is None):
-        # the lock run needs only each band's ends and v_mid
-        points = None if rearm else np.round(np.linspace(WINDOW_V, vdd - WINDOW_V, 5), 3)
+        # the lock run needs only each band's window ends and v_mid, which
+        # are the three points themselves
+        points = None if rearm else np.round(np.linspace(WINDOW_V, vdd - WINDOW_V, 3), 3)
         curves = band_table(header, cells, vdd, period, folder, points)
         for number, (points, delays) in curves.items():
             coarse = slice(None, None, 30)

@@ -10,6 +10,7 @@ from benches import spicekit
 
 PERIOD = 2e-9
 EDGE = 100e-12
+PAD_EDGE = 80e-12           # reference at the pad, through 50 ohm and 50 fF as in the loop bench
 CYCLE = 6
 
 
@@ -37,13 +38,25 @@ def path(tag, en):
     return text
 
 
+def reference():
+    """The reference receiver behind the pad, with the same loads as the feedback one."""
+    text = (f"vpad pad_s 0 pulse(0 {{vdd}} 0.3n {PAD_EDGE:.4g} {PAD_EDGE:.4g} "
+            f"{PERIOD / 2 - PAD_EDGE:.4g} {PERIOD:.4g})\n"
+            "rpad pad_s pad 50\n"
+            "cpad pad 0 50f\n"
+            "xrx_ref pad ref_out ref_buf vdd vdd 0 dll_rx\n")
+    for i in (1, 2):
+        text += stand_in("ref_out", f"refo{i}") + stand_in("ref_buf", f"refb{i}")
+    return text
+
+
 def deck(corner):
     vdd = spicekit.CORNERS[corner]["vdd"]
     half, low, high = vdd / 2, 0.1 * vdd, 0.9 * vdd
     stop = 10 * PERIOD
     text = f"* dll_spine_drv and dll_spine bench, corner {corner}\n"
     text += spicekit.header(corner) + spicekit.cells("dll_rx", "dll_spine_drv", "dll_spine")
-    text += "vdd vdd 0 {vdd}\n" + path("on", "vdd") + path("off", "0")
+    text += "vdd vdd 0 {vdd}\n" + path("on", "vdd") + path("off", "0") + reference()
 
     # spine alone, resistance
     text += ("ispine 0 rnear dc 1m\n"
@@ -56,6 +69,11 @@ def deck(corner):
                        f"targ v(far_on) val={half} {edge}={CYCLE}")
         control.append(f"meas tran dnear_{edge} trig v(in_on) val={half} {edge}={CYCLE} "
                        f"targ v(near_on) val={half} {edge}={CYCLE}")
+    # each receiver from its own input to its output, on the rising edge the detector compares
+    control.append(f"meas tran rx_fb trig v(far_on) val={half} rise={CYCLE} "
+                   f"targ v(rout_on) val={half} rise={CYCLE}")
+    control.append(f"meas tran rx_ref trig v(pad) val={half} rise={CYCLE} "
+                   f"targ v(ref_out) val={half} rise={CYCLE}")
     for node in ("far", "near"):
         control.append(f"meas tran {node}_tr trig v({node}_on) val={low} rise={CYCLE} "
                        f"targ v({node}_on) val={high} rise={CYCLE}")
@@ -116,6 +134,9 @@ def figures(found, vdd):
         "off_toggle_current_ua": found["iavg_off"] * 1e6,
         "off_park_current_na": found["ipark"] * 1e9,
         "off_far_max_mv": found["vfar_off"] * 1e3,
+        # feedback receiver on the far end's edge less reference receiver on the pad's;
+        # the loop lands the far end early by this much
+        "rx_skew_ps": (found["rx_fb"] - found["rx_ref"]) * 1e12,
         "spine_ohm": found["rspine"],
         "spine_ff": found["cspine_low"] * 1e15,
         "cin_ff": max(found["cin_low"], found["cin_high"]) * 1e15,

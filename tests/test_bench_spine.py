@@ -27,6 +27,8 @@ def measures(**change):
         "iavg_off":   0.3e-6,
         "ipark":      2e-9,
         "vfar_off":   0.004,
+        "rx_fb":      170 * PS,
+        "rx_ref":     155 * PS,
         "rspine":     42.0,
         "cspine_low": 120 * FF,
         "cspine_high": 121 * FF,
@@ -85,3 +87,16 @@ def test_figures_rejects_missing_measure(missing):
 def test_figures_rejects_nan():
     with pytest.raises(ValueError):
         spine.figures(measures(dfar_rise=math.nan), VDD)
+
+
+def test_figures_receiver_skew_sign():
+    assert spine.figures(measures(), VDD)["rx_skew_ps"] == pytest.approx(15)
+    swapped = spine.figures(measures(rx_fb=155 * PS, rx_ref=170 * PS), VDD)
+    assert swapped["rx_skew_ps"] == pytest.approx(-15)
+
+
+def test_figures_receiver_skew_missing():
+    found = measures()
+    del found["rx_ref"]
+    with pytest.raises(KeyError):
+        spine.figures(found, VDD)

@@ -10,4 +10,8 @@ Two terms. The offset comes from the receivers: in lock the feedback receiver to
 
 ## 3. Fix
 
-Not made. One attempt, recorded: a driver and spine that bring the far-end edge near the pad's took the error at ss and 400 MHz to -16.6 ps over the final window, still settling towards about -13 ps, and at ss and 600 MHz to -0.9 ps, but made the ff loop runs too slow for their bound (doc/notes/spine_drv-taper.md). The run at ss and 400 MHz is also not long enough for band 0 near the window bottom; that slow settling is the other part of this failure. loop:spe_systematic stays in signoff/pending.
+The far-end edge is brought near the pad's, so that both receivers see like edges: the spine driver's later stages are doubled (output 88/44 um) and the spine segments are 18 um wide, 10 ohm each (doc/notes/spine_drv-taper.md, attempt 2; attempt 1 was the same driver with 9 um segments). The receivers' skew in benches/spine.py falls from 24.3 to 7.7 ps at ss and from 14.3 to 1.9 ps at tt.
+
+## 4. Result
+
+Loop bench under dll_ctrl, hand runs of the design with the 18 um spine, T/100, schematic, nine runs side by side on eight cores: static error -2.2, -2.7 and -4.7 ps at tt and 400, 500 and 600 MHz; +4.6 and -0.6 ps at ss and 500 and 600 MHz; -2.0, -5.3 and +0.7 ps at ff and 400, 500 and 600 MHz; all locked at one period with the logic's lock. At ss and 400 MHz the run was 300 reference cycles long instead of 202, so that band 0 near the window bottom settles: -8.3 ps over the final window, moving under 1 ps across it; over the same window as the 202-cycle run it read -13.8 ps and was still settling. R14 is met at all nine points. The active power at tt and 500 MHz is 1.56 mW, against 1.34 mW. The range bench at ss gives 65 mV below the window top (58 mV before) and at ff 57 mV above the window bottom (56 mV before).
