@@ -67,7 +67,7 @@ signoff: setup
 # Block design benches, one corner
 # ------------------------------------------------------------------------------
 blocks: setup
-	for bench in vcdl cp pfd chk rx spine div4 decap; do \
+	for bench in vcdl cp pfd chk rx spine div4 decap buf_load; do \
 	  $(PYTHON) -m benches.$$bench --corner $(CORNER) || exit 1; done
 
 clean:

@@ -10,7 +10,7 @@ from pathlib import Path
 from benches import spicekit
 
 LEAF_CELLS = ["dll_rx", "dll_pfd", "dll_cp", "dll_lf", "dll_vcdl", "dll_spine_drv",
-              "dll_spine", "dll_div4", "dll_chk", "dll_decap"]
+              "dll_spine", "dll_div4", "dll_chk", "dll_decap", "dll_buf_load"]
 
 
 def context(corner="tt"):

@@ -17,7 +17,7 @@ import numpy as np
 from benches import measure, spicekit
 
 CELLS = ["dll_rx", "dll_pfd", "dll_cp", "dll_lf", "dll_vcdl", "dll_spine_drv",
-         "dll_spine", "dll_div4", "dll_chk", "dll_decap"]
+         "dll_spine", "dll_div4", "dll_chk", "dll_decap", "dll_buf_load"]
 
 PROBES = ["ref_in", "far", "rref", "rfb", "linein", "vctrl", "pass", "lead_ok",
           "lag_ok", "early", "up", "dn", "clk_div", "isup"]

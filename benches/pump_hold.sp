@@ -65,7 +65,7 @@ xft    ht lo lo lo vdd 0  dll_lf
 * Measures
 * ------------------------------------------------------------------------------
 
-.tran 10p {t_stop} 0 20p
+.tran 10p {t_stop} 0 40p
 .meas tran d_hl find v(hl) at={t_hold0}
 .meas tran d_hm find v(hm) at={t_hold0}
 .meas tran d_ht find v(ht) at={t_hold0}

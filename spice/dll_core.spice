@@ -38,17 +38,13 @@ cwire_linein  linein  vss 2f                       ; wire estimate
 cwire_lineout lineout vss 2f                       ; wire estimate
 
 * ------------------------------------------------------------------------------
-* Divider and its dummy twin
+* Divider, and the twin of the reference buffer's fan-out
 * ------------------------------------------------------------------------------
-* The feedback buffer sees the same line gate and divider as the reference
-* buffer. The twin detector shares arm, so its gate is in the same state as the
-* real one, and its ref and fb are tied low, so it never pumps.
+* The feedback buffer sees the same gates of line gate, arm flop and divider
+* as the reference buffer, in dll_buf_load.
 xdiv      rrefbuf clk_div vdd vss                                dll_div4
-xdiv_dum  rfbbuf  div_dum vdd vss                                dll_div4
-xpfd_dum  vss rfbbuf vss arm lin_dum up_dum upb_dum dn_dum dnb_dum early_dum vdd vss   dll_pfd
+xbufload  rfbbuf  vdd vss                                        dll_buf_load
 cwire_div     clk_div vss 3f                       ; wire estimate
-cwire_div_dum div_dum vss 3f                       ; wire estimate
-cwire_lin_dum lin_dum vss 2f                       ; wire estimate
 
 * ------------------------------------------------------------------------------
 * Checker and decoupling

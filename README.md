@@ -13,7 +13,7 @@ Bharal-Deskew is a low-power deskew delay-locked loop for the IHP SG13G2 process
                         |                                                                                  |
                         |   +---------+ rfb  +--------+                                                    |
                         +-->| dll_chk |<-----| dll_rx |<---------------------------------------------------+
-                            +---------+      +--------+--> twin gate and twin divider (equal load)
+                            +---------+      +--------+--> dll_buf_load (equal load)
                                  |
                        pass, lead_ok, lag_ok, early, clk_div
                                  |

@@ -26,11 +26,12 @@ Each analog block is one SPICE subcircuit on sg13_lv devices, rppd and cap_cmim.
 | dll_div4 | TSPC divide-by-4 of the reference buffer | clk out vdd vss |
 | dll_chk | XNOR checker with lead and lag samplers | ref fb en pass lead_ok lag_ok vdd vss |
 | dll_decap | Damped cap_cmim decoupling of the analog supply | vdd vss |
+| dll_buf_load | Twin of the reference buffer's fan-out (line gate, arm-flop clock, divider clock) on the feedback buffer | in vdd vss |
 | dll_ctrl | Sequencer, band search, lock, standby and registers (SystemVerilog, vddd) | see below |
 
 dll_pfd has one port more than the plan gives it. The line gate takes the buffered reference (refbuf) while the detector takes the receiver output (ref), so both must enter the cell. The reason is recorded in the design note on the line gate input.
 
-dll_core wires the analog cells. The feedback buffer drives a twin divider and a twin detector that is held disarmed, so its load equals that of the reference buffer.
+dll_core wires the analog cells. The feedback buffer drives dll_buf_load, the gates of the line gate, the arm-flop clock and the divider's clock, each with a like load behind it, so its load equals that of the reference buffer: the buffer delays differ by under 0.6 ps at tt, ss and ff (benches/buf_load.py, schematic), and the receivers' outputs, which the detector compares, do not move with the buffer's load.
 
 The ports of dll_ctrl are listed below. Every flag input passes a two-flop synchroniser on clk_div, and every output is registered.
 

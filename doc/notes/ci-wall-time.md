@@ -24,3 +24,11 @@ A checker sample at tt took 113 s of analysis for 24334 time points and 93387 Ne
 .ci/run from a clean clone of commit cac2f49, with an empty HOME on 8 cores, took 2116 s: 1975 s for the spec check and 139 s for the faults, with make test (397 tests, the arming run among them, 761 s) beside them. The five loop runs took 22.5 to 29.1 minutes of one core each and are now the longest path; the checker's thirty samples 59 to 77 s each, the model bench under 3 minutes a corner and the agreement run 8 to 11 minutes a corner.
 
 The next run, from a clean clone of commit cdd4c45 with the same design and benches, took 2448 s (2281 s for the spec check, 164 s for the faults) with the same figures; the loop runs took 15 to 21% longer and the range bench 5.2 minutes against 3.3, and the loop runs took 26.8 to 33.5 minutes of one core, so three of them were over their 30-minute bound. The loop runs hold the longest path, and their bound has too little margin.
+
+## 5. Over 45 minutes again, and the feedback buffer's load
+
+.ci/run from a clean clone of commit 54e42a3 (the stronger spine driver) took 2734 s, 34 s over 45 minutes: 2529 s for the spec check and 203 s for the faults, with the same make test beside them (1018 s). The loop runs took 29.7 to 35.6 minutes of one core. The pump hold deck, the last bench that the spec check starts, ran its three corners after the loop runs ended, 4.5 minutes each.
+
+The feedback buffer's equal load was a whole second detector and a second divider, 226 of the loop deck's 870 or so transistors, switching every cycle. The first 40 cycles of the tt loop deck took 216 s with them and 147 s without them (same deck, side by side, idle machine). The receivers' outputs, which the detector compares, do not move with the buffer's load (rx bench at tt: -0.00004 ps a fF), so only the buffer's own delay needs the equal load. dll_buf_load now gives the feedback buffer the gates that the reference buffer drives (line gate, arm-flop clock, divider clock), each with a like load behind it, in 14 transistors; benches/buf_load.py puts both sides on one input, and the buffer delays differ by -0.06 to -0.11 ps on the rising edge and 0.36 to 0.52 ps on the falling edge at tt, ss and ff, with the receivers' outputs equal to 0.0001 ps (schematic).
+
+The pump hold deck's maximum step is T/50 (40 ps) instead of 20 ps: at tt and ss it gave the same drift to 0.001 mV (0.0129 and 0.238 mV at 20 ps, 0.0125 and 0.239 mV at 50 ps, deck by hand) in 200 s instead of 290 s of one core.
