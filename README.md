@@ -28,17 +28,17 @@ Each analog block is one hand-written SPICE subcircuit in spice/, on sg13_lv dev
 
 The figures below are on the schematic of every cell, with estimated wire loads, because no block is drawn yet. Each table names the run that made it. The datasheet (doc/datasheet.md) gives every figure with its limit and its definition.
 
-The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms on an empty line and sets lock. The figures come from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit cdd4c45 (bench loop, maximum time step T/100). The start error at ss and 600 MHz is short of 300 ps, because no band that covers the period there lies farther from v_mid. Hand runs of the same design and bench at the other four points of the three corners and three frequencies gave -13.1 ps at tt and 400 MHz, -14.9 ps at tt and 600 MHz and -6.1 ps at ff and 600 MHz, all locked; at ss and 400 MHz, in band 0 near the window bottom, the loop locked but its error, -29.7 ps, was still settling at the end of the run, so the 15 ps target on the systematic error (R14) is not met there. The offset there is the feedback receiver's extra delay on the spine's slower far-end edge; a stronger spine driver, tried in a copy, took it to -16.6 ps but slowed the ff loop runs past their 30-minute bound, and is not in the design (doc/notes/loop-ss400-static-error.md).
+The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms on an empty line and sets lock. The figures come from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit f979df2 (bench loop, maximum time step T/100). The start error at ss and 600 MHz is short of 300 ps, because no band that covers the period there lies farther from v_mid. Hand runs of the same design and bench at the other four points of the three corners and three frequencies gave -2.4 ps at tt and 400 MHz, -4.7 ps at tt and 600 MHz, +0.5 ps at ff and 600 MHz and, in a run of 300 reference cycles so that band 0 near the window bottom settles, -8.4 ps at ss and 400 MHz, all locked. The systematic error is therefore within 15 ps at every corner and frequency (R14). It came down from -29.7 ps at ss and 400 MHz when the spine driver and spine were made stronger, so that both receivers see like edges (doc/notes/loop-ss400-static-error.md).
 
 | Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|---|---|---|---|
 | Locked at one period, logic lock high | 1 | 1 | 1 | 1 | 1 | 1 |
 | Band forced, and read on the line's band pins at arming | | 0 | 2 | 0 | 0 | 2 |
-| Static phase error, far end against pad (ps) | 50 | -13.7 | -8.9 | -11.7 | -13.3 | -9.0 |
-| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 2.26 | 3.01 | 1.99 | 2.55 | 0.96 |
-| Analog supply power (mW) | 2.5 at tt | 1.34 | 1.31 | 1.50 | 1.49 | 1.27 |
-| Start error from v_mid in the forced band (ps) | 300 or more | -508 | +377 | -864 | +225 | -1085 |
-| Run time of one core in CI, eight cores busy (minutes) | 30 | 33.5 | 26.8 | 31.8 | 27.3 | 31.1 |
+| Static phase error, far end against pad (ps) | 50 | -2.9 | +4.5 | -5.2 | -0.8 | -2.3 |
+| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 1.54 | 2.55 | 1.80 | 2.31 | 1.55 |
+| Analog supply power (mW) | 2.5 at tt | 1.55 | 1.49 | 1.75 | 1.71 | 1.47 |
+| Start error from v_mid in the forced band (ps) | 300 or more | -499 | +390 | -855 | +236 | -1074 |
+| Run time of one core in CI, eight cores busy (minutes) | 30 | 20.3 | 18.2 | 21.4 | 18.5 | 20.4 |
 
 ![Lock transient at tt under dll_ctrl](doc/lock_transient.png)
 
@@ -48,18 +48,18 @@ The range, model, agree, pump, checker and pdcp benches gave the figures below i
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Highest frequency covered (MHz) | 600 or more | 822 | 618 | 1110 |
-| Lowest frequency covered (MHz) | 400 or less | 303 | 294 | 335 |
-| Least band overlap (%) | 10 or more | 90.4 | 84.3 | 91.9 |
-| Band 0 lock point at 600 MHz below the window top (mV) | 50 or more | 323 | 58 | 486 |
-| Band 3 lock point at 400 MHz above the window bottom (mV) | 50 or more | 134 | 252 | 56 |
-| Loop bandwidth, least and greatest over bands and range (MHz, model) | 1.5 to 12 | 5.34 to 7.33 | 1.83 to 4.28 | 8.75 to 11.25 |
-| Relock from standby, worst of 400, 500, 600 MHz (ns, model) | 300 | 189 | 160 | 186 |
-| Cold lock (ns, model) | 2000, stretch | 683 | 648 | 680 |
-| Added random jitter (ps rms, model estimate) | 3 | 3.69 | 2.69 | 3.32 |
-| Model against transistors on a frequency step (%) | 20 | 9.3 | 6.9 | 9.3 |
+| Highest frequency covered (MHz) | 600 or more | 831 | 622 | 1119 |
+| Lowest frequency covered (MHz) | 400 or less | 301 | 294 | 334 |
+| Least band overlap (%) | 10 or more | 90.6 | 83.5 | 92.1 |
+| Band 0 lock point at 600 MHz below the window top (mV) | 50 or more | 325 | 65 | 487 |
+| Band 3 lock point at 400 MHz above the window bottom (mV) | 50 or more | 135 | 249 | 57 |
+| Loop bandwidth, least and greatest over bands and range (MHz, model) | 1.5 to 12 | 5.23 to 7.38 | 1.71 to 4.22 | 7.07 to 11.30 |
+| Relock from standby, worst of 400, 500, 600 MHz (ns, model) | 300 | 189 | 159 | 184 |
+| Cold lock (ns, model) | 2000, stretch | 683 | 645 | 678 |
+| Added random jitter (ps rms, model estimate) | 3 | 3.71 | 2.72 | 3.34 |
+| Model against transistors on a frequency step (%) | 20 | 7.5 | 10.0 | 11.8 |
 | Pump current error 20 ns after enable (%) | 10 | 4.8 | 4.9 | 3.3 |
-| vctrl drift with the pump disabled, 100 cycles (mV) | 2 | 0.013 | 0.24 | 0.006 |
+| vctrl drift with the pump disabled, 100 cycles (mV) | 2 | 0.013 | 0.24 | 0.005 |
 | Checker lead window over mismatch (ps) | 60 to 300 | 100 to 120 | 140 to 170 | 70 to 90 |
 | Checker lag window over mismatch (ps) | 60 to 300 | 130 to 150 | 170 to 210 | 90 to 110 |
 | Lead window, mean less three sigma (ps) | 38 or more | 82 | 118 | 54 |
@@ -67,7 +67,7 @@ The range, model, agree, pump, checker and pdcp benches gave the figures below i
 | Errors of 300 ps to half a period not flagged | 0 | 0 | 0 | 0 |
 | Detector and pump offset, one sigma over mismatch (ps) | 16.7 | 10.9 | 19.0 | 7.2 |
 
-The random jitter is an estimate from .noise of the line's bias and the thermal noise of the starving devices over their switching time, high-passed by the loop. It is over its limit at tt and ff, and it leaves out the receivers, the spine driver and the pump; three recorded attempts at the line (doc/notes/model-rj-bias-noise.md) gave at best 3.41 ps at tt and 3.02 ps at ff (model bench in copies of the project), at the cost of a third of the loop gain, and were not taken in. The detector-and-pump offset is over its limit at ss: the receivers' starving device, its replica and the replica's input pair were made larger, which took the sigma at ss from 51.7 ps (CI run of commit 4b543cb) to 19.0 ps; what is left comes mostly from the receivers' minimum-length input pair (doc/notes/rx-mismatch-offset.md). The goal on the total static error, the loop's error plus three sigma of offset, is 70.6 ps against 50. These rows stand in signoff/pending.
+The random jitter is an estimate from .noise of the line's bias and the thermal noise of the starving devices over their switching time, high-passed by the loop. It is over its limit at tt and ff, and it leaves out the receivers, the spine driver and the pump; three recorded attempts at the line (doc/notes/model-rj-bias-noise.md) gave at best 3.41 ps at tt and 3.02 ps at ff (model bench in copies of the project), at the cost of a third of the loop gain, and were not taken in. The detector-and-pump offset is over its limit at ss: the receivers' starving device, its replica and the replica's input pair were made larger, which took the sigma at ss from 51.7 ps (CI run of commit 4b543cb) to 19.0 ps; what is left comes mostly from the receivers' minimum-length input pair (doc/notes/rx-mismatch-offset.md). The goal on the total static error, the loop's error plus three sigma of offset, is 62.1 ps against 50. These rows stand in signoff/pending.
 
 The logic bench (`python3 -m benches.logic`) runs dll_ctrl in Icarus around a behavioural loop built from the model's tt and ff tables. It passes its 12 cases: cold lock at 400, 500 and 600 MHz, references above band 0 and below band 3 (both set cal_fail), ff at 400 MHz where band 3 is still early, loss of lock and relock, a reference pause of 25 periods, standby and wake with the held band, wake after the reference moves from 400 to 600 MHz, the register port and a forced band. No output is unknown after reset.
 
@@ -101,4 +101,4 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## 5. Continuous integration
 
-.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending and the test log. The last run, from a clean clone of commit cdd4c45 beside ../shared with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0: 30 of 37 spec items passed, everything that failed stands in signoff/pending, the three planted faults each turned their row failing, and 397 tests passed. It took 2448 s (41 minutes) of wall time: 2281 s for the spec check and 164 s for the faults. A run of the same design and benches at commit cac2f49 took 2116 s; in the later run the loop runs took 15 to 21% longer and the range bench 5.2 minutes against 3.3, and three loop runs took 31 to 34 minutes of one core against their 30-minute bound, which stands in signoff/pending. The open-loop tables run one deck a band side by side, the model bench runs its decks side by side, the checker walks its feedback through one period, and the agreement run is sized on the model's response (doc/notes/ci-wall-time.md). The run before these changes took 3442 s.
+.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending and the test log. The last run, from a clean clone of commit f979df2 beside ../shared with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0: 30 of 37 spec items passed, everything that failed stands in signoff/pending, the three planted faults each turned their row failing, and 405 tests passed. It took 1765 s (29 minutes) of wall time: 1630 s for the spec check and 132 s for the faults. The loop runs took 18.2 to 21.4 minutes of one core. The run before it, at commit 54e42a3, took 2734 s, over 45 minutes; since then the feedback buffer's equal load is dll_buf_load, the gates that the reference buffer drives, in place of a second detector and divider, which cut a third of every transistor loop run, and the pump hold deck runs at T/50. The open-loop tables run one deck a band side by side, the loop bench reads three points a band, the model bench runs its decks side by side, the checker walks its feedback through one period, and the agreement run is sized on the model's response (doc/notes/ci-wall-time.md).

@@ -84,21 +84,21 @@ A timed-out acquisition starts the search again, and a second timeout in the sam
 
 ## 4. Characteristics
 
-Every figure below names its run. All runs are on the schematic of every cell, with estimated wire loads, because no block is drawn yet. Figures marked model come from the phase-domain model, whose tables the model bench takes from transistor runs at the same corner.
+Every figure below names its run. All runs are on the schematic of every cell, with estimated wire loads, because no block is drawn yet. The last CI run is .ci/run from a clean clone of commit f979df2 with an empty HOME on 8 cores. Figures marked model come from the phase-domain model, whose tables the model bench takes from transistor runs at the same corner.
 
 ### 4.1 Closed loop
 
-The loop bench runs the whole analog loop on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms and sets lock. The figures are from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit cdd4c45, bench loop, with a maximum time step of T/100. Hand runs of the same design and bench gave -13.1 ps at tt and 400 MHz, -14.9 ps at tt and 600 MHz, -6.1 ps at ff and 600 MHz, and -29.7 ps at ss and 400 MHz in band 0, where the error was still settling at the end of the run.
+The loop bench runs the whole analog loop on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms and sets lock. The figures are from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit f979df2, bench loop, with a maximum time step of T/100. Hand runs of the same design and bench at the other points of the three corners and three frequencies gave -2.4 ps at tt and 400 MHz, -4.7 ps at tt and 600 MHz, +0.5 ps at ff and 600 MHz, and -8.4 ps at ss and 400 MHz in band 0, in a run of 300 reference cycles so that the lock point near the window bottom settles (design note on the static error at ss and 400 MHz).
 
 | Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|---|---|---|---|
 | Locked at one period, logic lock high | 1 | 1 | 1 | 1 | 1 | 1 |
 | Band forced, and read on the line's band pins at arming | | 0 | 2 | 0 | 0 | 2 |
-| Static phase error, far end against pad (ps) | 50 | -13.7 | -8.9 | -11.7 | -13.3 | -9.0 |
-| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 2.26 | 3.01 | 1.99 | 2.55 | 0.96 |
-| Analog supply power (mW) | 2.5 at tt | 1.34 | 1.31 | 1.50 | 1.49 | 1.27 |
-| Start error from v_mid in the forced band (ps) | 300 or more | -508 | +377 | -864 | +225 | -1085 |
-| Run time of one core in CI, eight cores busy (minutes) | 30 | 33.5 | 26.8 | 31.8 | 27.3 | 31.1 |
+| Static phase error, far end against pad (ps) | 50 | -2.9 | +4.5 | -5.2 | -0.8 | -2.3 |
+| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 1.54 | 2.55 | 1.80 | 2.31 | 1.55 |
+| Analog supply power (mW) | 2.5 at tt | 1.55 | 1.49 | 1.75 | 1.71 | 1.47 |
+| Start error from v_mid in the forced band (ps) | 300 or more | -499 | +390 | -855 | +236 | -1074 |
+| Run time of one core in CI, eight cores busy (minutes) | 30 | 20.3 | 18.2 | 21.4 | 18.5 | 20.4 |
 
 A negative phase error means that the far end is early. The jitter is that of a noiseless run at T/100, which overstates it by about 0.7 ps against T/200 (design note on the loop time step).
 
@@ -108,12 +108,12 @@ The range bench measures the forward delay, reference receiver to feedback recei
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Highest frequency, band 0 at the window top (MHz) | 822 | 618 | 1110 | 600 or more |
-| Lowest frequency, band 3 at the window bottom (MHz) | 303 | 294 | 335 | 400 or less |
-| Least overlap of adjacent bands (%) | 90.4 | 84.3 | 91.9 | 10 or more |
-| Band 0 lock point at 600 MHz below the window top (mV) | 323 | 58 | 486 | 50 or more |
-| Band 3 lock point at 400 MHz above the window bottom (mV) | 134 | 252 | 56 | 50 or more |
-| Reach ratio, largest over the bands | 0.894 | 0.940 | 0.869 | below 1 |
+| Highest frequency, band 0 at the window top (MHz) | 831 | 622 | 1119 | 600 or more |
+| Lowest frequency, band 3 at the window bottom (MHz) | 301 | 294 | 334 | 400 or less |
+| Least overlap of adjacent bands (%) | 90.6 | 83.5 | 92.1 | 10 or more |
+| Band 0 lock point at 600 MHz below the window top (mV) | 325 | 65 | 487 | 50 or more |
+| Band 3 lock point at 400 MHz above the window bottom (mV) | 135 | 249 | 57 | 50 or more |
+| Reach ratio, largest over the bands | 0.889 | 0.943 | 0.863 | below 1 |
 
 The open-loop table runs one transient a band, the four side by side (benches/open_loop.sp).
 
@@ -123,14 +123,14 @@ The model bench characterises the band tables, the pump current against vctrl, t
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Least loop bandwidth (MHz) | 5.34 | 1.83 | 8.75 | 1.5 or more |
-| Greatest loop bandwidth (MHz) | 7.33 | 4.28 | 11.25 | 12 or less |
+| Least loop bandwidth (MHz) | 5.23 | 1.71 | 7.07 | 1.5 or more |
+| Greatest loop bandwidth (MHz) | 7.38 | 4.22 | 11.30 | 12 or less |
 | Locks in every band over the range | yes | yes | yes | yes |
-| Relock from standby to the lock flag (ns) | 189 | 160 | 186 | 300 |
-| Cold lock from reset to the lock flag (ns) | 683 | 648 | 680 | 2000 (stretch) |
-| Added random jitter, estimate (ps rms) | 3.69 | 2.69 | 3.32 | 3 |
-| of which the line's bias (ps rms) | 2.86 | 2.11 | 2.65 | |
-| of which the stages' thermal noise (ps rms) | 2.33 | 1.67 | 2.01 | |
+| Relock from standby to the lock flag (ns) | 189 | 159 | 184 | 300 |
+| Cold lock from reset to the lock flag (ns) | 683 | 645 | 678 | 2000 (stretch) |
+| Added random jitter, estimate (ps rms) | 3.71 | 2.72 | 3.34 | 3 |
+| of which the line's bias (ps rms) | 2.88 | 2.13 | 2.66 | |
+| of which the stages' thermal noise (ps rms) | 2.34 | 1.68 | 2.01 | |
 | Receiver start after enable (ns) | 6.2 | 8.7 | 6.1 | |
 | Line start from either rail (ns) | 27.3 | 35.1 | 19.5 | |
 | Precharge to v_mid within 10 mV (ns) | 23.9 | 32.8 | 17.1 | |
@@ -139,7 +139,7 @@ The model bench characterises the band tables, the pump current against vctrl, t
 
 The random jitter is an estimate from .noise of the line's bias at three vctrl points and from each starving device's thermal noise over its stage's switching time, high-passed by the loop, from 10 kHz to 250 MHz at 500 MHz. It does not include the receivers, the spine driver or the pump. It is over its limit at tt and ff, and the design note on the random jitter estimate gives the cause and three recorded attempts, of which none is in the design.
 
-The agreement figure compares the loop's response to a reference frequency step from 500 to 520 MHz on transistors with the model's response at the same band and vctrl, both normalised to the step. step_error_pct is the largest difference between the two normalised responses, in percent of the step, over the cycles in which the model's response is above 5%. A frequency step is used because a phase step of the reference passes through the line and corrects itself after one cycle, leaving only a residue of the cycle gain. The transistor run lasts until the model's response is within 1% of its end, plus ten cycles for the settled error, between 40 and 100 cycles after the step (deck benches/loop_direct.sp). The last CI run gave 9.3% at tt, 6.9% at ss and 9.3% at ff against 20% (bench agree, schematic). At tt the step was 79 ps in band 3 with a cycle gain of 0.071, over 74 cycles.
+The agreement figure compares the loop's response to a reference frequency step from 500 to 520 MHz on transistors with the model's response at the same band and vctrl, both normalised to the step. step_error_pct is the largest difference between the two normalised responses, in percent of the step, over the cycles in which the model's response is above 5%. A frequency step is used because a phase step of the reference passes through the line and corrects itself after one cycle, leaving only a residue of the cycle gain. The transistor run lasts until the model's response is within 1% of its end, plus ten cycles for the settled error, between 40 and 100 cycles after the step (deck benches/loop_direct.sp). The last CI run gave 7.5% at tt, 10.0% at ss and 11.8% at ff against 20% (bench agree, schematic). At tt the step was 79 ps in band 3 with a cycle gain of 0.075, over 71 cycles.
 
 ### 4.4 Pump
 
@@ -150,7 +150,7 @@ The pump_enable and pump_hold decks run dll_cp on the bias of an enabled dll_vcd
 | Error of either current 20 ns after en (%) | 4.8 | 4.9 | 3.3 | 10 |
 | Up current at the window bottom (uA) | 20.5 | 19.1 | 25.1 | |
 | Up current at the window top (uA) | 62.9 | 46.0 | 85.4 | |
-| vctrl drift, pump disabled, 100 cycles (mV) | 0.013 | 0.24 | 0.006 | 2 |
+| vctrl drift, pump disabled, 100 cycles (mV) | 0.013 | 0.24 | 0.005 | 2 |
 
 These figures come from the last CI run (schematic).
 
@@ -168,7 +168,7 @@ The checker bench (benches/checker.sp) drives both receivers and the checker wit
 | Detector and pump offset, mean (ps) | -8.4 | -17.2 | -2.3 | |
 | Detector and pump offset, one sigma (ps) | 10.9 | 19.0 | 7.2 | 16.7 |
 
-The offset sigma is over its limit at ss. Five recorded attempts at the receiver took it from 51.7 ps (CI run of commit 4b543cb) to 19.0 ps; the fourth is in the design, and the rest lies mostly in the receivers' minimum-length input pair (design note on receiver mismatch). With the loop's error, the total static error is 70.6 ps against the 50 ps goal.
+The offset sigma is over its limit at ss. Five recorded attempts at the receiver took it from 51.7 ps (CI run of commit 4b543cb) to 19.0 ps; the fourth is in the design, and the rest lies mostly in the receivers' minimum-length input pair (design note on receiver mismatch). With the loop's error, the total static error is 62.1 ps against the 50 ps goal.
 
 ## 5. Known limitations
 
@@ -180,8 +180,7 @@ The following are open in this revision.
 | dll_ctrl's OpenROAD flow and logic power | not run |
 | slip flag | dll_ctrl has the input, but no analog cell drives it, so a loss of lock through a paused reference relies on the checker |
 | Random jitter estimate | over 3 ps at tt and ff, see section 4.3 |
-| Systematic static phase error | -6.1 to -14.9 ps at eight of the nine points of tt, ss and ff at 400, 500 and 600 MHz, against the 15 ps target; at ss and 400 MHz in band 0, near the window bottom, -29.7 ps and still settling at the end of the run (hand run, T/100), from the feedback receiver's extra delay on the spine's slower far-end edge |
 | Detector and pump offset | 19.0 ps one sigma at ss against 16.7 ps, see section 4.5 |
 | Checker lead window at ff | mean less three sigma 54 ps; it holds the loop's errors at their limits (38 ps), but not with three sigma of offset added (about 75 ps) |
 | Detector power | 0.25 mW at tt, above its 0.15 mW share of the budget (pfd bench) |
-| Loop run time | 31 to 34 minutes of one core at tt, ff and ff 400 MHz in the last CI run, against 30 |
+| Spine driver and spine power | 0.76 mW at tt, above their 0.55 mW share of the budget (spine bench); the stronger driver keeps the far-end edge near the pad's for the static error |

@@ -32,3 +32,5 @@ The next run, from a clean clone of commit cdd4c45 with the same design and benc
 The feedback buffer's equal load was a whole second detector and a second divider, 226 of the loop deck's 870 or so transistors, switching every cycle. The first 40 cycles of the tt loop deck took 216 s with them and 147 s without them (same deck, side by side, idle machine). The receivers' outputs, which the detector compares, do not move with the buffer's load (rx bench at tt: -0.00004 ps a fF), so only the buffer's own delay needs the equal load. dll_buf_load now gives the feedback buffer the gates that the reference buffer drives (line gate, arm-flop clock, divider clock), each with a like load behind it, in 14 transistors; benches/buf_load.py puts both sides on one input, and the buffer delays differ by -0.06 to -0.11 ps on the rising edge and 0.36 to 0.52 ps on the falling edge at tt, ss and ff, with the receivers' outputs equal to 0.0001 ps (schematic).
 
 The pump hold deck's maximum step is T/50 (40 ps) instead of 20 ps: at tt and ss it gave the same drift to 0.001 mV (0.0129 and 0.238 mV at 20 ps, 0.0125 and 0.239 mV at 50 ps, deck by hand) in 200 s instead of 290 s of one core.
+
+.ci/run from a clean clone of commit f979df2, with both changes, took 1765 s: 1630 s for the spec check and 132 s for the faults, with make test (405 tests, 625 s) beside them. The loop runs took 18.2 to 21.4 minutes of one core, against 29.7 to 35.6 in the run of 54e42a3, and their figures moved by under 0.3 ps of static error.
