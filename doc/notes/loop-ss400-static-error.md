@@ -14,4 +14,4 @@ The far-end edge is brought near the pad's, so that both receivers see like edge
 
 ## 4. Result
 
-Loop bench under dll_ctrl, hand runs of the design with the 18 um spine and the feedback buffer's load twin (doc/notes/ci-wall-time.md, section 5), T/100, schematic, nine runs side by side on eight cores: static error -2.4, -2.9 and -4.7 ps at tt and 400, 500 and 600 MHz; +4.5 and -0.8 ps at ss and 500 and 600 MHz; -2.3, -5.2 and +0.5 ps at ff and 400, 500 and 600 MHz; all locked at one period with the logic's lock. At ss and 400 MHz the run was 300 reference cycles long instead of 202, so that band 0 near the window bottom settles: -8.4 ps over the final window, moving 1.3 ps across it; over the window of the 202-cycle run it read -13.9 ps and was still settling. R14 is met at all nine points. The same nine runs before the load twin, with the full twin detector and divider, gave the same errors within 0.3 ps (-8.3 ps at ss and 400 MHz). The active power at tt and 500 MHz is 1.55 mW, against 1.34 mW with the weaker driver. The range bench at ss gives 65 mV below the window top (58 mV before) and at ff 57 mV above the window bottom (56 mV before).
+Loop bench under dll_ctrl, hand runs of the design with the 18 um spine and the feedback buffer's load twin (doc/notes/ci-wall-time.md, section 5), T/100, schematic, nine runs side by side on eight cores: static error -2.4, -2.9 and -4.7 ps at tt and 400, 500 and 600 MHz; +4.5 and -0.8 ps at ss and 500 and 600 MHz; -2.3, -5.2 and +0.5 ps at ff and 400, 500 and 600 MHz; all locked at one period with the logic's lock. At ss and 400 MHz the run was 300 reference cycles long instead of 202, so that band 0 near the window bottom settles: -8.4 ps over the final window, moving 1.3 ps across it; over the window of the 202-cycle run it read -13.9 ps and was still settling. R14 is met at all nine points. The same nine runs on the design of commit 54e42a3, before the load twin, with the full twin detector and divider, gave the same errors within 0.3 ps (-8.3 ps at ss and 400 MHz). The active power at tt and 500 MHz is 1.55 mW, against 1.34 mW with the weaker driver. The range bench at ss gives 65 mV below the window top (58 mV before) and at ff 57 mV above the window bottom (56 mV before).

@@ -4,11 +4,11 @@ The first driver started with a NAND of in and en (1.5 um devices, the NMOS in s
 
 The first stage became a plain inverter (4/2 um), the enable NAND moved to the third stage where its series pull-down is wide, and the output stage grew to 44/22 um. The spine segments were widened to 6 um, which gives 29 ohm each. The far end then rose in 114 ps and fell in 98 ps, with 195 ps from in to the far end (benches/spine.py, tt, schematic).
 
-Note that with en low the first two stages still follow in. The line output is parked low whenever the driver is disabled, so this costs no standby current, but a toggling input draws about 57 uA at 500 MHz (benches/spine.py, tt, schematic).
+Note that with en low the first two stages still follow in. The line output is parked low whenever the driver is disabled, so this costs no standby current, but a toggling input draws about 57 uA at 500 MHz (benches/spine.py, tt, schematic), and 104 uA with the stronger driver of attempt 2 below.
 
 ## Stronger for the static phase error
 
-The loop's static error at ss and 400 MHz was -29.7 ps in band 0 (loop bench, hand run, T/100, design of commit cac2f49). In lock the feedback receiver took 181 ps and the reference receiver 155 ps, because the spine's far end rose in 104 ps (20 to 80%) against 48 ps at the pad, and the receivers' delay grows with their input's edge; the detector saw its two inputs within 2 ps. The CI runs of that design show the same skew at every frequency of a corner: 25.5 ps at ss, 15.5 ps at tt and 7.2 ps at ff, with the far end rising in 103, 76 and 57 ps.
+The loop's static error at ss and 400 MHz was -29.7 ps in band 0 (loop bench, hand run, T/100, design of commit cac2f49). In lock the feedback receiver took 181 ps and the reference receiver 155 ps, because the spine's far end rose in 104 ps (20 to 80%) against 48 ps at the pad, and the receivers' delay grows with their input's edge; the detector saw its two inputs within 2 ps. The loop runs of the CI run of commit cdd4c45, the same design, show the same skew at every frequency of a corner: 25.5 ps at ss, 15.5 ps at tt and 7.2 ps at ff, with the far end rising in 103, 76 and 57 ps.
 
 Attempt 1. The second, third and output stages of the driver were doubled (output 88/44 um, about 27 ohm) and the spine segments widened from 6 to 9 um (19 ohm each). benches/spine.py gave a far-end rise of 94 ps at ss and 71 ps at tt (10 to 90%), against 154 and 113 ps, with 5 ps more delay to the far end. The loop bench gave -5.6 ps at tt and 500 MHz, -6.7 ps at tt and 600 MHz, -0.9 ps at ss and 600 MHz, and -16.6 ps at ss and 400 MHz, still settling (hand runs, T/100). It was taken out again because the CI run that followed was stopped past 45 minutes with its ff loop runs at 34 minutes of one core. That cause was wrong. The same 40 cycles of the tt loop deck, run side by side on an idle machine, took 138 s with the stronger driver and 178 s without it, and the CI loop runs of both designs have the same number of time points within 2%: that CI run was slower throughout, its ss run included (33.3 minutes against 26.8).
 
