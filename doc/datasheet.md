@@ -184,3 +184,4 @@ The following are open in this revision.
 | Checker lead window at ff | mean less three sigma 54 ps; it holds the loop's errors at their limits (38 ps), but not with three sigma of offset added (about 75 ps) |
 | Detector power | 0.25 mW at tt, above its 0.15 mW share of the budget (pfd bench) |
 | Spine driver and spine power | 0.76 mW at tt, above their 0.55 mW share of the budget (spine bench); the stronger driver keeps the far-end edge near the pad's for the static error |
+| Loop run time | 18.2 to 21.4 minutes of one core in the last CI run, within the 30-minute bound; 18.2 minutes at ss against the aim of 10 |
