@@ -22,7 +22,7 @@ Each analog block is one SPICE subcircuit on sg13_lv devices, rppd and cap_cmim.
 | dll_lf | Filter capacitor with preset to vdd and precharge to v_mid or the window top | vctrl preset prechg top vdd vss |
 | dll_vcdl | Eight starved stages, 2-bit band, rppd-degenerated V-to-I | in out vctrl band0 band1 en ibias vdd vss |
 | dll_spine_drv | Tapered driver, parked low when disabled | in out en vdd vss |
-| dll_spine | Four rppd segments, each loaded by 100 fF of cap_cmim | near far vss |
+| dll_spine | Four rppd segments of 10 ohm, each loaded by 100 fF of cap_cmim (39 ohm and 417 fF end to end at tt, spine bench) | near far vss |
 | dll_div4 | TSPC divide-by-4 of the reference buffer | clk out vdd vss |
 | dll_chk | XNOR checker with lead and lag samplers | ref fb en pass lead_ok lag_ok vdd vss |
 | dll_decap | Damped cap_cmim decoupling of the analog supply | vdd vss |
@@ -183,5 +183,6 @@ The following are open in this revision.
 | Detector and pump offset | 19.0 ps one sigma at ss against 16.7 ps, see section 4.5 |
 | Checker lead window at ff | mean less three sigma 54 ps; it holds the loop's errors at their limits (38 ps), but not with three sigma of offset added (about 75 ps) |
 | Detector power | 0.25 mW at tt, above its 0.15 mW share of the budget (pfd bench) |
+| Spine resistance | the static error holds with the modelled spine, 39 ohm end to end; the far end's edge, and with it the receivers' skew, grows with the spine's resistance: with 116 ohm (6 um segments) the skew was 24.3 ps at ss against 7.7 ps (spine bench, schematic) |
 | Spine driver and spine power | 0.76 mW at tt, above their 0.55 mW share of the budget (spine bench); the stronger driver keeps the far-end edge near the pad's for the static error |
 | Loop run time | 18.2 to 21.4 minutes of one core in the last CI run, within the 30-minute bound; 18.2 minutes at ss against the aim of 10 |
