@@ -7,6 +7,9 @@ CORNER  ?= tt
 FREF    ?= 500
 BUILD   := build
 
+# Benches run by hand show the progress of each transient; signoff's runs never do.
+BENCH   := BENCH_PROGRESS=1 $(PYTHON)
+
 .PHONY: setup loop test signoff blocks plot logic model range pump tables clean
 
 # ------------------------------------------------------------------------------
@@ -25,7 +28,7 @@ $(BUILD)/.setup: requirements.txt
 # Closed loop at one corner
 # ------------------------------------------------------------------------------
 loop: setup
-	$(PYTHON) -m benches.loop --corner $(CORNER) --fref-mhz $(FREF) \
+	$(BENCH) -m benches.loop --corner $(CORNER) --fref-mhz $(FREF) \
 	  --folder $(BUILD)/loop/$(CORNER)_$(FREF)
 
 plot: setup
@@ -35,22 +38,22 @@ plot: setup
 # Logic, model, range and pump at one corner
 # ------------------------------------------------------------------------------
 logic: setup
-	$(PYTHON) -m benches.logic --folder $(BUILD)/logic
+	$(BENCH) -m benches.logic --folder $(BUILD)/logic
 
 model: setup
-	$(PYTHON) -m model.bench --corner $(CORNER) --folder $(BUILD)/model/$(CORNER)
+	$(BENCH) -m model.bench --corner $(CORNER) --folder $(BUILD)/model/$(CORNER)
 
 range: setup
-	$(PYTHON) -m benches.range --corner $(CORNER) --folder $(BUILD)/range/$(CORNER)
+	$(BENCH) -m benches.range --corner $(CORNER) --folder $(BUILD)/range/$(CORNER)
 
 pump: setup
-	$(PYTHON) -m benches.deck pump_enable --corner $(CORNER)
-	$(PYTHON) -m benches.deck pump_hold --corner $(CORNER)
+	$(BENCH) -m benches.deck pump_enable --corner $(CORNER)
+	$(BENCH) -m benches.deck pump_hold --corner $(CORNER)
 
 # model tables committed for the logic bench, from tt and ff
 tables: setup
 	for corner in tt ff ss; do \
-	  $(PYTHON) -m model.bench --corner $$corner --folder $(BUILD)/model/$$corner \
+	  $(BENCH) -m model.bench --corner $$corner --folder $(BUILD)/model/$$corner \
 	    --save model/params/$$corner.json || exit 1; done
 	$(PYTHON) -m model.tb_tables model/params/tt.json model/params/ff.json --out tb/loop_tables.svh
 
@@ -68,7 +71,7 @@ signoff: setup
 # ------------------------------------------------------------------------------
 blocks: setup
 	for bench in vcdl cp pfd chk rx spine div4 decap buf_load; do \
-	  $(PYTHON) -m benches.$$bench --corner $(CORNER) || exit 1; done
+	  $(BENCH) -m benches.$$bench --corner $(CORNER) || exit 1; done
 
 clean:
 	rm -rf $(BUILD)

@@ -152,6 +152,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     for name, value in run(args.corner, args.folder).items():
         print(f"{name} = {value:.6g}")
+    spicekit.print_cpu_minutes()
     return 0
 
 

@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from benches import spicekit
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["rtl/dll_ctrl.sv", "tb/loop_model.sv", "tb/dll_ctrl_tb.sv"]
 FIGURES = ("cases", "failures", "unknown_outputs")
@@ -66,6 +68,7 @@ def main(argv=None):
             print(line, file=sys.stderr)
     for name, value in parse(out).items():
         print(f"{name} = {value}")
+    spicekit.print_cpu_minutes()
     return 0
 
 

@@ -575,6 +575,7 @@ def main(argv=None):
                   args.band, args.vpreset, args.rearm, args.steps)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    spicekit.print_cpu_minutes()
     return 0
 
 

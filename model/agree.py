@@ -160,6 +160,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     for name, value in run(args.corner, args.folder, args.fref_mhz).items():
         print(f"{name} = {value:.6g}")
+    spicekit.print_cpu_minutes()
     return 0
 
 

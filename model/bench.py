@@ -34,6 +34,7 @@ def main(argv=None):
     for name in ("rx_s", "line_s", "prechg_s", "pump_s"):
         print(f"wake_{name[:-2]}_ns = {wake[name] * 1e9:.4g}")
     print(f"c_vctrl_pf = {params['c_vctrl'] * 1e12:.4g}")
+    spicekit.print_cpu_minutes()
     return 0
 
 
