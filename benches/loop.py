@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure, spicekit
+from model import dll_model
 
 CELLS = ["dll_rx", "dll_pfd", "dll_cp", "dll_lf", "dll_vcdl", "dll_spine_drv",
          "dll_spine", "dll_div4", "dll_chk", "dll_decap", "dll_buf_load"]
@@ -417,6 +418,14 @@ def choose_forced_band(curves, period, vdd):
     if best is None:
         raise BenchError(f"no band covers {period * 1e9:.3f} ns inside the vctrl window")
     return best
+
+
+def model_tables(corner):
+    """dll_model on the committed tables model/params/CORNER.json."""
+    path = spicekit.ROOT / "model" / "params" / f"{corner}.json"
+    if not path.exists():
+        raise BenchError(f"no model tables {path}")
+    return dll_model.Loop.from_params(json.loads(path.read_text()))
 
 
 def logic_build(folder):
