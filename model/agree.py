@@ -116,22 +116,41 @@ def transistor_errors(corner, folder, band, vpreset, t1, t2, cycles):
 # Entry
 # ------------------------------------------------------------------------------
 
-def run(corner, folder, fref_mhz):
-    folder = Path(folder)
-    vdd, bands = characterise.band_tables(corner, folder)
-    pump, c_vctrl = characterise.pump_table(corner, folder)
-    params = {"vdd": vdd, "bands": bands, "pump": pump, "c_vctrl": c_vctrl, "wake": {}}
-    model = dll_model.Loop.from_params(params)
-
-    t1 = 1e-6 / fref_mhz
-    t2 = 1e-6 / (fref_mhz * (1 + STEP))
+def choose_band(model, t1, t2):
+    """Band that holds both periods in the window, with its lock point nearest v_mid."""
     choices = [b for b in range(4)
                if model.lock_point(b, t1) is not None and model.lock_point(b, t2) is not None]
     if not choices:
         raise AgreeError("no band holds both periods inside the window")
-    v_mid = vdd / 2
-    band = min(choices, key=lambda b: abs(model.lock_point(b, t1) - v_mid))
+    return min(choices, key=lambda b: abs(model.lock_point(b, t1) - model.vdd / 2))
+
+
+def step_model(committed, band, curve, vdd, pump, c_vctrl, t1, t2):
+    """The model on this run's tables, and the lock point before the step."""
+    bands = {str(b): {"vctrl": v.tolist(), "delay": d.tolist()}
+             for b, (v, d) in committed.bands.items()}
+    bands[str(band)] = curve
+    params = {"vdd": vdd, "bands": bands, "pump": pump, "c_vctrl": c_vctrl, "wake": {}}
+    model = dll_model.Loop.from_params(params)
     v1 = model.lock_point(band, t1)
+    if v1 is None or model.lock_point(band, t2) is None:
+        raise AgreeError(f"band {band}, chosen on the committed tables, does not hold "
+                         "both periods on this run's table")
+    return model, v1
+
+
+def run(corner, folder, fref_mhz):
+    folder = Path(folder)
+    t1 = 1e-6 / fref_mhz
+    t2 = 1e-6 / (fref_mhz * (1 + STEP))
+
+    # Only the stepped band's curve enters the response, so the band is chosen
+    # on the committed tables and only its curve is measured again.
+    committed = loop.model_tables(corner)
+    band = choose_band(committed, t1, t2)
+    vdd, curve = characterise.band_table(corner, folder, band)
+    pump, c_vctrl = characterise.pump_table(corner, folder)
+    model, v1 = step_model(committed, band, curve, vdd, pump, c_vctrl, t1, t2)
 
     predicted, _, slipped = dll_model.settle(model, band, v1, t2, MAX_CYCLES + 2)
     if slipped:

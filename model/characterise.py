@@ -77,19 +77,39 @@ def settle_time(t, x, start, band):
 # Simulations
 # ------------------------------------------------------------------------------
 
+def table_points(vdd):
+    return np.round(np.linspace(0.30, vdd - 0.30, 7), 3)
+
+
+def clean_curve(band, points, delays):
+    """A band's table without the points that passed no clean edge."""
+    points = np.asarray(points, float)
+    delays = np.asarray(delays, float)
+    if points.size != delays.size:
+        raise CharacteriseError(f"band {band}: {points.size} points, {delays.size} delays")
+    good = np.isfinite(delays)
+    if np.sum(good) < 3:
+        raise CharacteriseError(f"band {band}: fewer than three clean points")
+    return {"vctrl": points[good].tolist(), "delay": delays[good].tolist()}
+
+
 def band_tables(corner, folder):
     """Forward delay, receiver to receiver, against vctrl in every band."""
     header, cells, vdd = loop.corner_setup(corner)
     period = 1e-6 / TABLE_FREF_MHZ
-    points = np.round(np.linspace(0.30, vdd - 0.30, 7), 3)
+    points = table_points(vdd)
     delays = loop.open_loop(header, cells, vdd, period, Path(folder) / "bands", points)
-    bands = {}
-    for band, values in delays.items():
-        good = np.isfinite(values)
-        if np.sum(good) < 3:
-            raise CharacteriseError(f"band {band}: fewer than three clean points")
-        bands[str(band)] = {"vctrl": points[good].tolist(), "delay": values[good].tolist()}
-    return vdd, bands
+    return vdd, {str(band): clean_curve(band, points, values) for band, values in delays.items()}
+
+
+def band_table(corner, folder, band):
+    """One band of band_tables, in the same deck and folder."""
+    header, cells, vdd = loop.corner_setup(corner)
+    period = 1e-6 / TABLE_FREF_MHZ
+    points = table_points(vdd)
+    delays = loop.open_band(header, cells, vdd, period, Path(folder) / "bands" / f"band{band}",
+                            points, band)
+    return vdd, clean_curve(band, points, delays)
 
 
 def pump_table(corner, folder):

@@ -216,6 +216,25 @@ def test_settle_time_known_and_signs():
         assert characterise.settle_time(t, x, 20e-9, 0.01) == pytest.approx(expected, abs=0.2e-9)
 
 
+def test_clean_curve_drops_unclean_points():
+    points = np.linspace(0.30, 0.90, 7)
+    delays = 1 / (0.3e9 + 1e9 * points)
+    delays[[0, 6]] = np.nan
+    curve = characterise.clean_curve(2, points, delays)
+    assert curve["vctrl"] == pytest.approx(points[1:6].tolist())
+    assert curve["delay"] == pytest.approx(delays[1:6].tolist())
+
+
+def test_clean_curve_garbled_fails():
+    points = np.linspace(0.30, 0.90, 7)
+    few = np.full(7, np.nan)
+    few[[2, 3]] = 1e-9
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.clean_curve(0, points, few)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.clean_curve(0, points, np.full(6, 1e-9))
+
+
 def test_settle_time_garbled_fails():
     t = np.linspace(0, 1e-9, 11)
     x = np.full(11, np.nan)
@@ -276,3 +295,67 @@ def test_step_cycles_known():
 def test_step_cycles_garbled_fails():
     with pytest.raises(agree.AgreeError):
         agree.step_cycles([80e-12, np.nan, 1e-12])
+
+
+# ------------------------------------------------------------------------------
+# Band of the step
+# ------------------------------------------------------------------------------
+
+T1 = 2e-9
+T2 = T1 / (1 + agree.STEP)
+
+
+def locked_at(v_lock, slope=1.0):
+    """A band whose 1/D is 1/T1 at v_lock and rises by slope/T1 a volt."""
+    v = np.linspace(0.30, 0.90, 7)
+    return {"vctrl": v.tolist(), "delay": (T1 / (1 + slope * (v - v_lock))).tolist()}
+
+
+def stepped_loop(locks, slopes=(1.0, 1.0, 1.0, 1.0)):
+    p = params()
+    p["bands"] = {str(b): locked_at(v, s) for b, (v, s) in enumerate(zip(locks, slopes))}
+    return dll_model.Loop.from_params(p)
+
+
+def test_choose_band_nearest_mid_in_either_order():
+    # lock points 0.03 V below and 0.04 V above v_mid
+    assert agree.choose_band(stepped_loop((0.45, 0.57, 0.64, 0.75)), T1, T2) == 1
+    assert agree.choose_band(stepped_loop((0.45, 0.64, 0.57, 0.75)), T1, T2) == 2
+
+
+def test_choose_band_needs_both_periods():
+    # band 3 locks at v_mid, but its flat curve reaches T2 only past the window
+    loop = stepped_loop((0.45, 0.64, 0.75, 0.60), slopes=(1.0, 1.0, 1.0, 0.1))
+    assert loop.lock_point(3, T1) == pytest.approx(0.60, abs=1e-3)
+    assert agree.choose_band(loop, T1, T2) == 1
+
+
+def test_choose_band_none_fails():
+    with pytest.raises(agree.AgreeError):
+        agree.choose_band(stepped_loop((0.2, 0.2, 0.9, 0.9)), T1, T2)
+
+
+def test_step_model_uses_own_curve():
+    committed = stepped_loop((0.45, 0.57, 0.64, 0.75))
+    p = params()
+    model, v1 = agree.step_model(committed, 1, locked_at(0.62), VDD, p["pump"], C, T1, T2)
+    assert v1 == pytest.approx(0.62, abs=1e-3)
+    assert model.lock_point(1, T2) == pytest.approx(0.66, abs=2e-3)
+    assert model.lock_point(2, T1) == pytest.approx(0.64, abs=1e-3)
+
+
+def test_step_model_band_lost_on_own_curve_fails():
+    committed = stepped_loop((0.45, 0.57, 0.64, 0.75))
+    p = params()
+    # T1 locks at 0.83 V on this run's curve, T2 would need 0.87 V
+    with pytest.raises(agree.AgreeError):
+        agree.step_model(committed, 1, locked_at(0.83), VDD, p["pump"], C, T1, T2)
+
+
+def test_step_model_garbled_curve_fails():
+    committed = stepped_loop((0.45, 0.57, 0.64, 0.75))
+    p = params()
+    rising = locked_at(0.60)
+    rising["delay"] = rising["delay"][::-1]
+    with pytest.raises(dll_model.ModelError):
+        agree.step_model(committed, 1, rising, VDD, p["pump"], C, T1, T2)
