@@ -3,12 +3,13 @@ Checker windows and flags through both receivers
 * checker.sp             Lead and lag windows of dll_chk behind two dll_rx
 * ==============================================================================
 * Models, temperature, vdd, the cells and t_stop come from benches/checker.py,
-* under signoff or by hand. The driver writes stimulus.spice beside the deck:
-* vref and vfb, PWL sources whose rises walk the feedback through a whole
-* period at 400, 500 and 600 MHz, one phase error a reference cycle.
+* under signoff or by hand. The driver runs the transient in ngspice's pipe
+* mode. It pauses the run at each searched phase error, reads the flags and
+* extends vref and vfb, the PWL sources of stimulus.spice, with the cycles that
+* follow. Afterwards stimulus.spice holds the walk as applied.
 
 .param steps  = 50                  ; time steps a cycle at 600 MHz
-.param t_stop = 500n                ; set by the driver from the schedule
+.param t_stop = 500n                ; set by the driver, past the longest walk
 
 * ------------------------------------------------------------------------------
 * Supply, pads and receivers
@@ -50,7 +51,5 @@ xsg    lag_ok  slag  vdd 0  chk_load
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran $&t_step $&t_end 0 $&t_step
-wrdata chk.dat v(ref) v(fb) v(lead_ok) v(lag_ok) v(pass)
 .endc
 .end

@@ -25,45 +25,6 @@ def test_worst_window_empty_fails():
         checker.worst_window([])
 
 
-def test_schedule_walks_the_feedback_later_through_a_period():
-    errors = checker.schedule(2e-9)
-    assert max(errors) == 1000.0 and min(errors) == -1000.0
-    assert errors[0] == checker.FINE_START and errors[-1] == -checker.FINE_START
-    assert 0.0 not in errors
-    # lags rise to half a period, then leads fall from it, as one later walk
-    split = errors.index(1000.0) + 1
-    lags, leads = errors[:split], errors[split:]
-    assert np.all(np.diff(lags) > 0) and np.all(np.diff(leads) > 0)
-    assert all(e > 0 for e in lags) and all(e < 0 for e in leads)
-    assert max(np.diff(lags)) <= checker.COARSE_PS and max(np.diff(leads)) <= checker.COARSE_PS
-    assert [e for e in lags if e <= 150] == list(range(checker.FINE_START, 151, checker.FINE_PS))
-
-
-def test_segments_move_the_feedback_only_later():
-    ref, fb, plan, stop = checker.segments()
-    assert [p["mhz"] for p in plan] == list(checker.FREQS_MHZ)
-    # one feedback edge is shared at each half-period wrap
-    assert len(fb) == len(ref) - len(plan)
-    fb = np.asarray(fb)
-    spacing = np.diff(fb)
-    # each step is taken in the period of the edge before it
-    periods = np.asarray(checker.periods_of(fb[:-1], plan))
-    assert np.all(spacing >= periods * 0.999)
-    assert np.all(spacing <= periods + checker.COARSE_PS * 1e-12 + 1e-15)
-    assert stop > ref[-1]
-
-
-def test_segments_put_each_error_at_its_reference_edge():
-    ref, fb, plan, stop = checker.segments()
-    ref = np.asarray(ref)
-    fb = np.asarray(fb)
-    for seg in plan:
-        first = int(np.argmin(np.abs(ref - seg["start"]))) + checker.LOCK_CYCLES
-        for k, e in enumerate(seg["errors"]):
-            nearest = fb[np.argmin(np.abs(fb - ref[first + k]))]
-            assert (nearest - ref[first + k]) * 1e12 == pytest.approx(e, abs=1e-3)
-
-
 def test_deck_sets_the_stop_time():
     text = checker.deck("* header", "* cells", 1.2, 4.25e-7)
     assert ".param t_stop = 4.250000e-07" in text
