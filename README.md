@@ -84,6 +84,8 @@ make test
 
 `make loop CORNER=ss FREF=600` runs another corner and frequency, and `make logic`, `make model`, `make range` and `make pump` run the other benches at CORNER. `make tables` runs the model bench at tt, ss and ff, saves its tables in model/params/ and writes the logic bench's tables from them. `make signoff` runs the sign-off.
 
+Each bench run by make shows the progress of its transients on stderr, as simulated time against the stop time with the minutes spent, about every 5% of the run. Each command bench ends with `cpu_minutes`, its own CPU time and that of the ngspice runs it waited for, and every ngspice log ends with the CPU time of that run.
+
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, Icarus Verilog and the IHP SG13G2 kit in $PDK_ROOT. `signoff run signoff/dll.toml` runs every bench of the specification at the typical, slow and fast corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## 4. Layout of the repository

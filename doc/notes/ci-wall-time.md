@@ -34,3 +34,11 @@ The feedback buffer's equal load was a whole second detector and a second divide
 The pump hold deck's maximum step is T/50 (40 ps) instead of 20 ps: at tt and ss it gave the same drift to 0.001 mV (0.0129 and 0.238 mV at 20 ps, 0.0125 and 0.239 mV at 50 ps, deck by hand) in 200 s instead of 290 s of one core.
 
 .ci/run from a clean clone of commit f979df2, with both changes, took 1765 s: 1630 s for the spec check and 132 s for the faults, with make test (405 tests, 625 s) beside them. The loop runs took 18.2 to 21.4 minutes of one core, against 29.7 to 35.6 in the run of 54e42a3, and their figures moved by under 0.3 ps of static error.
+
+## 6. CPU time counted
+
+Wall time on the CI machines follows whatever else runs on them: the design of commit f979df2 took 1369 s, 1765 s, 2980 s and 4499 s in four clean-clone runs on 8 cores. CI therefore counts CPU time. .ci/run prints the user and system time of all its children in CPU-minutes beside its wall time, and fails when the total is not under 240 CPU-minutes (30 minutes of eight cores). Every command bench reports its own CPU minutes (`cpu_minutes`, user and system time of the bench and of the ngspice runs it waited for). Under signoff the figure is written to cpu_minutes.txt in the run folder and not printed, because a figure that differs from run to run would make every sample and every corner print unlike the others, and signoff would no longer see mismatch that does not act or a corner that a bench does not read. .ci/run gathers these files, and the analysis time of every plain deck, into a table by bench (benches/cpu_table.py). Every ngspice log written by the benches ends with the CPU time of that run alone.
+
+Sign-off runs on every core with one ngspice run a bench at a time (BENCH_JOBS=1), so a bench's side-by-side decks run one after another on the core that signoff gave it. Run by hand, a bench starts a second deck beside the first only when the kernel counts a free core.
+
+The make targets (`make loop`, `make model`, `make range`, `make pump`, `make logic`, `make blocks` and `make tables`) show each transient's progress on stderr, and signoff's runs never do. ngspice 45 in batch mode writes the simulated time to its output as `Reference value : t`, about four times a second of CPU time, but never the stop time, so with BENCH_PROGRESS=1 the deck gets an echo of the stop time before each transient of its control block, and a .tran card's stop time is worked out from the deck's parameters. A line is shown at each further 5% of the stop time, but no more than once in 20 s, so a closed loop run shows about 20 lines.
