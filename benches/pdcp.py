@@ -15,16 +15,32 @@ FREF_MHZ     = 500.0
 ERRORS_PS    = (-30.0, 0.0, 30.0)   # feedback late is positive
 START_CYCLES = 8                    # zero error while the detector, bias and replica settle
 STEP_CYCLES  = 5                    # cycles at each error, the first one not judged
+LAST_CYCLES  = 3                    # cycles at the last error, after which the run ends
+READ_BEFORE  = 0.25                 # vctrl read this many periods before each edge
 STEPS        = 100                  # time steps a cycle
 PROBES       = ["vctrl", "ref"]
+
+
+def held_cycles():
+    """Number of cycles that each error is held for."""
+    return [STEP_CYCLES] * (len(ERRORS_PS) - 1) + [LAST_CYCLES]
 
 
 def schedule():
     """Feedback shift of every reference cycle, in seconds."""
     shifts = [0.0] * START_CYCLES
-    for e in ERRORS_PS:
-        shifts += [e * 1e-12] * STEP_CYCLES
+    for e, count in zip(ERRORS_PS, held_cycles()):
+        shifts += [e * 1e-12] * count
     return shifts
+
+
+def judged_cycles():
+    """Indices of the judged cycles of each error, all but the first it is held for."""
+    out, first = [], START_CYCLES
+    for count in held_cycles():
+        out.append(list(range(first + 1, first + count)))
+        first += count
+    return out
 
 
 def stimulus(vdd):
@@ -32,13 +48,15 @@ def stimulus(vdd):
     period = 1e-6 / FREF_MHZ
     shifts = schedule()
     start = 2e-9
-    ref = [start + n * period for n in range(len(shifts) + 1)]
-    fb = [start + n * period + s for n, s in enumerate(shifts)] + [ref[-1]]
+    ref = [start + n * period for n in range(len(shifts))]
+    fb = [r + s for r, s in zip(ref, shifts)]
     periods = [period] * len(ref)
     text = ("* written by benches/pdcp.py: zero error, then -30, 0 and +30 ps\n"
             f"vref sref 0 pwl({checker.source(vdd, ref, periods)})\n"
             f"vfb  sfb  0 pwl({checker.source(vdd, fb, periods)})\n")
-    return text, dict(period=period, start=start, stop=ref[-1] + period)
+    # the run ends once vctrl is read after the last judged cycle
+    return text, dict(period=period, start=start,
+                      stop=ref[-1] + (1.05 - READ_BEFORE) * period)
 
 
 def deck(header, cells, vdd, info):
@@ -52,14 +70,18 @@ def deck(header, cells, vdd, info):
 # ------------------------------------------------------------------------------
 
 def steps_per_cycle(t, vctrl, ref_edges):
-    """vctrl change over each reference cycle, read a quarter period before each edge."""
+    """vctrl change over each reference cycle, read a quarter period before each edge.
+
+    The change of the last cycle is read where the next edge would come, so
+    the run can end there.
+    """
     ref_edges = np.asarray(ref_edges, float)
     if ref_edges.size < 2:
         raise ValueError("fewer than two reference edges")
     period = float(np.median(np.diff(ref_edges)))
-    at = ref_edges - period / 4
-    if at[0] < t[0] or ref_edges[-1] > t[-1]:
-        raise ValueError("the record does not cover every reference edge")
+    at = np.append(ref_edges, ref_edges[-1] + period) - READ_BEFORE * period
+    if at[0] < t[0] or at[-1] > t[-1]:
+        raise ValueError("the record does not cover every reading of vctrl")
     return np.diff(np.interp(at, t, vctrl))
 
 
@@ -83,11 +105,10 @@ def offset_ps(errors_ps, changes):
 def figures(w, vdd, info):
     t = w["time"]
     ref = measure.crossings(t, w["ref"], vdd / 2, "rise")
+    if len(ref) != len(schedule()):
+        raise ValueError(f"{len(ref)} reference rises against {len(schedule())} scheduled")
     per_cycle = steps_per_cycle(t, w["vctrl"], ref)
-    changes = []
-    for k in range(len(ERRORS_PS)):
-        first = START_CYCLES + k * STEP_CYCLES + 1
-        changes.append(per_cycle[first:first + STEP_CYCLES - 1])
+    changes = [per_cycle[index] for index in judged_cycles()]
     out = {"offset_ps": offset_ps(ERRORS_PS, changes)}
     slope = (np.mean(changes[-1]) - np.mean(changes[0])) / (ERRORS_PS[-1] - ERRORS_PS[0])
     out["gain_uv_per_ps"] = slope * 1e6

@@ -6,11 +6,12 @@ Detector and pump offset through both receivers
 * benches/pdcp.py, under signoff or by hand. The driver writes stimulus.spice
 * beside the deck: vref and vfb, PWL sources whose rises hold zero error while
 * the detector, bias and replica settle, then step the feedback through
-* -30, 0 and +30 ps, a few cycles each.
+* -30, 0 and +30 ps, a few cycles each. The run ends just after the last
+* reading of vctrl, a quarter period before the next rise would come.
 
 .param steps  = 100                 ; time steps a cycle
 .param period = 2n                  ; set by the driver, 500 MHz
-.param t_stop = 40n                 ; set by the driver from the schedule
+.param t_stop = 40n                 ; set by the driver, after the last reading of vctrl
 
 * ------------------------------------------------------------------------------
 * Supply, pads and receivers

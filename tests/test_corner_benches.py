@@ -113,13 +113,97 @@ def test_offset_garbled_fails():
 def test_steps_per_cycle_known():
     period = 2e-9
     t = np.linspace(0, 20e-9, 20001)
-    vctrl = 0.4 + 1e-3 * t / period
+    # a step of 1 mV at 0.2 T after each edge, and 2 mV after the last
     edges = period * np.arange(2, 9)
+    vctrl = np.full_like(t, 0.4)
+    for k, edge in enumerate(edges):
+        vctrl[t >= edge + 0.2 * period] += 2e-3 if k == len(edges) - 1 else 1e-3
     steps = pdcp.steps_per_cycle(t, vctrl, edges)
-    assert steps == pytest.approx(np.full(6, 1e-3), rel=1e-6)
+    assert steps == pytest.approx([1e-3] * 6 + [2e-3], rel=1e-9)
 
 
 def test_steps_per_cycle_short_record_fails():
-    t = np.linspace(0, 5e-9, 501)
+    edges = [2e-9, 4e-9, 6e-9]
+    # the last reading falls at 7.5 ns, the first at 1.5 ns
+    t = np.linspace(0, 7.4e-9, 741)
     with pytest.raises(ValueError):
-        pdcp.steps_per_cycle(t, np.zeros_like(t), [2e-9, 4e-9, 6e-9])
+        pdcp.steps_per_cycle(t, np.zeros_like(t), edges)
+    t = np.linspace(1.6e-9, 20e-9, 1841)
+    with pytest.raises(ValueError):
+        pdcp.steps_per_cycle(t, np.zeros_like(t), edges)
+    with pytest.raises(ValueError):
+        pdcp.steps_per_cycle(np.linspace(0, 20e-9, 201), np.zeros(201), [6e-9])
+
+
+def test_schedule_judges_all_but_the_first_cycle_of_each_error():
+    shifts = np.asarray(pdcp.schedule()) * 1e12
+    judged = pdcp.judged_cycles()
+    assert judged == [[9, 10, 11, 12], [14, 15, 16, 17], [19, 20]]
+    assert len(shifts) == judged[-1][-1] + 1
+    assert list(shifts[:pdcp.START_CYCLES]) == [0.0] * pdcp.START_CYCLES
+    for error, cycles in zip(pdcp.ERRORS_PS, judged):
+        # the cycle before the first judged one already holds the same error
+        assert list(shifts[cycles[0] - 1:cycles[-1] + 1]) == pytest.approx([error] * (len(cycles) + 1))
+
+
+def test_run_ends_after_the_last_reading_and_before_another_rise():
+    text, info = pdcp.stimulus(1.2)
+    period = info["period"]
+    assert period == pytest.approx(2e-9)
+    rises = [info["start"] + n * period for n in range(len(pdcp.schedule()))]
+    last_read = rises[-1] + (1 - pdcp.READ_BEFORE) * period
+    assert last_read < info["stop"] < rises[-1] + period - 40e-12
+    text = pdcp.deck("* header", "* cells", 1.2, info)
+    assert f".param t_stop = {info['stop']:.6e}" in text
+    assert ".param period = 2.000000e-09" in text
+
+
+def synthetic_run(vdd, offset_ps, gain=30e-6, drop=None):
+    """Reference clock and vctrl whose net charge a cycle is gain * (error - offset) volts."""
+    _, info = pdcp.stimulus(vdd)
+    period = info["period"]
+    shifts = np.asarray(pdcp.schedule()) * 1e12
+    ref = info["start"] + period * np.arange(len(shifts))
+    t = np.arange(0.0, info["stop"], 1e-12)
+    edge = 80e-12
+    points = [(0.0, 0.0)]
+    for r in ref:
+        points += [(r - edge / 2, 0.0), (r + edge / 2, vdd),
+                   (r + period / 2 - edge / 2, vdd), (r + period / 2 + edge / 2, 0.0)]
+    times, levels = zip(*points)
+    clock = np.interp(t, times, levels)
+    vctrl = np.full_like(t, vdd / 2)
+    for r, shift in zip(ref, shifts):
+        vctrl[t >= r + period / 10] += gain * (shift - offset_ps)
+    if drop is not None:
+        r = ref[drop]
+        clock[(t > r - period / 2) & (t < r + period / 2 + edge)] = 0.0
+    return {"time": t, "ref": clock, "vctrl": vctrl}, info
+
+
+def test_figures_known_offset_and_gain():
+    w, info = synthetic_run(1.2, 7.0)
+    out = pdcp.figures(w, 1.2, info)
+    assert out["offset_ps"] == pytest.approx(7.0, abs=0.01)
+    assert out["gain_uv_per_ps"] == pytest.approx(30.0, rel=1e-3)
+    w, info = synthetic_run(1.14, -12.0, gain=20e-6)
+    out = pdcp.figures(w, 1.14, info)
+    assert out["offset_ps"] == pytest.approx(-12.0, abs=0.01)
+    assert out["gain_uv_per_ps"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_figures_missing_rise_or_short_record_fails():
+    w, info = synthetic_run(1.2, 0.0, drop=3)
+    with pytest.raises(ValueError):
+        pdcp.figures(w, 1.2, info)
+    w, info = synthetic_run(1.2, 0.0)
+    cut = w["time"] < info["stop"] - 0.2 * info["period"]
+    with pytest.raises(ValueError):
+        pdcp.figures({k: v[cut] for k, v in w.items()}, 1.2, info)
+
+
+def test_offset_takes_the_errors_in_any_order():
+    errors = [0.0, -30.0, 30.0]
+    changes = [[2e-6 * (e - 5.0)] for e in errors]
+    assert pdcp.offset_ps(errors, changes) == pytest.approx(5.0, abs=1e-9)
+    assert pdcp.offset_ps(errors[::-1], changes[::-1]) == pytest.approx(5.0, abs=1e-9)
