@@ -99,7 +99,7 @@ def direct_run(header, cells, vdd, folder, name, pins, band, vpreset, period, st
     text = spicekit.plain_deck("loop_direct", header, cells, vdd, band=int(band),
                                vpreset=f"{vpreset:.4f}", period=f"{period:.6e}",
                                steps=int(steps), t_stop=f"{stop:.6e}")
-    spicekit.run(text, folder, name, timeout=timeout or RUN_LIMIT_S)
+    spicekit.run(spicekit.save_written(text), folder, name, timeout=timeout or RUN_LIMIT_S)
     return waves(folder)
 
 
@@ -428,6 +428,50 @@ def model_tables(corner):
     return dll_model.Loop.from_params(json.loads(path.read_text()))
 
 
+def reach_window(points, delays, low, high):
+    """A band's table carried out to both vctrl window ends along 1/D.
+
+    The model bench keeps only points with clean open-loop edges, so a slow
+    band's table can stop inside the window (band 2 at ff starts at 0.41 V).
+    The missing end is extrapolated from the two nearest points, in 1/D as
+    refine interpolates.
+    """
+    points = np.asarray(points, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if points.size < 2 or points.size != delays.size:
+        raise ValueError("a band's table needs two or more points, one delay each")
+    if not (np.all(np.isfinite(points)) and np.all(np.isfinite(delays)) and np.all(delays > 0)):
+        raise ValueError("a band's table needs finite, positive delays")
+    if np.any(np.diff(points) <= 0):
+        raise ValueError("a band's table needs vctrl points in rising order")
+    inverse = 1.0 / delays
+
+    if points[0] > low:
+        slope = (inverse[1] - inverse[0]) / (points[1] - points[0])
+        points = np.insert(points, 0, low)
+        inverse = np.insert(inverse, 0, inverse[0] + slope * (low - points[1]))
+    if points[-1] < high:
+        slope = (inverse[-1] - inverse[-2]) / (points[-1] - points[-2])
+        points = np.append(points, high)
+        inverse = np.append(inverse, inverse[-1] + slope * (high - points[-2]))
+
+    if not np.all(inverse > 0):
+        raise ValueError("a band's table does not extend to a positive delay")
+    return points, 1.0 / inverse
+
+
+def committed_curves(corner):
+    """Every band's delay against vctrl on the committed tables, over the whole window.
+
+    The forced band is chosen on these. The closed run measures its own start
+    error at arming, so only the choice rests on the tables.
+    """
+    model = model_tables(corner)
+    low, high = model.window
+    return {band: refine(*reach_window(points, delays, low, high))
+            for band, (points, delays) in model.bands.items()}
+
+
 def logic_build(folder):
     """dll_ctrl and its cosimulation wrapper compiled for d_cosim in folder."""
     if shutil.which("iverilog") is None:
@@ -459,8 +503,8 @@ def closed_loop_logic(header, cells, vdd, vddd, fref_mhz, band, cycles, folder, 
     folder = Path(folder)
     logic_build(folder)
     settings = {"band_code": int(band), "cycles": int(cycles), "steps": int(steps or STEPS_PER_CYCLE)}
-    spicekit.run(logic_deck(header, cells, vdd, vddd, fref_mhz, settings), folder, "loop",
-                 timeout=RUN_LIMIT_S)
+    deck = spicekit.save_written(logic_deck(header, cells, vdd, vddd, fref_mhz, settings))
+    spicekit.run(deck, folder, "loop", timeout=RUN_LIMIT_S)
     w = spicekit.read_wrdata(folder / "wave.txt", LOGIC_PROBES)
     rises = measure.crossings(w["time"], w["arm"], vddd / 2, "rise")
     if len(rises) == 0:
@@ -507,8 +551,9 @@ def run(corner, fref_mhz, folder, cycles=None, stand_ins=(), band=None, vpreset=
         rearm=False, steps=None, log=print):
     """Band choice, closed-loop run and figures at one corner and frequency.
 
-    The lock run forces its band through dll_ctrl's register port. The rearm
-    run drives arm directly, to test the detector's arming on its own.
+    The lock run picks its band on the committed tables and forces it through
+    dll_ctrl's register port. The rearm run drives arm directly, to test the
+    detector's arming on its own.
     """
     started = time.monotonic()
     header, cells, vdd = corner_setup(corner, stand_ins)
@@ -516,19 +561,16 @@ def run(corner, fref_mhz, folder, cycles=None, stand_ins=(), band=None, vpreset=
     folder = Path(folder)
 
     start_error = None
-    if band is None or (rearm and vpreset is None):
-        # the lock run needs only each band's window ends and v_mid, which
-        # are the three points themselves
-        points = None if rearm else np.round(np.linspace(WINDOW_V, vdd - WINDOW_V, 3), 3)
-        curves = band_table(header, cells, vdd, period, folder, points)
+    if rearm and (band is None or vpreset is None):
+        curves = band_table(header, cells, vdd, period, folder)
         for number, (points, delays) in curves.items():
             coarse = slice(None, None, 30)
             log(f"band {number}: " + " ".join(
                 f"{v:.2f}:{d * 1e9:.3f}" for v, d in zip(points[coarse], delays[coarse])))
-        if rearm:
-            band, vpreset = choose_preset(curves, period, REARM_LATE * period, vdd)
-        else:
-            band, start_error = choose_forced_band(curves, period, vdd)
+        band, vpreset = choose_preset(curves, period, REARM_LATE * period, vdd)
+    elif band is None:
+        band, start_error = choose_forced_band(committed_curves(corner), period, vdd)
+        log(f"band {band}, {start_error * 1e12:+.0f} ps at v_mid on the committed tables")
 
     if rearm:
         cycles = cycles or cycles_needed(fref_mhz, rearm=True)

@@ -127,6 +127,9 @@ aout   [q_b1 q_b0 q_pre q_pch q_top q_arm q_cp q_lin q_rx q_spn q_chk q_lck q_cf
 .csparam t_end  = {t_stop}
 
 .control
+* ngspice drops trtol from 7 to 1 for the whole circuit once XSPICE devices are
+* in it, which sets the step everywhere. trtol 3 keeps lock and the static error.
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -4,9 +4,10 @@
 
 import json
 
+import numpy as np
 import pytest
 
-from benches import loop
+from benches import loop, spicekit
 
 
 # At 600 MHz a start 1.3 periods late (2.17 ns) and lock at one period fall in
@@ -17,12 +18,36 @@ FREF_MHZ = 600.0
 PERIOD_PS = 1e6 / FREF_MHZ
 STEPS = 50
 
+# Only band 1 is tabled, the band that the table of all four picks at tt. Band 0
+# has clean open-loop edges from 0.40 V up only, where it reaches 2.10 ns, short
+# of the start. 80 cycles of settling keep the final window clear of the
+# acquisition. The bench's --rearm option runs the whole table and the full
+# settling time.
+BAND = 1
+SETTLE_CYCLES = 80
+
+
+def band_preset(folder):
+    header, cells, vdd = loop.corner_setup("tt")
+    period = PERIOD_PS * 1e-12
+    points = np.round(np.linspace(0.30, vdd - 0.30, 7), 3)
+    delays = loop.open_band(header, cells, vdd, period, folder / "open" / f"band{BAND}",
+                            points, BAND)
+    good = np.isfinite(delays)
+    curve = loop.refine(points[good], delays[good])
+    return loop.choose_preset({BAND: curve}, period, loop.REARM_LATE * period, vdd)
+
 
 @pytest.fixture(scope="module")
 def rearm_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rearm")
-    figures = loop.run("tt", FREF_MHZ, folder, rearm=True, steps=STEPS)
+    before = spicekit.cpu_minutes()
+    band, vpreset = band_preset(folder)
+    cycles = 2 * loop.EMPTY_CYCLES + 10 + SETTLE_CYCLES + loop.WINDOW_CYCLES + 2
+    figures = loop.run("tt", FREF_MHZ, folder, cycles=cycles, band=band, vpreset=vpreset,
+                       rearm=True, steps=STEPS)
     print("rearm figures: " + json.dumps(figures))
+    print(f"rearm run: {spicekit.cpu_minutes() - before:.3g} CPU-minutes")
     return figures
 
 

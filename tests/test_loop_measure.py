@@ -653,6 +653,91 @@ def test_forced_band_skips_bands_that_miss_the_period():
         loop.choose_forced_band(curves, 5e-9, 1.2)
 
 
+def test_reach_window_extends_along_one_over_d():
+    # 1/D = (0.3 + v) GHz, so the extended ends are known exactly
+    v = np.array([0.41, 0.52, 0.63, 0.74])
+    points, delays = loop.reach_window(v, 1 / (0.3e9 + 1e9 * v), 0.35, 0.85)
+    assert points == pytest.approx([0.35, 0.41, 0.52, 0.63, 0.74, 0.85])
+    assert delays == pytest.approx(1 / (0.3e9 + 1e9 * points), rel=1e-9)
+    assert delays[0] > delays[1] and delays[-1] < delays[-2]
+
+
+def test_reach_window_leaves_a_full_table_alone():
+    v = np.array([0.3, 0.6, 0.9])
+    d = np.array([2.4, 1.9, 1.6]) * NS
+    points, delays = loop.reach_window(v, d, 0.35, 0.85)
+    assert np.array_equal(points, v) and np.array_equal(delays, d)
+
+
+@pytest.mark.parametrize("v, d", [
+    ([0.41], [2.2e-9]),
+    ([0.41, 0.52], [2.2e-9, math.nan]),
+    ([0.52, 0.41], [1.7e-9, 2.2e-9]),
+    ([0.41, 0.52], [2.2e-9, -1.7e-9]),
+    ([0.70, 0.80], [1.0e-9, 0.5e-9]),
+], ids=["one-point", "nan", "falling-vctrl", "negative", "no-positive-end"])
+def test_reach_window_rejects(v, d):
+    with pytest.raises(ValueError):
+        loop.reach_window(v, d, 0.35, 0.85)
+
+
+@pytest.mark.parametrize("corner, fref_mhz, band", [("tt", 500, 0), ("ss", 500, 2), ("ff", 500, 0),
+                                                    ("ss", 600, 0), ("ff", 400, 2)])
+def test_forced_band_on_committed_tables(corner, fref_mhz, band):
+    # the bands that the transistor tables at the window ends and v_mid chose
+    vdd = spicekit.CORNERS[corner]["vdd"]
+    chosen, error = loop.choose_forced_band(loop.committed_curves(corner), 1e-6 / fref_mhz, vdd)
+    assert chosen == band
+    assert abs(error) > 150 * PS
+
+
+def test_committed_curves_without_tables():
+    with pytest.raises(loop.BenchError):
+        loop.committed_curves("nokit")
+
+
+class Captured(Exception):
+    pass
+
+
+def capture_deck(monkeypatch):
+    decks = []
+
+    def fake_run(deck, folder, name="bench", timeout=1800):
+        decks.append(deck)
+        raise Captured
+
+    monkeypatch.setattr(loop.spicekit, "run", fake_run)
+    monkeypatch.setattr(loop, "logic_build", lambda folder: None)
+    return decks
+
+
+def saved_and_written(deck):
+    saved = re.findall(r"^\.save (.+)$", deck, re.M)
+    written = re.findall(r"^wrdata \S+ (.+)$", deck, re.M)
+    assert len(saved) == 1 and len(written) == 1
+    return saved[0].split(), written[0].split()
+
+
+def test_logic_run_keeps_only_the_written_vectors(monkeypatch, tmp_path):
+    decks = capture_deck(monkeypatch)
+    with pytest.raises(Captured):
+        loop.closed_loop_logic("* header", "* cells", 1.2, 1.2, 500.0, 0, 10, tmp_path)
+    saved, written = saved_and_written(decks[0])
+    assert saved == written and "v(arm)" in saved
+    assert re.search(r"^set xtrtol=3$", decks[0], re.M)
+    assert decks[0].index("set xtrtol=3") < decks[0].index("tran ")
+
+
+def test_direct_run_keeps_only_the_written_vectors(monkeypatch, tmp_path):
+    decks = capture_deck(monkeypatch)
+    with pytest.raises(Captured):
+        loop.direct_run("* header", "* cells", 1.2, tmp_path, "loop", "* pins\n", 0, 0.6,
+                        PERIOD, 50, 10 * PERIOD)
+    saved, written = saved_and_written(decks[0])
+    assert saved == written and "i(vmeas)" in saved
+
+
 def test_logic_flags_read_at_the_end():
     w = {"time": np.array([0.0, 1e-9, 2e-9]), "lock": np.array([0.0, 1.2, 1.2]),
          "cal_fail": np.array([1.2, 0.0, 0.0])}
