@@ -10,7 +10,7 @@ BUILD   := build
 # Benches run by hand show the progress of each transient; signoff's runs never do.
 BENCH   := BENCH_PROGRESS=1 $(PYTHON)
 
-.PHONY: setup loop test signoff blocks plot logic model range pump tables clean
+.PHONY: setup loop rearm test signoff blocks plot logic model range pump tables clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -30,6 +30,12 @@ $(BUILD)/.setup: requirements.txt
 loop: setup
 	$(BENCH) -m benches.loop --corner $(CORNER) --fref-mhz $(FREF) \
 	  --folder $(BUILD)/loop/$(CORNER)_$(FREF)
+
+# the arming run with every band tabled and the bench's full settling time;
+# make test runs it on band 1 with a shorter settling time
+rearm: setup
+	$(BENCH) -m benches.loop --corner tt --fref-mhz 600 --rearm --steps 50 \
+	  --folder $(BUILD)/rearm
 
 plot: setup
 	$(PYTHON) doc/lock_transient.py $(BUILD)/loop/tt_500 doc/lock_transient.png

@@ -75,7 +75,7 @@ The arming test (tests/test_arming.py, tt, 600 MHz, T/50, schematic, run by make
 
 ## 3. Use
 
-Two commands set everything up on a fresh machine and run the project. The first runs the closed loop at typical, the second runs the tests, of which the arming test is a transistor run of about 15 minutes.
+Two commands set everything up on a fresh machine and run the project. The first runs the closed loop at typical, the second runs the tests, of which the arming test is a transistor run of about 4 minutes of one core. `make rearm` runs the arming run with the table of all four bands and its full settling time.
 
 ```
 make loop
@@ -103,4 +103,4 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## 5. Continuous integration
 
-.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending and the test log. The last run, from a clean clone of commit f979df2 beside ../shared with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0: 30 of 37 spec items passed, everything that failed stands in signoff/pending, the three planted faults each turned their row failing, and 405 tests passed. It took 1765 s (29 minutes) of wall time: 1630 s for the spec check and 132 s for the faults. The loop runs took 18.2 to 21.4 minutes of one core. The run before it, at commit 54e42a3, took 2734 s, over 45 minutes; since then the feedback buffer's equal load is dll_buf_load, the gates that the reference buffer drives, in place of a second detector and divider, which cut a third of every transistor loop run, and the pump hold deck runs at T/50. The open-loop tables run one deck a band side by side, the loop bench reads three points a band, the model bench runs its decks side by side, the checker walks its feedback through one period, and the agreement run is sized on the model's response (doc/notes/ci-wall-time.md).
+.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending and the test log. The last run, from a clean clone of commit f979df2 beside ../shared with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0: 30 of 37 spec items passed, everything that failed stands in signoff/pending, the three planted faults each turned their row failing, and 405 tests passed. It took 1765 s (29 minutes) of wall time: 1630 s for the spec check and 132 s for the faults. The loop runs took 18.2 to 21.4 minutes of one core. The run before it, at commit 54e42a3, took 2734 s, over 45 minutes; since then the feedback buffer's equal load is dll_buf_load, the gates that the reference buffer drives, in place of a second detector and divider, which cut a third of every transistor loop run, and the pump hold deck runs at T/50. The open-loop tables run one deck a band, the model bench runs its decks side by side when cores are free, and the agreement run is sized on the model's response. Since then the forced loop runs and the agreement bench choose their band on the committed model tables, the closed loop runs with trtol 3 and keeps only the vectors it writes, the checker searches each window edge in a paused transient, and the offset bench's last step is shorter (doc/notes/ci-wall-time.md).
