@@ -28,17 +28,17 @@ Each analog block is one hand-written SPICE subcircuit in spice/, on sg13_lv dev
 
 The figures below are on the schematic of every cell, with estimated wire loads, because no block is drawn yet. Each table names the run that made it. The datasheet (doc/datasheet.md) gives every figure with its limit and its definition.
 
-The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms on an empty line and sets lock. The figures come from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit f979df2 (bench loop, maximum time step T/100). The start error at ss and 600 MHz is short of 300 ps, because no band that covers the period there lies farther from v_mid. Hand runs of the same design and bench at the other four points of the three corners and three frequencies gave -2.4 ps at tt and 400 MHz, -4.7 ps at tt and 600 MHz, +0.5 ps at ff and 600 MHz and, in a run of 300 reference cycles so that band 0 near the window bottom settles, -8.4 ps at ss and 400 MHz, all locked. The systematic error is therefore within 15 ps at every corner and frequency (R14). It came down from -29.7 ps at ss and 400 MHz when the spine driver and spine were made stronger, so that both receivers see like edges (doc/notes/loop-ss400-static-error.md).
+The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, chosen on the committed model tables, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms on an empty line and sets lock. The figures come from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit 9dcc029 (bench loop, maximum time step T/100, trtol 3). The start error at ss and 600 MHz is short of 300 ps, because no band that covers the period there lies farther from v_mid. Hand runs of the same design, with the bench of commit f979df2, at the other four points of the three corners and three frequencies gave -2.4 ps at tt and 400 MHz, -4.7 ps at tt and 600 MHz, +0.5 ps at ff and 600 MHz and, in a run of 300 reference cycles so that band 0 near the window bottom settles, -8.4 ps at ss and 400 MHz, all locked. The systematic error is therefore within 15 ps at every corner and frequency (R14). It came down from -29.7 ps at ss and 400 MHz when the spine driver and spine were made stronger, so that both receivers see like edges (doc/notes/loop-ss400-static-error.md).
 
 | Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|---|---|---|---|
 | Locked at one period, logic lock high | 1 | 1 | 1 | 1 | 1 | 1 |
 | Band forced, and read on the line's band pins at arming | | 0 | 2 | 0 | 0 | 2 |
-| Static phase error, far end against pad (ps) | 50 | -2.9 | +4.5 | -5.2 | -0.8 | -2.3 |
-| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 1.54 | 2.55 | 1.80 | 2.31 | 1.55 |
-| Analog supply power (mW) | 2.5 at tt | 1.55 | 1.49 | 1.75 | 1.71 | 1.47 |
-| Start error from v_mid in the forced band (ps) | 300 or more | -499 | +390 | -855 | +236 | -1074 |
-| Run time of one core in CI, eight cores busy (minutes) | 30 | 20.3 | 18.2 | 21.4 | 18.5 | 20.4 |
+| Static phase error, far end against pad (ps) | 50 | -2.7 | +4.5 | -3.9 | -0.7 | +0.5 |
+| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 1.13 | 2.69 | 1.82 | 2.22 | 1.24 |
+| Analog supply power (mW) | 2.5 at tt | 1.55 | 1.49 | 1.75 | 1.71 | 1.48 |
+| Start error from v_mid in the forced band (ps) | 300 or more | -497 | +391 | -852 | +236 | -1072 |
+| CPU time of the run in CI, eight cores busy (minutes of one core) | 30 | 7.9 | 7.3 | 8.5 | 7.7 | 8.0 |
 
 ![Lock transient at tt under dll_ctrl](doc/lock_transient.png)
 
@@ -61,13 +61,13 @@ The range, model, agree, pump, checker and pdcp benches gave the figures below i
 | Pump current error 20 ns after enable (%) | 10 | 4.8 | 4.9 | 3.3 |
 | vctrl drift with the pump disabled, 100 cycles (mV) | 2 | 0.013 | 0.24 | 0.005 |
 | Checker lead window over mismatch (ps) | 60 to 300 | 100 to 120 | 140 to 170 | 70 to 90 |
-| Checker lag window over mismatch (ps) | 60 to 300 | 130 to 150 | 170 to 210 | 90 to 110 |
-| Lead window, mean less three sigma (ps) | 38 or more | 82 | 118 | 54 |
-| Lag window, mean less three sigma (ps) | 38 or more | 117 | 144 | 83 |
+| Checker lag window over mismatch (ps) | 60 to 300 | 130 to 150 | 170 to 210 | 100 to 110 |
+| Lead window, mean less three sigma (ps) | 38 or more | 82 | 118 | 57 |
+| Lag window, mean less three sigma (ps) | 38 or more | 119 | 141 | 89 |
 | Errors of 300 ps to half a period not flagged | 0 | 0 | 0 | 0 |
-| Detector and pump offset, one sigma over mismatch (ps) | 16.7 | 10.9 | 19.0 | 7.2 |
+| Detector and pump offset, one sigma over mismatch (ps) | 16.7 | 10.8 | 18.6 | 7.1 |
 
-The random jitter is an estimate from .noise of the line's bias and the thermal noise of the starving devices over their switching time, high-passed by the loop. It is over its limit at tt and ff, and it leaves out the receivers, the spine driver and the pump; three recorded attempts at the line (doc/notes/model-rj-bias-noise.md) gave at best 3.41 ps at tt and 3.02 ps at ff (model bench in copies of the project), at the cost of a third of the loop gain, and were not taken in. The detector-and-pump offset is over its limit at ss: the receivers' starving device, its replica and the replica's input pair were made larger, which took the sigma at ss from 51.7 ps (CI run of commit 4b543cb) to 19.0 ps; what is left comes mostly from the receivers' minimum-length input pair (doc/notes/rx-mismatch-offset.md). The goal on the total static error, the loop's error plus three sigma of offset, is 62.1 ps against 50. These rows stand in signoff/pending.
+The random jitter is an estimate from .noise of the line's bias and the thermal noise of the starving devices over their switching time, high-passed by the loop. It is over its limit at tt and ff, and it leaves out the receivers, the spine driver and the pump; three recorded attempts at the line (doc/notes/model-rj-bias-noise.md) gave at best 3.41 ps at tt and 3.02 ps at ff (model bench in copies of the project), at the cost of a third of the loop gain, and were not taken in. The detector-and-pump offset is over its limit at ss: the receivers' starving device, its replica and the replica's input pair were made larger, which took the sigma at ss from 51.7 ps (CI run of commit 4b543cb) to 18.6 ps (CI run of commit 9dcc029); what is left comes mostly from the receivers' minimum-length input pair (doc/notes/rx-mismatch-offset.md). The goal on the total static error, the loop's error plus three sigma of offset, is 60.4 ps against 50. The offset bench ties the detector's arm pin to vdd, so in some samples a flop starts set and the pump moves vctrl before the first reset; hand runs with the detector armed late gave a sigma of 8.3 ps at ss, so the bench reads pessimistic, and the mend waits for the bench's other change (signoff/pending). These rows stand in signoff/pending.
 
 The logic bench (`python3 -m benches.logic`) runs dll_ctrl in Icarus around a behavioural loop built from the model's tt and ff tables. It passes its 12 cases: cold lock at 400, 500 and 600 MHz, references above band 0 and below band 3 (both set cal_fail), ff at 400 MHz where band 3 is still early, loss of lock and relock, a reference pause of 25 periods, standby and wake with the held band, wake after the reference moves from 400 to 600 MHz, the register port and a forced band. No output is unknown after reset.
 
@@ -103,4 +103,19 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## 5. Continuous integration
 
-.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending and the test log. The last run, from a clean clone of commit f979df2 beside ../shared with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0: 30 of 37 spec items passed, everything that failed stands in signoff/pending, the three planted faults each turned their row failing, and 405 tests passed. It took 1765 s (29 minutes) of wall time: 1630 s for the spec check and 132 s for the faults. The loop runs took 18.2 to 21.4 minutes of one core. The run before it, at commit 54e42a3, took 2734 s, over 45 minutes; since then the feedback buffer's equal load is dll_buf_load, the gates that the reference buffer drives, in place of a second detector and divider, which cut a third of every transistor loop run, and the pump hold deck runs at T/50. The open-loop tables run one deck a band, the model bench runs its decks side by side when cores are free, and the agreement run is sized on the model's response. Since then the forced loop runs and the agreement bench choose their band on the committed model tables, the closed loop runs with trtol 3 and keeps only the vectors it writes, the checker searches each window edge in a paused transient, and the offset bench's last step is shorter (doc/notes/ci-wall-time.md).
+.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending, the test log, the CPU minutes of every bench, and its wall and CPU time. It fails when its CPU time, the user and system time of every child, is not under 240 CPU-minutes. The last run, from a clean clone of commit 9dcc029 beside ../shared with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0: 30 of 37 spec items passed, everything that failed stands in signoff/pending, the three planted faults each turned their row failing, and 529 tests passed. It took 1341 s (22 minutes) of wall time and 120.5 CPU-minutes. The table below gives the CPU of each bench in that run, as .ci/run printed it.
+
+| Bench | Runs | CPU minutes | Longest run |
+|---|---|---|---|
+| loop | 5 | 39.3 | 8.5 |
+| pdcp | 60 | 18.5 | 0.4 |
+| planted fault on the model bench, every corner | 3 | 11.2 | 4.4 |
+| agree | 3 | 10.5 | 3.8 |
+| checker | 31 | 10.5 | 0.4 |
+| model | 3 | 10.4 | 3.7 |
+| range | 3 | 8.9 | 3.3 |
+| pump_hold | 3 | 5.2 | 1.9 |
+| pump_enable and the pump fault | 6 | 2.1 | 0.4 |
+| logic and the logic fault | 2 | 0.0 | 0.0 |
+
+make test and signoff's own work took the remaining 4 CPU-minutes. Wall time on these machines varies twofold or more from run to run, and CPU time with the machine: the same design as commit f979df2 took 1369 to 4499 s, and 168 CPU-minutes in its fastest run. Since that design the forced loop runs and the agreement bench choose their band on the committed model tables, the closed loop runs with trtol 3 and keeps only the vectors it writes, the checker searches each window edge in a paused transient, the offset bench's last step is shorter, and the arming test tables one band (doc/notes/ci-wall-time.md).

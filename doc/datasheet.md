@@ -84,21 +84,21 @@ A timed-out acquisition starts the search again, and a second timeout in the sam
 
 ## 4. Characteristics
 
-Every figure below names its run. All runs are on the schematic of every cell, with estimated wire loads, because no block is drawn yet. The last CI run is .ci/run from a clean clone of commit f979df2 with an empty HOME on 8 cores. Figures marked model come from the phase-domain model, whose tables the model bench takes from transistor runs at the same corner.
+Every figure below names its run. All runs are on the schematic of every cell, with estimated wire loads, because no block is drawn yet. The last CI run is .ci/run from a clean clone of commit 9dcc029 with an empty HOME on 8 cores. Figures marked model come from the phase-domain model, whose tables the model bench takes from transistor runs at the same corner.
 
 ### 4.1 Closed loop
 
-The loop bench runs the whole analog loop on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms and sets lock. The figures are from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit f979df2, bench loop, with a maximum time step of T/100. Hand runs of the same design and bench at the other points of the three corners and three frequencies gave -2.4 ps at tt and 400 MHz, -4.7 ps at tt and 600 MHz, +0.5 ps at ff and 600 MHz, and -8.4 ps at ss and 400 MHz in band 0, in a run of 300 reference cycles so that the lock point near the window bottom settles (design note on the static error at ss and 400 MHz).
+The loop bench runs the whole analog loop on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, chosen on the committed model tables, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms and sets lock. The figures are from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit 9dcc029, bench loop, with a maximum time step of T/100 and trtol 3. Hand runs of the same design, with the bench of commit f979df2, at the other points of the three corners and three frequencies gave -2.4 ps at tt and 400 MHz, -4.7 ps at tt and 600 MHz, +0.5 ps at ff and 600 MHz, and -8.4 ps at ss and 400 MHz in band 0, in a run of 300 reference cycles so that the lock point near the window bottom settles (design note on the static error at ss and 400 MHz).
 
 | Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|---|---|---|---|
 | Locked at one period, logic lock high | 1 | 1 | 1 | 1 | 1 | 1 |
 | Band forced, and read on the line's band pins at arming | | 0 | 2 | 0 | 0 | 2 |
-| Static phase error, far end against pad (ps) | 50 | -2.9 | +4.5 | -5.2 | -0.8 | -2.3 |
-| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 1.54 | 2.55 | 1.80 | 2.31 | 1.55 |
-| Analog supply power (mW) | 2.5 at tt | 1.55 | 1.49 | 1.75 | 1.71 | 1.47 |
-| Start error from v_mid in the forced band (ps) | 300 or more | -499 | +390 | -855 | +236 | -1074 |
-| Run time of one core in CI, eight cores busy (minutes) | 30 | 20.3 | 18.2 | 21.4 | 18.5 | 20.4 |
+| Static phase error, far end against pad (ps) | 50 | -2.7 | +4.5 | -3.9 | -0.7 | +0.5 |
+| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 1.13 | 2.69 | 1.82 | 2.22 | 1.24 |
+| Analog supply power (mW) | 2.5 at tt | 1.55 | 1.49 | 1.75 | 1.71 | 1.48 |
+| Start error from v_mid in the forced band (ps) | 300 or more | -497 | +391 | -852 | +236 | -1072 |
+| CPU time of the run in CI, eight cores busy (minutes of one core) | 30 | 7.9 | 7.3 | 8.5 | 7.7 | 8.0 |
 
 A negative phase error means that the far end is early. The jitter is that of a noiseless run at T/100, which overstates it by about 0.7 ps against T/200 (design note on the loop time step).
 
@@ -161,14 +161,14 @@ The checker bench (benches/checker.sp) drives both receivers and the checker wit
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Lead window, least to greatest (ps) | 100 to 120 | 140 to 170 | 70 to 90 | 60 to 300 |
-| Lag window, least to greatest (ps) | 130 to 150 | 170 to 210 | 90 to 110 | 60 to 300 |
-| Lead window, mean less three sigma (ps) | 82 | 118 | 54 | 38 or more |
-| Lag window, mean less three sigma (ps) | 117 | 144 | 83 | 38 or more |
+| Lag window, least to greatest (ps) | 130 to 150 | 170 to 210 | 100 to 110 | 60 to 300 |
+| Lead window, mean less three sigma (ps) | 82 | 118 | 57 | 38 or more |
+| Lag window, mean less three sigma (ps) | 119 | 141 | 89 | 38 or more |
 | Missed flags | 0 | 0 | 0 | 0 |
-| Detector and pump offset, mean (ps) | -8.4 | -17.2 | -2.3 | |
-| Detector and pump offset, one sigma (ps) | 10.9 | 19.0 | 7.2 | 16.7 |
+| Detector and pump offset, mean (ps) | -8.3 | -17.1 | -2.4 | |
+| Detector and pump offset, one sigma (ps) | 10.8 | 18.6 | 7.1 | 16.7 |
 
-The offset sigma is over its limit at ss. Five recorded attempts at the receiver took it from 51.7 ps (CI run of commit 4b543cb) to 19.0 ps; the fourth is in the design, and the rest lies mostly in the receivers' minimum-length input pair (design note on receiver mismatch). With the loop's error, the total static error is 62.1 ps against the 50 ps goal.
+The offset sigma is over its limit at ss. Five recorded attempts at the receiver took it from 51.7 ps (CI run of commit 4b543cb) to 18.6 ps; the fourth is in the design, and the rest lies mostly in the receivers' minimum-length input pair (design note on receiver mismatch). With the loop's error, the total static error is 60.4 ps against the 50 ps goal. The bench ties the detector's arm pin to vdd, so in 1 to 7 of the 20 samples a flop starts set from the operating point and the pump moves vctrl before the first reset. Hand runs with the detector armed late gave 5.5, 8.3 and 3.8 ps at tt, ss and ff (schematic, an uncommitted copy of the bench), so the figure above is pessimistic; the mend stands in signoff/pending.
 
 ## 5. Known limitations
 
@@ -180,9 +180,9 @@ The following are open in this revision.
 | dll_ctrl's OpenROAD flow and logic power | not run |
 | slip flag | dll_ctrl has the input, but no analog cell drives it, so a loss of lock through a paused reference relies on the checker |
 | Random jitter estimate | over 3 ps at tt and ff, see section 4.3 |
-| Detector and pump offset | 19.0 ps one sigma at ss against 16.7 ps, see section 4.5 |
-| Checker lead window at ff | mean less three sigma 54 ps; it holds the loop's errors at their limits (38 ps), but not with three sigma of offset added (about 75 ps) |
+| Detector and pump offset | 18.6 ps one sigma at ss against 16.7 ps, see section 4.5 |
+| Checker lead window at ff | mean less three sigma 57 ps; it holds the loop's errors at their limits (38 ps), but not with three sigma of offset added (about 75 ps) |
 | Detector power | 0.25 mW at tt, above its 0.15 mW share of the budget (pfd bench) |
 | Spine resistance | the static error holds with the modelled spine, 39 ohm end to end; the far end's edge, and with it the receivers' skew, grows with the spine's resistance: with 116 ohm (6 um segments) the skew was 24.3 ps at ss against 7.7 ps (spine bench, schematic) |
 | Spine driver and spine power | 0.76 mW at tt, above their 0.55 mW share of the budget (spine bench); the stronger driver keeps the far-end edge near the pad's for the static error |
-| Loop run time | 18.2 to 21.4 minutes of one core in the last CI run, within the 30-minute bound; 18.2 minutes at ss against the aim of 10 |
+| Loop run time | 7.3 to 8.5 CPU-minutes in the last CI run, within the 30-minute bound and the aim of 10 |

@@ -201,3 +201,21 @@ The table below compares hand runs of commit 6c24103 and commit ac67620 made sid
 | ff | 3 | 11.782 in both | 44 | 181.3 against 42.4 | 5.83 against 3.39 |
 
 The three corners took 11.35 CPU-minutes against 17.70 in these runs. The model bench, whose band tables now share their points and deck with the agreement bench, gave byte-identical tables at tt in hand runs of both commits side by side.
+
+## 12. Result
+
+.ci/run from a clean clone of commit 9dcc029, with an empty HOME on 8 cores on the machine of the hand runs above, ended SIGNOFF OPEN with exit 0 in 1341 s of wall time and 120.5 CPU-minutes, against 240. Every row met in the CI run of commit f979df2 is met, the same 30 of 37 spec items pass, the three planted faults are caught and 529 tests passed. The table below compares the shares of section 7, estimated from hand runs before the cuts, with the CPU of each bench in that run, as .ci/run printed it.
+
+| Part | Before, estimate (CPU minutes) | CI run of commit 9dcc029 (CPU minutes) | Longest run (minutes) |
+|---|---|---|---|
+| loop, five runs | 64 | 39.3 | 8.5 |
+| checker, 31 runs | 33 | 10.5 | 0.4 |
+| model and its planted fault, six runs | 22 | 21.6 | 4.4 |
+| pdcp, 60 runs | 21 | 18.5 | 0.4 |
+| agree, three runs | 18 | 10.5 | 3.8 |
+| range, three runs | 9 | 8.9 | 3.3 |
+| pump_hold, pump_enable and the pump fault | 8 | 7.3 | 1.9 |
+| make test and signoff's own work | 13 | 4.0 | |
+| All | 188 | 120.5 | |
+
+The loop runs took 7.3 to 8.5 CPU-minutes each, within the plan's 30-minute bound and its aim of 10, and no run was longer than 8.5 minutes of one core. The model bench and its planted fault now hold the second largest share, and the offset bench the third. The offset bench's shorter schedule waits on a detector armed after the start (section 10), which would also save about 11 CPU-minutes a run.
