@@ -220,20 +220,26 @@ def open_band(header, cells, vdd, period, folder, points, band):
     return np.asarray([table[v] for v in points])
 
 
+def checked_table(points, delays):
+    """A band's vctrl points and delays as arrays, rejected unless usable."""
+    points = np.asarray(points, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if points.size < 2 or points.size != delays.size:
+        raise ValueError("a band's table needs two or more points, one delay each")
+    if not (np.all(np.isfinite(points)) and np.all(np.isfinite(delays)) and np.all(delays > 0)):
+        raise ValueError("a band's table needs finite, positive delays")
+    if np.any(np.diff(points) <= 0):
+        raise ValueError("a band's table needs vctrl points in rising order")
+    return points, delays
+
+
 def refine(points, delays, step=0.005):
     """Resample a band's curve finely, interpolating 1/D.
 
     The line's delay goes as one over a current that is close to linear in
     vctrl, so 1/D interpolates far better than D on a coarse grid.
     """
-    points = np.asarray(points, dtype=float)
-    delays = np.asarray(delays, dtype=float)
-    if points.size < 2 or points.size != delays.size:
-        raise ValueError("refine needs two or more points, one delay each")
-    if not (np.all(np.isfinite(points)) and np.all(np.isfinite(delays)) and np.all(delays > 0)):
-        raise ValueError("refine needs finite, positive delays")
-    if np.any(np.diff(points) <= 0):
-        raise ValueError("refine needs vctrl points in rising order")
+    points, delays = checked_table(points, delays)
     fine = np.arange(points[0], points[-1] + 1e-9, step)
     return fine, 1.0 / np.interp(fine, points, 1.0 / delays)
 
@@ -436,14 +442,7 @@ def reach_window(points, delays, low, high):
     The missing end is extrapolated from the two nearest points, in 1/D as
     refine interpolates.
     """
-    points = np.asarray(points, dtype=float)
-    delays = np.asarray(delays, dtype=float)
-    if points.size < 2 or points.size != delays.size:
-        raise ValueError("a band's table needs two or more points, one delay each")
-    if not (np.all(np.isfinite(points)) and np.all(np.isfinite(delays)) and np.all(delays > 0)):
-        raise ValueError("a band's table needs finite, positive delays")
-    if np.any(np.diff(points) <= 0):
-        raise ValueError("a band's table needs vctrl points in rising order")
+    points, delays = checked_table(points, delays)
     inverse = 1.0 / delays
 
     if points[0] > low:
