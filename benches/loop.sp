@@ -5,7 +5,9 @@ Closed deskew loop on transistors with dll_ctrl by d_cosim
 * Models, temperature, vdd, vddd and fref_mhz come from benches/loop.py, which
 * also compiles dll_ctrl into dll_ctrl.vvp in the run folder. The bench forces
 * band_code through the register port and dll_ctrl then precharges, arms,
-* enables the pump and sets lock.
+* enables the pump and sets lock. standby is high from t_sleep to t_wake,
+* after the run's end unless benches/loop.py sets them, and the reference
+* reaches the line only through dll_ctrl's own rx_en.
 
 .param period    = {1u / fref_mhz}
 .param band_code = 0
@@ -16,6 +18,8 @@ Closed deskew loop on transistors with dll_ctrl by d_cosim
 .param t_band    = {t_rst + 12 * period}
 .param t_force   = {t_rst + 20 * period}
 .param t_done    = {t_rst + 28 * period}
+.param t_sleep   = {2 * t_stop}
+.param t_wake    = {3 * t_stop}
 .param b0        = {band_code - 2 * floor(band_code / 2)}
 .param b1        = {floor(band_code / 2)}
 .param edge      = 100p
@@ -50,8 +54,7 @@ xcore  ref_in far arm band0 band1 preset prechg top cp_en line_en rx_en spine_en
 * Logic interface, kit cells on vddd
 * ------------------------------------------------------------------------------
 * Every logic output reaches its pin through a buffer, and every flag enters a
-* buffer before its bridge. The receiver enable is the logic's enable or the
-* inverse of standby, which this bench holds low.
+* buffer before its bridge.
 
 .subckt logic_out d_in pin vddd vss
 xbuf   pin d_in vddd vss  sg13g2_buf_1
@@ -61,10 +64,6 @@ xbuf   pin d_in vddd vss  sg13g2_buf_1
 xbuf   d_out pin vddd vss  sg13g2_buf_1
 .ends logic_in
 
-vstby  standby 0 0
-xstbn  standby_b standby vddd 0  sg13g2_inv_1
-xrxor  rx_en rx_en_l standby_b vddd 0  sg13g2_or2_1
-
 xob1   band1_l  band1    vddd 0  logic_out
 xob0   band0_l  band0    vddd 0  logic_out
 xopre  preset_l preset   vddd 0  logic_out
@@ -73,6 +72,7 @@ xotop  top_l    top      vddd 0  logic_out
 xoarm  arm_l    arm      vddd 0  logic_out
 xocp   cp_en_l  cp_en    vddd 0  logic_out
 xolin  line_en_l line_en vddd 0  logic_out
+xorx   rx_en_l  rx_en    vddd 0  logic_out
 xospn  spine_en_l spine_en vddd 0  logic_out
 xochk  chk_en_l chk_en   vddd 0  logic_out
 xolck  lock_l   lock     vddd 0  logic_out
@@ -91,6 +91,7 @@ xiear  early    early_b   vddd 0  logic_in
 * ------------------------------------------------------------------------------
 
 vrst   rst_n  0 pwl(0 0 {t_rst} 0 {t_rst + edge} {vddd})
+vstby  standby 0 pwl(0 0 {t_sleep} 0 {t_sleep + edge} {vddd} {t_wake} {vddd} {t_wake + edge} 0)
 vwe    cfg_we 0 pwl(0 0 {t_band} 0 {t_band + edge} {vddd} {t_done} {vddd} {t_done + edge} 0)
 va0    cfg_a0 0 pwl(0 0 {t_band} 0 {t_band + edge} {vddd} {t_force} {vddd} {t_force + edge} 0)
 vw0    cfg_w0 0 pwl(0 0 {t_band} 0 {t_band + edge} {b0 * vddd} {t_force} {b0 * vddd} {t_force + edge} {vddd} {t_done} {vddd} {t_done + edge} 0)

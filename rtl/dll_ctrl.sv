@@ -302,7 +302,14 @@ module dll_ctrl #(
     // Registered, so no decode glitch reaches an analog pin.
 
     logic awake;
+    logic rx_on;
     assign awake = !(state == STANDBY && quiet);
+
+    // Wake path. clk_div comes from the reference receiver, so it stops once
+    // the receiver is off in standby, and no clock edge is left to sample
+    // standby falling. standby falling enables the receiver at once, without
+    // a clock; the registered enable takes over on the first clk_div edges.
+    assign rx_en = rx_on || !standby;
 
     always_ff @(posedge clk_div or negedge rst_q) begin
         if (!rst_q) begin
@@ -312,7 +319,7 @@ module dll_ctrl #(
             arm      <= 1'b0;
             cp_en    <= 1'b0;
             line_en  <= 1'b1;
-            rx_en    <= 1'b1;
+            rx_on    <= 1'b1;
             spine_en <= 1'b1;
             chk_en   <= 1'b1;
         end else begin
@@ -324,7 +331,7 @@ module dll_ctrl #(
                         || state == LOCKED;
             cp_en    <= state == ACQUIRE && step != EMPTY || state == LOCKED;
             line_en  <= awake;
-            rx_en    <= awake;
+            rx_on    <= awake;
             spine_en <= awake;
             chk_en   <= awake;
         end

@@ -14,22 +14,32 @@ xnenb   enb   en    vss   vss   sg13_lv_nmos w=0.15u l=0.13u          ; static g
 * ------------------------------------------------------------------------------
 * Reference and mirror gates
 * ------------------------------------------------------------------------------
-* A unit is a long bottom device under a short top device on the same gate.
+* A unit is a bottom device under a shorter top device on the same gate.
 * The top device holds the bottom drain, which raises the output resistance
-* and keeps the switch nodes small. The sink and the up source are exactly two
-* units each, and the up side is fed by one nmos unit, so both currents are
-* 2 x I(ibias).
-* The mirrors are never parked. Their gates carry several pF and took 100 to
-* 250 ns to slew from the rails, so en only steers the settled currents. With
-* the line disabled ibias carries no current and the mirrors draw none.
+* and keeps the switch nodes small. The sink and the up source are two units
+* each, and the pmos diode is two units fed by two nmos units, so both currents
+* are 2 x I(ibias). The doubled diode feed charges vbp twice as fast after a
+* wake, which the window bottom needs at ss on the lower floor. The nmos
+* bottoms are 1.5u long, at the W/L of the 2u units, because their gate charge
+* on ibias set the last of the start at the window bottom.
+* The mirrors are never parked, so en only steers the settled currents. With
+* the line disabled ibias carries no current, the mirrors draw none, and both
+* gates drift towards their rails. The units are kept short so that both gates
+* slew back and settle before dll_ctrl arms, 40 ns after the line's enable at
+* 600 MHz, even at the window bottom where the leg carries least current.
+* Units 4u long put several pF on vbp, which then took over 100 ns.
 
 xnreft  ibias ibias rm    vss   sg13_lv_nmos w=6u    l=0.5u           ; unit top, holds the bottom drain
-xnref   rm    ibias vss   vss   sg13_lv_nmos w=6u    l=4u             ; unit bottom, ibias near 0.5 V at 20 uA
+xnref   rm    ibias vss   vss   sg13_lv_nmos w=2.25u l=1.5u           ; unit bottom, ibias near 0.5 V at 20 uA
 
-xnlegt  vbp   ibias lm    vss   sg13_lv_nmos w=6u    l=0.5u           ; unit top, holds the bottom drain
-xnleg   lm    ibias vss   vss   sg13_lv_nmos w=6u    l=4u             ; unit, feeds the pmos diode
-xpdiot  vbp   vbp   dm    vdd   sg13_lv_pmos w=16u   l=0.5u           ; unit top, small drain at the switch
-xpdio   dm    vbp   vdd   vdd   sg13_lv_pmos w=40u   l=4u             ; unit, low vdsat for the window top
+xnleg1t vbp   ibias lm    vss   sg13_lv_nmos w=6u    l=0.5u           ; unit top, holds the bottom drain
+xnleg1  lm    ibias vss   vss   sg13_lv_nmos w=2.25u l=1.5u           ; unit, feeds the pmos diode
+xnleg2t vbp   ibias lm    vss   sg13_lv_nmos w=6u    l=0.5u           ; unit top, holds the bottom drain
+xnleg2  lm    ibias vss   vss   sg13_lv_nmos w=2.25u l=1.5u           ; unit, feeds the pmos diode
+xpdio1t vbp   vbp   dm    vdd   sg13_lv_pmos w=16u   l=0.5u           ; unit top, small drain at the switch
+xpdio1  dm    vbp   vdd   vdd   sg13_lv_pmos w=8u    l=0.8u           ; unit, W/L 10 for a low vdsat at the window top
+xpdio2t vbp   vbp   dm    vdd   sg13_lv_pmos w=16u   l=0.5u           ; unit top, small drain at the switch
+xpdio2  dm    vbp   vdd   vdd   sg13_lv_pmos w=8u    l=0.8u           ; unit, W/L 10 for a low vdsat at the window top
 
 cwire_vbp   vbp   vss  2f                                             ; wire estimate
 
@@ -38,13 +48,13 @@ cwire_vbp   vbp   vss  2f                                             ; wire est
 * ------------------------------------------------------------------------------
 
 xpsrc1t pu    vbp   um    vdd   sg13_lv_pmos w=16u   l=0.5u           ; unit top, small drain at the switch
-xpsrc1  um    vbp   vdd   vdd   sg13_lv_pmos w=40u   l=4u             ; unit of the up source
+xpsrc1  um    vbp   vdd   vdd   sg13_lv_pmos w=8u    l=0.8u           ; unit of the up source
 xpsrc2t pu    vbp   um    vdd   sg13_lv_pmos w=16u   l=0.5u           ; unit top, small drain at the switch
-xpsrc2  um    vbp   vdd   vdd   sg13_lv_pmos w=40u   l=4u             ; unit of the up source
+xpsrc2  um    vbp   vdd   vdd   sg13_lv_pmos w=8u    l=0.8u           ; unit of the up source
 xnsnk1t pn    ibias nm    vss   sg13_lv_nmos w=6u    l=0.5u           ; unit top, holds the bottom drain
-xnsnk1  nm    ibias vss   vss   sg13_lv_nmos w=6u    l=4u             ; unit of the dn sink
+xnsnk1  nm    ibias vss   vss   sg13_lv_nmos w=2.25u l=1.5u           ; unit of the dn sink
 xnsnk2t pn    ibias nm    vss   sg13_lv_nmos w=6u    l=0.5u           ; unit top, holds the bottom drain
-xnsnk2  nm    ibias vss   vss   sg13_lv_nmos w=6u    l=4u             ; unit of the dn sink
+xnsnk2  nm    ibias vss   vss   sg13_lv_nmos w=2.25u l=1.5u           ; unit of the dn sink
 
 cwire_pu    pu    vss  2f                                             ; wire estimate
 cwire_pn    pn    vss  2f                                             ; wire estimate
@@ -82,13 +92,13 @@ xnoffd  dummy enb   pn    vss   sg13_lv_nmos w=1u    l=0.13u          ; holds pn
 * Two follower stages with nmos and pmos inputs share the output, so the dummy
 * node follows vctrl over the whole window at 1.14 V, within a few tens of mV.
 
-xnta    ta    ibias vss   vss   sg13_lv_nmos w=3u    l=4u             ; half unit, 10 uA tail
+xnta    ta    ibias vss   vss   sg13_lv_nmos w=1.125u l=1.5u           ; half unit, 10 uA tail
 xna1    a1    vctrl ta    vss   sg13_lv_nmos w=2u    l=0.5u           ; input pair, weak inversion
 xna2    dummy dummy ta    vss   sg13_lv_nmos w=2u    l=0.5u           ; input pair, weak inversion
 xpa1    a1    a1    vdd   vdd   sg13_lv_pmos w=2u    l=1u             ; mirror load
 xpa2    dummy a1    vdd   vdd   sg13_lv_pmos w=2u    l=1u             ; mirror load
 
-xptb    tb    vbp   vdd   vdd   sg13_lv_pmos w=20u   l=4u             ; half unit, 10 uA tail
+xptb    tb    vbp   vdd   vdd   sg13_lv_pmos w=4u    l=0.8u           ; half unit, 10 uA tail
 xpb1    b1    vctrl tb    vdd   sg13_lv_pmos w=4u    l=0.5u           ; input pair, weak inversion
 xpb2    dummy dummy tb    vdd   sg13_lv_pmos w=4u    l=0.5u           ; input pair, weak inversion
 xnb1    b1    b1    vss   vss   sg13_lv_nmos w=1u    l=1u             ; mirror load
