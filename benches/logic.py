@@ -37,14 +37,15 @@ def parse(text):
     return found
 
 
-def run(folder):
+def run(folder, root=ROOT):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise LogicError(f"{tool} is not on PATH")
-    sources = [str(ROOT / s) for s in SOURCES]
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "tb"),
+    root = Path(root)
+    sources = [str(root / s) for s in SOURCES]
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(root / "tb"),
                             "-o", str(folder / "tb.vvp"), *sources],
                            capture_output=True, text=True, timeout=HANG_GUARD_S)
     (folder / "build.log").write_text(build.stdout + build.stderr)
@@ -66,6 +67,8 @@ def main(argv=None):
     for line in out.splitlines():
         if line.startswith("FAIL") or line.startswith("unknown output"):
             print(line, file=sys.stderr)
+        elif line.startswith("case ") or line.startswith("wake "):
+            print(line)
     for name, value in parse(out).items():
         print(f"{name} = {value}")
     spicekit.print_cpu_minutes()

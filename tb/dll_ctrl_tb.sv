@@ -22,7 +22,7 @@ module dll_ctrl_tb;
 
     loop_model analog (
         .band, .preset, .prechg, .top, .arm, .cp_en, .line_en, .rx_en, .spine_en,
-        .chk_en, .standby, .clk_div, .pass, .lead_ok, .lag_ok, .early, .slip
+        .chk_en, .clk_div, .pass, .lead_ok, .lag_ok, .early, .slip
     );
 
     // -------------------------------------------------------------------------
@@ -32,7 +32,17 @@ module dll_ctrl_tb;
     int  cases    = 0;
     int  failures = 0;
     int  unknown  = 0;
+    int  case_start_failures = 0;
     string name;
+
+    // clock, band and lock activity
+    int  div_edges  = 0;
+    int  band_moves = 0;
+    real t_lock     = 0.0;
+
+    always @(clk_div)    div_edges++;
+    always @(band)       band_moves++;
+    always @(posedge lock) t_lock = $realtime;
 
     task automatic check(input bit ok, input string what);
         if (!ok) begin
@@ -56,7 +66,14 @@ module dll_ctrl_tb;
     // Steps
     // -------------------------------------------------------------------------
 
+    task automatic close_case();
+        if (cases > 0)
+            $display("case %s %s", name, failures == case_start_failures ? "pass" : "fail");
+        case_start_failures = failures;
+    endtask
+
     task automatic start(input string case_name, input int corner, input real fref_mhz);
+        close_case();
         name = case_name;
         cases++;
         analog.corner    = corner;
@@ -108,11 +125,64 @@ module dll_ctrl_tb;
         cfg_addr = 2'd2;
     endtask
 
+    // -------------------------------------------------------------------------
+    // Standby and wake
+    // -------------------------------------------------------------------------
+    // clk_div reaches dll_ctrl only through the loop model's receiver, so it
+    // must stop in standby and come back only through the IP's own rx_en.
+
+    int  edges_rx_off;
+    real t_wake;
+
     task automatic enter_standby();
-        standby = 1'b1;
+        logic [7:0] status;
+        real t_sleep;
+        standby    = 1'b1;
+        band_moves = 0;
+        t_sleep    = $realtime;
+        fork
+            @(negedge rx_en);
+            #(40 * analog.period_ns);
+        join_any
+        disable fork;
+        edges_rx_off = div_edges;
+        check(rx_en === 1'b0, "reference receiver still enabled in standby");
+        if (rx_en === 1'b0)
+            $display("wake %s: rx_en fell %0.1f ns after standby rose", name, $realtime - t_sleep);
         #(40 * analog.period_ns);
         check(lock === 1'b0, "lock held in standby");
-        check(cp_en === 1'b0 && rx_en === 1'b0 && line_en === 1'b0, "enables on in standby");
+        check(cp_en === 1'b0 && line_en === 1'b0 && spine_en === 1'b0 && chk_en === 1'b0,
+              "enables on in standby");
+        // the register port reads without a clock
+        cfg_addr = 2'd2;
+        #1;
+        status = cfg_rdata;
+        check(status[6:4] === 3'd4, "status does not read standby");
+    endtask
+
+    task automatic wake();
+        real t_back;
+        check(div_edges == edges_rx_off, "clk_div ran in standby");
+        standby = 1'b0;
+        t_wake  = $realtime;
+        #0.01;
+        check(rx_en === 1'b1, "reference receiver not enabled within 10 ps of standby falling");
+        check(div_edges == edges_rx_off, "clk_div moved before the receiver was enabled");
+        fork
+            @(clk_div);
+            #(10 * analog.period_ns);
+        join_any
+        disable fork;
+        t_back = $realtime - t_wake;
+        check(div_edges > edges_rx_off, "clk_div did not restart within ten periods");
+        if (div_edges > edges_rx_off)
+            $display("wake %s: clk_div back %0.3f ns after standby fell", name, t_back);
+    endtask
+
+    task automatic report_relock();
+        if (lock === 1'b1 && t_lock > t_wake)
+            $display("wake %s: relock %0.1f ns after standby fell, band %0d, %0d band moves",
+                     name, t_lock - t_wake, band, band_moves);
     endtask
 
     // -------------------------------------------------------------------------
@@ -173,23 +243,26 @@ module dll_ctrl_tb;
         read_reg(2'd2, data);
         check(data[2] === 1'b1, "the pause left no loss of lock");
 
-        // standby and wake with the held band
+        // standby and wake with the held band, no search on the way
         start("standby_wake", 0, 500.0);
         expect_locked(3000.0);
         held = band;
         enter_standby();
         check(band === held, "band not held in standby");
-        standby = 1'b0;
+        wake();
         expect_locked(1000.0);
+        report_relock();
         check(band === held, "band changed on wake");
+        check(band_moves == 0, "band searched on wake");
 
         // wake after the reference moved from 400 to 600 MHz
         start("wake_400_to_600", 0, 400.0);
         expect_locked(3000.0);
         enter_standby();
         analog.period_ns = 1000.0 / 600.0;
-        standby = 1'b0;
+        wake();
         expect_locked(5000.0);
+        report_relock();
 
         // register port
         start("registers", 0, 500.0);
@@ -219,6 +292,7 @@ module dll_ctrl_tb;
         write_reg(2'd0, 8'd1);
         expect_locked(3000.0);
         check(band === 2'd1, "forced band not used");
+        close_case();
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);

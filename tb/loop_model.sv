@@ -17,7 +17,6 @@ module loop_model (
     input  logic       rx_en,
     input  logic       spine_en,
     input  logic       chk_en,
-    input  logic       standby,
 
     output logic       clk_div,
     output logic       pass,
@@ -87,9 +86,10 @@ module loop_model (
     // -------------------------------------------------------------------------
     // Reference, receiver and divider
     // -------------------------------------------------------------------------
+    // The reference reaches the divider only through rx_en, as in dll_core.
 
     logic ref_on;
-    assign ref_on = rx_en || !standby;
+    assign ref_on = rx_en;
 
     initial begin
         clk_div = 1'b0;
