@@ -299,7 +299,9 @@ module dll_ctrl #(
     // -------------------------------------------------------------------------
     // Analog controls
     // -------------------------------------------------------------------------
-    // Registered, so no decode glitch reaches an analog pin.
+    // Registered, so no decode glitch reaches an analog pin. rx_en also
+    // takes the standby pin itself, and while rx_on is low it follows that
+    // pin alone.
 
     logic awake;
     logic rx_on;
