@@ -28,7 +28,7 @@ def deck(corner):
              # reference side: detector with its line gate, and the divider
              "xrx_ref in out_ref buf_ref vdd vdd 0 dll_rx\n"
              "xpfd_ref out_ref buf_ref out_ref arm lin_ref u1 u2 u3 u4 u5 vdd 0 dll_pfd\n"
-             "xdiv buf_ref clk_div vdd 0 dll_div4\n"
+             "xdiv buf_ref clk_div vdd vdd 0 dll_div4\n"
              "cdiv clk_div 0 3f\n"
              "clin lin_ref 0 6f\n"
              # feedback side: the same detector pins on out, the twin on buf

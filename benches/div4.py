@@ -87,7 +87,7 @@ def divider(tag, source):
     return (f"{source}\n"
             f"rsrc_{tag} src_{tag} clk_{tag} 50\n"
             f"vsup_{tag} vdd sup_{tag} 0\n"
-            f"xdiv_{tag} clk_{tag} out_{tag} sup_{tag} 0 dll_div4\n" + stand_in(f"out_{tag}", tag))
+            f"xdiv_{tag} clk_{tag} out_{tag} sup_{tag} sup_{tag} 0 dll_div4\n" + stand_in(f"out_{tag}", tag))
 
 
 def ratio_deck(corner, folder):
@@ -171,7 +171,7 @@ def input_cap_deck(corner, level):
     text = f"* dll_div4 input capacitance, corner {corner}\n" + spicekit.header(corner) + spicekit.cells("dll_div4")
     text += ("vdd vdd 0 {vdd}\n"
              f"vin clk 0 dc {level} ac 1\n"
-             "xdiv clk out vdd 0 dll_div4\n"
+             "xdiv clk out vdd vdd 0 dll_div4\n"
              ".control\n"
              "ac lin 3 90meg 110meg\n"
              "let cin = -imag(i(vin)) / (2 * pi * 1e8)\n"

@@ -122,7 +122,7 @@ r4 n3 far 40
 c4 far vss 100f
 .ends dll_spine
 
-.subckt dll_div4 clk out vdd vss
+.subckt dll_div4 clk out en vdd vss
 aadc [clk] [dclk] sb_adc
 alow low sb_low
 aff1 q1n dclk low low q1 q1n sb_dff

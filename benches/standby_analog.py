@@ -35,8 +35,8 @@ RUN_LIMIT_S     = 1800      # hang guard only
 # hold run: awake with the filter precharged, then dll_ctrl's standby order
 AWAKE_NS        = 60        # enables, precharge and pump on, bias settled
 QUIET_DIV       = 1         # clk_div cycles from the pump's drop to the enables'
-HOLD_S          = 1e-3      # standby held this long after the enables drop
-HOLD_STEP_S     = 10e-6     # maximum time step once the reference has stopped
+HOLD_S          = 500e-6    # standby held this long after the enables drop
+HOLD_STEP_S     = 1e-6      # maximum time step once the reference has stopped
 HOLD_MARKS_S    = (1e-7, 1e-6, 1e-5, 1e-4, 1e-3)    # after the enables drop
 HOLD_SPAN       = 0.1       # each mark averages this share of its time before it
 PEAK_SPAN_S     = 10e-6     # running mean for the peak of the hold
@@ -389,6 +389,8 @@ def main(argv=None):
                  args.hold_us * 1e-6, args.hold_step_us * 1e-6)
     else:
         figures = run(args.corner, args.fref_mhz, args.folder, args.band)
+        hold = hold_run(args.corner, args.fref_mhz, os.path.join(args.folder, "hold"), args.band)
+        figures["i_peak_ua"] = hold["peak_ua"]
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
     spicekit.print_cpu_minutes()

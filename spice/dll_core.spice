@@ -42,7 +42,7 @@ cwire_lineout lineout vss 2f                       ; wire estimate
 * ------------------------------------------------------------------------------
 * The feedback buffer sees the same gates of line gate, arm flop and divider
 * as the reference buffer, in dll_buf_load.
-xdiv      rrefbuf clk_div vdd vss                                dll_div4
+xdiv      rrefbuf clk_div rx_en vdd vss                          dll_div4
 xbufload  rfbbuf  vdd vss                                        dll_buf_load
 cwire_div     clk_div vss 3f                       ; wire estimate
 

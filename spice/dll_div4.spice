@@ -2,7 +2,7 @@
 * dll_div4.spice         TSPC divide-by-4 of the reference buffer
 * ==============================================================================
 
-.subckt dll_div4 clk out vdd vss
+.subckt dll_div4 clk out en vdd vss
 
 * ------------------------------------------------------------------------------
 * First divide-by-2, clocked by clk
@@ -44,6 +44,19 @@ xnb5    sb3   nb2   vss   vss   sg13_lv_nmos w=0.6u  l=0.13u   ; one of two in s
 cwire_nb1   nb1   vss   1f                                     ; wire estimate
 cwire_nb2   nb2   vss   1f                                     ; wire estimate
 cwire_qb    qb    vss   1f                                     ; wire estimate
+
+* ------------------------------------------------------------------------------
+* Standby park
+* ------------------------------------------------------------------------------
+* With en low the receiver holds clk low, and qa, nb2 and qb would float and
+* drift into crowbar current over about 100 us. They are held in the state
+* that follows a rising edge of out, which is where dll_ctrl drops rx_en, so
+* entering and leaving standby moves no node.
+xpenb   enb   en    vdd   vdd   sg13_lv_pmos w=0.3u  l=0.13u   ; static control
+xnenb   enb   en    vss   vss   sg13_lv_nmos w=0.15u l=0.13u   ; static control
+xnpqa   qa    enb   vss   vss   sg13_lv_nmos w=0.15u l=0.13u   ; holds qa low, small drain on the toggle node
+xnpnb2  nb2   enb   vss   vss   sg13_lv_nmos w=0.15u l=0.13u   ; holds nb2 low, small drain on the toggle node
+xppqb   qb    en    vdd   vdd   sg13_lv_pmos w=0.15u l=0.13u   ; holds qb high, small drain on the toggle node
 
 * ------------------------------------------------------------------------------
 * Output buffer

@@ -52,5 +52,5 @@ def test_figures_rejects_nan():
 def test_deck_has_both_sides():
     text = buf_load.deck("tt")
     assert "xload buf_fb vdd 0 dll_buf_load" in text
-    assert "xdiv buf_ref clk_div vdd 0 dll_div4" in text
+    assert "xdiv buf_ref clk_div vdd vdd 0 dll_div4" in text
     assert text.count("dll_pfd\n") == 2

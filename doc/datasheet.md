@@ -33,7 +33,7 @@ dll_pfd has one port more than the plan gives it. The line gate takes the buffer
 
 dll_core wires the analog cells. The feedback buffer drives dll_buf_load, the gates of the line gate, the arm-flop clock and the divider's clock, each with a like load behind it, so its load equals that of the reference buffer: the buffer delays differ by under 0.6 ps at tt, ss and ff (benches/buf_load.py, schematic), and the receivers' outputs, which the detector compares, do not move with the buffer's load.
 
-The ports of dll_ctrl are listed below. Every flag input passes a two-flop synchroniser on clk_div, and every output is registered.
+The ports of dll_ctrl are listed below. Every flag input passes a two-flop synchroniser on clk_div, and every output except rx_en is registered.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -47,7 +47,8 @@ The ports of dll_ctrl are listed below. Every flag input passes a two-flop synch
 | preset, prechg, top | out | vctrl to vdd, to v_mid, or with prechg to the window top |
 | arm | out | releases the detector and opens the line on an empty line |
 | cp_en | out | pump enable |
-| line_en, rx_en, spine_en, chk_en | out | block enables, low in standby |
+| line_en, spine_en, chk_en | out | block enables, low in standby |
+| rx_en | out | reference receiver enable, low in standby; rises asynchronously as standby falls (wake path) |
 | lock, cal_fail | out | lock flag, calibration failed |
 | cfg_addr[1:0], cfg_wdata[7:0], cfg_we, cfg_rdata[7:0] | in, out | register port, synchronous to clk_div |
 
@@ -78,7 +79,9 @@ dll_ctrl counts every wait in clk_div cycles, sized at 600 MHz, where one cycle 
 | | armed, until two consecutive passes set lock | timeout, 128 after reset |
 | Locked | two consecutive fails or a slip clear lock, set the sticky bit, and acquisition starts again from v_mid on an empty line | |
 | Standby | lock and the pump drop, then every enable; the band and the filter charge are held | 2 |
-| Wake | enables on, vctrl precharged, pump enabled, armed | 3 + 3 |
+| Wake | rx_en on as standby falls, then the other enables, vctrl precharged, pump enabled, armed | 3 + 3 |
+
+In standby rx_en is low, so the reference receiver is off and clk_div stops. When standby falls, rx_en rises at once without a clk_div edge, and the registered enable takes over once dll_ctrl has left standby. The path from standby to rx_en is combinational and must be constrained as asynchronous in the flow.
 
 A timed-out acquisition starts the search again, and a second timeout in the same band sets cal_fail. After a wake, a timeout or a slip starts a full search, because the reference may have changed during standby.
 
