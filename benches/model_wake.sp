@@ -1,27 +1,16 @@
-Wake-up of receiver, line bias, precharge and pump
+Wake-up of receiver, line bias and precharge
 * ==============================================================================
 * model_wake.sp          Start-up times after standby for the model
 * ==============================================================================
 
 .param period = {1u / fref_mhz}
 .param t_en   = 20n
-.param t_pump = 80n
-.param v_mid  = {vdd / 2}
-
-.subckt pump_leg vctrl en up upb dn dnb vdd vss
-xline  vss lout vctrl vss vss vdd ibias vdd vss  dll_vcdl
-xcp    up upb dn dnb en ibias vctrl vdd vss      dll_cp
-cload  lout  vss 10f
-cibias ibias vss 3f
-.ends pump_leg
 
 vsup   vdd   0 {vdd}
 vhi    hi    0 {vdd}
 vlo    lo    0 0
 ven    en_s  0 pwl(0 0 {t_en} 0 {t_en + 100p} {vdd})
 ren    en_s  en 200
-vpen   pen_s 0 pwl(0 0 {t_pump} 0 {t_pump + 100p} {vdd})
-rpen   pen_s pen 200
 
 * reference through 50 ohm with 80 ps edges
 vref   ref_s 0 pulse(0 {vdd} 1n 80p 80p {period / 2 - 80p} {period})
@@ -44,16 +33,14 @@ clo    lo_out 0 15f
 chi    hi_out 0 15f
 .ic v(vlo)=0 v(vhi)={vdd}
 
-* pump enabled at t_pump on a settled bias, up held on
-vpu    vpu 0 {v_mid}
-xpu    vpu pen hi lo lo hi vdd 0  pump_leg
-
+* The pump's start from standby is in model_wake_pump.sp. The line at ss,
+* the slowest start here, settles by about 55 ns.
 .options method=trap reltol=1e-3 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 10p 140n 0 20p
-wrdata wake.txt v(ref) v(rout) v(rbuf) v(lo_out) v(hi_out) v(vlo) v(vhi) i(vpu)
+tran 10p 100n 0 20p
+wrdata wake.txt v(ref) v(rout) v(rbuf) v(lo_out) v(hi_out) v(vlo) v(vhi)
 .endc
 .end

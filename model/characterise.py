@@ -14,11 +14,11 @@ from model import noise
 
 TABLE_FREF_MHZ = 400.0      # longest period, so the slowest band still pairs edges
 WAKE_FREF_MHZ  = 400.0
-T_EN           = 20e-9      # enable edge of the wake deck
-T_PUMP         = 80e-9      # pump enable edge of the wake deck
+T_EN           = 20e-9      # line enable of the wake decks, the pump's enable follows
 PRECHARGE_V    = 0.010      # precharge done within 10 mV
 DELAY_SETTLED  = 0.02       # line and receiver started within 2% of their final delay
 PUMP_SETTLED   = 0.10       # pump started within 10% of its final current
+PUMP_FLAT_S    = 20e-9      # the pump's final current holds over this tail of the record
 
 
 class CharacteriseError(RuntimeError):
@@ -71,6 +71,28 @@ def settle_time(t, x, start, band):
     if last == t.size - 1:
         raise CharacteriseError("the record never settles")
     return float(t[last + 1] - start)
+
+
+def pump_start(t, i_up, i_dn, start, settled=PUMP_SETTLED, flat=PUMP_FLAT_S):
+    """Time after start at which both pump currents stay within settled of their last value.
+
+    The last value stands for the settled current only if the record's tail is
+    flat, so a current still moving over the last flat seconds is an error.
+    """
+    t = np.asarray(t, float)
+    times = []
+    for name, current in (("up", i_up), ("dn", i_dn)):
+        current = np.abs(np.asarray(current, float))
+        if current.size != t.size or not np.all(np.isfinite(current)):
+            raise CharacteriseError(f"garbled {name} current")
+        final = current[-1]
+        if not final > 0:
+            raise CharacteriseError(f"no {name} current at the end of the record")
+        tail = t >= t[-1] - flat
+        if np.ptp(current[tail]) > 0.2 * settled * final:
+            raise CharacteriseError(f"the {name} current still moves at the end of the record")
+        times.append(settle_time(t, current, start, settled * final))
+    return max(times)
 
 
 # ------------------------------------------------------------------------------
@@ -126,9 +148,19 @@ def pump_table(corner, folder):
 
 
 def wake_times(corner, folder):
-    """Receiver start, line start from either rail, precharge and pump start."""
+    """Receiver start, line start from either rail, precharge and pump start.
+
+    Every time runs from the line's enable at T_EN. The pump's deck enables
+    the pump after it in dll_ctrl's order, so pump_s holds that wait and the
+    start of the line's bias.
+    """
+    pump_folder, _ = deck.run_log("model_wake_pump", corner, WAKE_FREF_MHZ,
+                                  Path(folder) / "wake_pump")
+    pump = spicekit.read_wrdata(pump_folder / "pump.txt", ["ipump_up", "ipump_dn"])
+    t_pump = pump_start(pump["time"], pump["ipump_up"], pump["ipump_dn"], T_EN)
+
     folder, _ = deck.run_log("model_wake", corner, WAKE_FREF_MHZ, Path(folder) / "wake")
-    names = ["ref", "rout", "rbuf", "lo_out", "hi_out", "vlo", "vhi", "ipump"]
+    names = ["ref", "rout", "rbuf", "lo_out", "hi_out", "vlo", "vhi"]
     w = spicekit.read_wrdata(folder / "wake.txt", names)
     t = w["time"]
     vdd = float(np.max(w["ref"]))
@@ -140,8 +172,6 @@ def wake_times(corner, folder):
     t_line = max(first_settled_edge(rbuf, measure.crossings(t, w[name], mid, "rise"),
                                     T_EN, DELAY_SETTLED) for name in ("lo_out", "hi_out"))
     t_prechg = max(settle_time(t, w[name], T_EN, PRECHARGE_V) for name in ("vlo", "vhi"))
-    final = abs(w["ipump"][-1])
-    t_pump = settle_time(t, np.abs(w["ipump"]), T_PUMP, PUMP_SETTLED * final)
     return {"rx_s": t_rx, "line_s": t_line, "prechg_s": t_prechg, "pump_s": t_pump,
             "line_mid_s": last_delay(rbuf, measure.crossings(t, w["lo_out"], mid, "rise"))}
 

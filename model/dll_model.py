@@ -223,10 +223,10 @@ def relock_s(loop, fref, band, waits):
     clk = DIV * period
     wake = loop.wake
     bias_wait = waits["BIAS_WAIT"] * clk
-    pump_wait = waits["PUMP_WAIT"] * clk
-    # a start slower than the logic's wait delays the first correction by the excess
+    # Every start counts from line_en, and dll_ctrl arms bias_wait later. A
+    # start slower than that delays the first correction by the excess.
     late = max(0.0, wake["line_s"] - bias_wait, wake["prechg_s"] - bias_wait,
-               wake["pump_s"] - pump_wait)
+               wake["pump_s"] - bias_wait)
     n = acquire(loop, band, loop.vdd / 2, period, waits)
     if n is None:
         return None

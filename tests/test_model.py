@@ -242,6 +242,79 @@ def test_settle_time_garbled_fails():
         characterise.settle_time(t, x, 0.0, 0.01)
 
 
+def pump_currents(tau_up, tau_dn, t_cp=50e-9, stop=300e-9):
+    """Up and dn currents of 40 uA that rise after t_cp, each with its own time constant."""
+    t = np.linspace(0, stop, 3001)
+    after = np.maximum(t - t_cp, 0)
+    on = t >= t_cp
+    i_up = 40e-6 * on * (1 - np.exp(-after / tau_up))
+    i_dn = -40e-6 * on * (1 - np.exp(-after / tau_dn))
+    return t, i_up, i_dn
+
+
+def test_pump_start_known_either_order():
+    # 10% of final is reached tau x ln 10 after t_cp, and the slower side counts
+    expected = 30e-9 + 10e-9 * math.log(10)
+    for tau_up, tau_dn in ((10e-9, 5e-9), (5e-9, 10e-9)):
+        t, i_up, i_dn = pump_currents(tau_up, tau_dn)
+        assert characterise.pump_start(t, i_up, i_dn, 20e-9) == pytest.approx(expected, abs=0.2e-9)
+
+
+def test_pump_start_counts_from_the_line_enable():
+    t, i_up, i_dn = pump_currents(10e-9, 5e-9)
+    assert (characterise.pump_start(t, i_up, i_dn, 0.0)
+            - characterise.pump_start(t, i_up, i_dn, 20e-9)) == pytest.approx(20e-9, abs=1e-12)
+
+
+def test_pump_start_unsettled_record_fails():
+    # with a 200 ns time constant a current still moves 4% over the last 20 ns
+    for tau_up, tau_dn in ((200e-9, 5e-9), (5e-9, 200e-9)):
+        t, i_up, i_dn = pump_currents(tau_up, tau_dn)
+        with pytest.raises(characterise.CharacteriseError):
+            characterise.pump_start(t, i_up, i_dn, 20e-9)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "dead"])
+def test_pump_start_garbled_fails(damage):
+    t, i_up, i_dn = pump_currents(10e-9, 5e-9)
+    if damage == "nan":
+        i_dn[100] = np.nan
+    elif damage == "short":
+        i_up = i_up[:-1]
+    else:
+        i_up = np.zeros_like(t)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.pump_start(t, i_up, i_dn, 20e-9)
+
+
+# ------------------------------------------------------------------------------
+# Relock
+# ------------------------------------------------------------------------------
+
+def relock_with_pump(pump_s, fref=600e6):
+    p = params()
+    p["wake"]["pump_s"] = pump_s
+    loop = dll_model.Loop.from_params(p)
+    waits = {"BIAS_WAIT": 6, "EMPTY_WAIT": 6, "PUMP_WAIT": 3, "READ_WAIT": 5, "TIMEOUT": 128}
+    return dll_model.relock_s(loop, fref, 1, waits)
+
+
+def test_relock_sees_a_late_pump_as_a_late_first_correction():
+    # dll_ctrl arms six clk_div after line_en, 40 ns at 600 MHz
+    early = relock_with_pump(1e-9)
+    assert relock_with_pump(39e-9) == pytest.approx(early, abs=1e-15)
+    assert relock_with_pump(70e-9) - early == pytest.approx(30e-9, abs=1e-15)
+    assert relock_with_pump(160e-9) - early == pytest.approx(120e-9, abs=1e-15)
+
+
+def test_relock_without_a_pump_start_fails():
+    p = params()
+    del p["wake"]["pump_s"]
+    loop = dll_model.Loop.from_params(p)
+    with pytest.raises(KeyError):
+        dll_model.relock_s(loop, 600e6, 1, dll_model.logic_waits())
+
+
 # ------------------------------------------------------------------------------
 # Agreement on the frequency step
 # ------------------------------------------------------------------------------
