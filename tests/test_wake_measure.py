@@ -337,9 +337,9 @@ def test_nearest_band(mids, band, error_ps):
 
 
 def test_nearest_band_committed_tables():
-    # v_mid delays on the committed tables: tt band 3 at 2.044 ns, ss band 1 at 2.105 ns
+    # v_mid delays on the committed tables: tt band 3 at 2.0443 ns, ss band 1 at 2.1044 ns
     # against band 0 at 1.892 ns
-    for corner, band, error_ps in (("tt", 3, 43.7), ("ss", 1, 105.4)):
+    for corner, band, error_ps in (("tt", 3, 44.26), ("ss", 1, 104.37)):
         found, error = wake.nearest_band(committed(corner), PERIOD)
         assert found == band
         assert error * 1e12 == pytest.approx(error_ps, abs=0.1)
@@ -372,9 +372,9 @@ def test_schedule_follows_the_waits():
     assert plan["sleep"] == loop.LOGIC_CYCLES + lock + wake.LOCK_HOLD
     assert plan["wake"] - plan["sleep"] == 20 + wake.STANDBY_MIN + wake.STANDBY_SPARE
     # after the wake: receiver start, synchroniser, bias wait and arm, then the model's
-    # settling within 5 ps (29 cycles on the committed tt tables) and the window
+    # settling within 5 ps (28 cycles on the committed tt tables) and the window
     settle = wake.settle_cycles(model, 3, PERIOD)
-    assert settle == 29 and settle >= lock
+    assert settle == 28 and settle >= lock
     assert plan["cycles"] == plan["wake"] + wake.WAKE_START + 36 + settle + loop.WINDOW_CYCLES + 2
     longer = dict(waits, BIAS_WAIT=waits["BIAS_WAIT"] + 2)
     assert wake.schedule(model, 3, PERIOD, longer)["cycles"] == plan["cycles"] + 8

@@ -122,44 +122,46 @@ The open-loop table runs one transient a band, the four side by side (benches/op
 
 ### 4.3 Loop dynamics and jitter (model)
 
-The model bench characterises the band tables, the pump current against vctrl, the capacitance of the vctrl node, the wake-up times and the noise of the line's bias at its corner, then runs the model. Bandwidths are over every band whose lock point lies inside the window, from 400 to 600 MHz. Relock and cold lock are the worst of 400, 500 and 600 MHz and follow dll_ctrl's waits, read from its source. The figures are from the last CI run, bench model (schematic tables).
+The model bench characterises the band tables, the pump current against vctrl, the capacitance of the vctrl node, the wake-up times and the noise of the line's bias at its corner, then runs the model. Bandwidths are over every band whose lock point lies inside the window, from 400 to 600 MHz. Relock and cold lock are the worst of 400, 500 and 600 MHz and follow dll_ctrl's waits, read from its source. The pump's start is measured on a line leaving standby, with line_en and cp_en in dll_ctrl's order (benches/model_wake_pump.sp), so relock sees the pump's start after a wake. The figures are from `signoff sim signoff/dll.toml model --corner tt,ss,ff` at commit ee0eca5 (schematic tables).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Least loop bandwidth (MHz) | 5.23 | 1.71 | 7.07 | 1.5 or more |
-| Greatest loop bandwidth (MHz) | 7.38 | 4.22 | 11.30 | 12 or less |
+| Least loop bandwidth (MHz) | 5.16 | 1.74 | 7.31 | 1.5 or more |
+| Greatest loop bandwidth (MHz) | 7.48 | 4.24 | 11.30 | 12 or less |
 | Locks in every band over the range | yes | yes | yes | yes |
-| Relock from standby to the lock flag (ns) | 189 | 159 | 184 | 300 |
-| Cold lock from reset to the lock flag (ns) | 683 | 645 | 678 | 2000 (stretch) |
+| Relock from standby to the lock flag (ns) | 191 | 157 | 186 | 300 |
+| Cold lock from reset to the lock flag (ns) | 685 | 645 | 680 | 2000 (stretch) |
 | Added random jitter, estimate (ps rms) | 3.71 | 2.72 | 3.34 | 3 |
-| of which the line's bias (ps rms) | 2.88 | 2.13 | 2.66 | |
+| of which the line's bias (ps rms) | 2.88 | 2.14 | 2.66 | |
 | of which the stages' thermal noise (ps rms) | 2.34 | 1.68 | 2.01 | |
 | Receiver start after enable (ns) | 6.2 | 8.7 | 6.1 | |
 | Line start from either rail (ns) | 27.3 | 35.1 | 19.5 | |
-| Precharge to v_mid within 10 mV (ns) | 23.9 | 32.8 | 17.1 | |
-| Pump start within 10% (ns) | 0.6 | 1.3 | 0.5 | 20 |
+| Precharge to v_mid within 10 mV (ns) | 24.3 | 33.3 | 17.4 | |
+| Pump start within 10%, from line_en with cp_en 30 ns later (ns) | 30.6 | 30.8 | 30.5 | |
 | Capacitance of the vctrl node (pF) | 1.62 | 1.78 | 1.47 | |
 
 The random jitter is an estimate from .noise of the line's bias at three vctrl points and from each starving device's thermal noise over its stage's switching time, high-passed by the loop, from 10 kHz to 250 MHz at 500 MHz. It does not include the receivers, the spine driver or the pump. It is over its limit at tt and ff, and the design note on the random jitter estimate gives the cause and three recorded attempts, of which none is in the design.
 
-The agreement figure compares the loop's response to a reference frequency step from 500 to 520 MHz on transistors with the model's response at the same band and vctrl, both normalised to the step. step_error_pct is the largest difference between the two normalised responses, in percent of the step, over the cycles in which the model's response is above 5%. A frequency step is used because a phase step of the reference passes through the line and corrects itself after one cycle, leaving only a residue of the cycle gain. The transistor run lasts until the model's response is within 1% of its end, plus ten cycles for the settled error, between 40 and 100 cycles after the step (deck benches/loop_direct.sp). The last CI run gave 7.5% at tt, 10.0% at ss and 11.8% at ff against 20% (bench agree, schematic). At tt the step was 79 ps in band 3 with a cycle gain of 0.075, over 71 cycles.
+The agreement figure compares the loop's response to a reference frequency step from 500 to 520 MHz on transistors with the model's response at the same band and vctrl, both normalised to the step. step_error_pct is the largest difference between the two normalised responses, in percent of the step, over the cycles in which the model's response is above 5%. A frequency step is used because a phase step of the reference passes through the line and corrects itself after one cycle, leaving only a residue of the cycle gain. The transistor run lasts until the model's response is within 1% of its end, plus ten cycles for the settled error, between 40 and 100 cycles after the step (deck benches/loop_direct.sp). `signoff sim signoff/dll.toml agree --corner tt,ss,ff` at commit ee0eca5 gave 11.1% at tt, 9.5% at ss and 12.6% at ff against 20% (schematic). At tt the step was 79 ps in band 3 with a cycle gain of 0.075, over 70 cycles.
 
 ### 4.4 Pump
 
-The pump_enable and pump_hold decks run dll_cp on the bias of an enabled dll_vcdl.
+The pump_enable and pump_hold decks run dll_cp on the bias of an enabled dll_vcdl. The pump_wake deck starts dll_cp and dll_vcdl from standby, with line_en and cp_en in dll_ctrl's order at 600 MHz, and compares each current when dll_ctrl arms, 40 ns after line_en, with its settled value, at 0.35 V, v_mid and vdd - 0.35 V. The settled up currents below are from the same deck.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Error of either current 20 ns after en (%) | 4.8 | 4.9 | 3.3 | 10 |
-| Up current at the window bottom (uA) | 20.5 | 19.1 | 25.1 | |
-| Up current at the window top (uA) | 62.9 | 46.0 | 85.4 | |
-| vctrl drift, pump disabled, 100 cycles (mV) | 0.013 | 0.24 | 0.005 | 2 |
+| Error of either current 20 ns after en (%) | 1.2 | 3.0 | 0.7 | 10 |
+| Error of either current when dll_ctrl arms after a wake (%) | 1.1 | 1.6 | 0.3 | 10 |
+| Up current at the window bottom (uA) | 20.4 | 19.0 | 24.8 | |
+| Up current at the window top (uA) | 64.6 | 47.6 | 87.3 | |
+| Standby current of one line with its pump (nA) | 2.6 | 37.9 | 0.7 | |
+| vctrl drift, pump disabled, 100 cycles (mV) | 0.009 | 0.24 | 0.004 | 2 |
 
-These figures come from the last CI run (schematic).
+These figures come from `signoff sim signoff/dll.toml pump_enable pump_wake pump_hold --corner tt,ss,ff` at commit ee0eca5 (schematic). The pump's mirror units are short enough for both gates to settle from their standby levels before dll_ctrl arms (design note on the pump's start after a wake).
 
 ### 4.5 Checker and detector offset
 
-The checker bench (benches/checker.sp) drives both receivers and the checker with the reference and a feedback whose error is set cycle by cycle in one transient at 600, 500 and 400 MHz. Each window is the largest error of its sign that passes with every smaller error passing, on a ladder of 10 ps steps from 50 to 150 ps and 20 ps steps to 290 ps, and each window edge is searched on that ladder in a transient paused at every searched cycle. A window under 50 ps reads as zero. missed_flags counts errors between 300 ps and half a period, in steps of 200 ps, that pass. The rows checker_lead_margin and checker_lag_margin hold each window's mean less three sigma over the samples above 38 ps, the loop's static error, half its deterministic jitter and six times its random jitter at their limits (15, 5 and 18 ps). The pdcp bench drives the receivers, detector, pump and filter on the line's bias with errors of -30, 0 and +30 ps, and the offset is the error at which the pump's net charge per cycle is zero, with vctrl starting at v_mid. The figures come from the last CI run, over ten mismatch samples for the checker and twenty for pdcp at each corner (schematic). Without mismatch the windows are 110 and 140 ps at tt, so the stretch row on the lead window at typical (100 ps) is not met.
+The checker bench (benches/checker.sp) drives both receivers and the checker with the reference and a feedback whose error is set cycle by cycle in one transient at 600, 500 and 400 MHz. Each window is the largest error of its sign that passes with every smaller error passing, on a ladder of 10 ps steps from 50 to 150 ps and 20 ps steps to 290 ps, and each window edge is searched on that ladder in a transient paused at every searched cycle. A window under 50 ps reads as zero. missed_flags counts errors between 300 ps and half a period, in steps of 200 ps, that pass. The rows checker_lead_margin and checker_lag_margin hold each window's mean less three sigma over the samples above 38 ps, the loop's static error, half its deterministic jitter and six times its random jitter at their limits (15, 5 and 18 ps). The pdcp bench drives the receivers, detector, pump and filter on the line's bias with errors of -30, 0 and +30 ps, and the offset is the error at which the pump's net charge per cycle is zero, with vctrl starting at v_mid. The checker figures come from the last CI run (commit 9dcc029) over ten mismatch samples, and the pdcp figures from `signoff sim signoff/dll.toml pdcp --corner tt,ss,ff` at commit ee0eca5 over twenty, at each corner (schematic). Without mismatch the windows are 110 and 140 ps at tt, so the stretch row on the lead window at typical (100 ps) is not met.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -168,10 +170,10 @@ The checker bench (benches/checker.sp) drives both receivers and the checker wit
 | Lead window, mean less three sigma (ps) | 82 | 118 | 57 | 38 or more |
 | Lag window, mean less three sigma (ps) | 119 | 141 | 89 | 38 or more |
 | Missed flags | 0 | 0 | 0 | 0 |
-| Detector and pump offset, mean (ps) | -8.3 | -17.1 | -2.4 | |
-| Detector and pump offset, one sigma (ps) | 10.8 | 18.6 | 7.1 | 16.7 |
+| Detector and pump offset, mean (ps) | -6.7 | -9.4 | -0.1 | |
+| Detector and pump offset, one sigma (ps) | 7.3 | 9.6 | 5.6 | 16.7 |
 
-The offset sigma is over its limit at ss. Five recorded attempts at the receiver took it from 51.7 ps (CI run of commit 4b543cb) to 18.6 ps; the fourth is in the design, and the rest lies mostly in the receivers' minimum-length input pair (design note on receiver mismatch). With the loop's error, the total static error is 60.4 ps against the 50 ps goal. The bench ties the detector's arm pin to vdd, so in 1 to 7 of the 20 samples a flop starts set from the operating point and the pump moves vctrl before the first reset. Hand runs with the detector armed late gave 5.5, 8.3 and 3.8 ps at tt, ss and ff (schematic, an uncommitted copy of the bench), so the figure above is pessimistic; the mend stands in signoff/pending.
+The offset sigma is within its limit at every corner since the pump's mirror units were shortened for the start after a wake: at ss it was 18.6 ps before (CI run of commit 9dcc029), because the slow mirror gates left a start transient in vctrl that the fit read partly as offset. Five earlier attempts at the receiver had taken it from 51.7 ps (CI run of commit 4b543cb), and the fourth of them is in the design (design note on receiver mismatch). With the loop's error of 4.5 ps, the total static error is 33 ps against the 50 ps goal. The bench still ties the detector's arm pin to vdd, so in some samples a flop starts set from the operating point and the pump moves vctrl before the first reset, and it drives the feedback receiver from a pad source instead of the spine; both mends stand in signoff/pending.
 
 ## 5. Known limitations
 
@@ -183,7 +185,6 @@ The following are open in this revision.
 | dll_ctrl's OpenROAD flow and logic power | not run |
 | slip flag | dll_ctrl has the input, but no analog cell drives it, so a loss of lock through a paused reference relies on the checker |
 | Random jitter estimate | over 3 ps at tt and ff, see section 4.3 |
-| Detector and pump offset | 18.6 ps one sigma at ss against 16.7 ps, see section 4.5 |
 | Checker lead window at ff | mean less three sigma 57 ps; it holds the loop's errors at their limits (38 ps), but not with three sigma of offset added (about 75 ps) |
 | Detector power | 0.25 mW at tt, above its 0.15 mW share of the budget (pfd bench) |
 | Spine resistance | the static error holds with the modelled spine, 39 ohm end to end; the far end's edge, and with it the receivers' skew, grows with the spine's resistance: with 116 ohm (6 um segments) the skew was 24.3 ps at ss against 7.7 ps (spine bench, schematic) |
