@@ -10,7 +10,7 @@ BUILD   := build
 # Benches run by hand show the progress of each transient; signoff's runs never do.
 BENCH   := BENCH_PROGRESS=1 $(PYTHON)
 
-.PHONY: setup loop rearm test signoff blocks plot logic model range pump tables clean
+.PHONY: setup loop rearm test signoff blocks plot logic model range pump wake standby tables clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -54,7 +54,18 @@ range: setup
 
 pump: setup
 	$(BENCH) -m benches.deck pump_enable --corner $(CORNER)
+	$(BENCH) -m benches.deck pump_wake --corner $(CORNER) --fref-mhz 600
 	$(BENCH) -m benches.deck pump_hold --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Standby and wake
+# ------------------------------------------------------------------------------
+wake: setup
+	$(BENCH) -m benches.wake --corner $(CORNER) --fref-mhz $(FREF) \
+	  --folder $(BUILD)/wake/$(CORNER)_$(FREF)
+
+standby: setup
+	$(BENCH) -m benches.standby_analog --corner $(CORNER) --folder $(BUILD)/standby_analog/$(CORNER)
 
 # model tables committed for the logic bench, from tt and ff
 tables: setup

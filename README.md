@@ -28,17 +28,17 @@ Each analog block is one hand-written SPICE subcircuit in spice/, on sg13_lv dev
 
 The figures below are on the schematic of every cell, with estimated wire loads, because no block is drawn yet. Each table names the run that made it. The datasheet (doc/datasheet.md) gives every figure with its limit and its definition.
 
-The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, chosen on the committed model tables, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms on an empty line and sets lock. The figures come from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit 9dcc029 (bench loop, maximum time step T/100, trtol 3). The start error at ss and 600 MHz is short of 300 ps, because no band that covers the period there lies farther from v_mid. Hand runs of the same design, with the bench of commit f979df2, at the other four points of the three corners and three frequencies gave -2.4 ps at tt and 400 MHz, -4.7 ps at tt and 600 MHz, +0.5 ps at ff and 600 MHz and, in a run of 300 reference cycles so that band 0 near the window bottom settles, -8.4 ps at ss and 400 MHz, all locked. The systematic error is therefore within 15 ps at every corner and frequency (R14). It came down from -29.7 ps at ss and 400 MHz when the spine driver and spine were made stronger, so that both receivers see like edges (doc/notes/loop-ss400-static-error.md).
+The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, chosen on the committed model tables, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms on an empty line and sets lock. The figures come from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit 95fe881 (bench loop, maximum time step T/100, trtol 3). The start error at ss and 600 MHz is short of 300 ps, because no band that covers the period there lies farther from v_mid. Hand runs of the design before the pump's mirror units were shortened, with the bench of commit f979df2, at the other four points of the three corners and three frequencies gave -2.4 ps at tt and 400 MHz, -4.7 ps at tt and 600 MHz, +0.5 ps at ff and 600 MHz and, in a run of 300 reference cycles so that band 0 near the window bottom settles, -8.4 ps at ss and 400 MHz, all locked. The systematic error is therefore within 15 ps at every corner and frequency (R14). It came down from -29.7 ps at ss and 400 MHz when the spine driver and spine were made stronger, so that both receivers see like edges (doc/notes/loop-ss400-static-error.md).
 
 | Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|---|---|---|---|
 | Locked at one period, logic lock high | 1 | 1 | 1 | 1 | 1 | 1 |
 | Band forced, and read on the line's band pins at arming | | 0 | 2 | 0 | 0 | 2 |
-| Static phase error, far end against pad (ps) | 50 | -2.7 | +4.5 | -3.9 | -0.7 | +0.5 |
-| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 1.13 | 2.69 | 1.82 | 2.22 | 1.24 |
-| Analog supply power (mW) | 2.5 at tt | 1.55 | 1.49 | 1.75 | 1.71 | 1.48 |
-| Start error from v_mid in the forced band (ps) | 300 or more | -497 | +391 | -852 | +236 | -1072 |
-| CPU time of the run in CI, eight cores busy (minutes of one core) | 30 | 7.9 | 7.3 | 8.5 | 7.7 | 8.0 |
+| Static phase error, far end against pad (ps) | 50 | -1.9 | -5.6 | -2.3 | -8.8 | +2.3 |
+| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 0.50 | 1.51 | 1.49 | 0.99 | 1.46 |
+| Analog supply power (mW) | 2.5 at tt | 1.56 | 1.53 | 1.76 | 1.74 | 1.48 |
+| Start error from v_mid in the forced band (ps) | 300 or more | -497 | +392 | -852 | +237 | -1072 |
+| CPU time of the run in CI, eight cores busy (minutes of one core) | 30 | 6.8 | 6.1 | 7.2 | 6.7 | 7.1 |
 
 ![Lock transient at tt under dll_ctrl](doc/lock_transient.png)
 
@@ -48,28 +48,45 @@ The range, model, agree, pump, checker and pdcp benches gave the figures below i
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Highest frequency covered (MHz) | 600 or more | 831 | 622 | 1119 |
-| Lowest frequency covered (MHz) | 400 or less | 301 | 294 | 334 |
-| Least band overlap (%) | 10 or more | 90.6 | 83.5 | 92.1 |
+| Highest frequency covered (MHz) | 600 or more | 829 | 622 | 1118 |
+| Lowest frequency covered (MHz) | 400 or less | 302 | 294 | 334 |
+| Least band overlap (%) | 10 or more | 90.6 | 84.2 | 91.8 |
 | Band 0 lock point at 600 MHz below the window top (mV) | 50 or more | 325 | 65 | 487 |
-| Band 3 lock point at 400 MHz above the window bottom (mV) | 50 or more | 135 | 249 | 57 |
-| Loop bandwidth, least and greatest over bands and range (MHz, model) | 1.5 to 12 | 5.23 to 7.38 | 1.71 to 4.22 | 7.07 to 11.30 |
-| Relock from standby, worst of 400, 500, 600 MHz (ns, model) | 300 | 189 | 159 | 184 |
-| Cold lock (ns, model) | 2000, stretch | 683 | 645 | 678 |
+| Band 3 lock point at 400 MHz above the window bottom (mV) | 50 or more | 135 | 248 | 59 |
+| Loop bandwidth, least and greatest over bands and range (MHz, model) | 1.5 to 12 | 5.16 to 7.48 | 1.74 to 4.24 | 7.31 to 11.30 |
+| Relock from standby, worst of 400, 500, 600 MHz (ns, model) | 300 | 191 | 157 | 186 |
+| Cold lock (ns, model) | 2000, stretch | 685 | 645 | 680 |
 | Added random jitter (ps rms, model estimate) | 3 | 3.71 | 2.72 | 3.34 |
-| Model against transistors on a frequency step (%) | 20 | 7.5 | 10.0 | 11.8 |
-| Pump current error 20 ns after enable (%) | 10 | 4.8 | 4.9 | 3.3 |
-| vctrl drift with the pump disabled, 100 cycles (mV) | 2 | 0.013 | 0.24 | 0.005 |
+| Model against transistors on a frequency step (%) | 20 | 10.7 | 9.5 | 12.7 |
+| Pump current error 20 ns after enable (%) | 10 | 1.2 | 3.0 | 0.7 |
+| Pump current error when dll_ctrl arms after a wake (%, 600 MHz) | 10 | 1.1 | 1.6 | 0.3 |
+| vctrl drift with the pump disabled, 100 cycles (mV) | 2 | 0.009 | 0.24 | 0.004 |
 | Checker lead window over mismatch (ps) | 60 to 300 | 100 to 120 | 140 to 170 | 70 to 90 |
 | Checker lag window over mismatch (ps) | 60 to 300 | 130 to 150 | 170 to 210 | 100 to 110 |
 | Lead window, mean less three sigma (ps) | 38 or more | 82 | 118 | 57 |
 | Lag window, mean less three sigma (ps) | 38 or more | 119 | 141 | 89 |
 | Errors of 300 ps to half a period not flagged | 0 | 0 | 0 | 0 |
-| Detector and pump offset, one sigma over mismatch (ps) | 16.7 | 10.8 | 18.6 | 7.1 |
+| Detector and pump offset, one sigma over mismatch (ps) | 16.7 | 7.3 | 9.6 | 5.6 |
 
-The random jitter is an estimate from .noise of the line's bias and the thermal noise of the starving devices over their switching time, high-passed by the loop. It is over its limit at tt and ff, and it leaves out the receivers, the spine driver and the pump; three recorded attempts at the line (doc/notes/model-rj-bias-noise.md) gave at best 3.41 ps at tt and 3.02 ps at ff (model bench in copies of the project), at the cost of a third of the loop gain, and were not taken in. The detector-and-pump offset is over its limit at ss: the receivers' starving device, its replica and the replica's input pair were made larger, which took the sigma at ss from 51.7 ps (CI run of commit 4b543cb) to 18.6 ps (CI run of commit 9dcc029); what is left comes mostly from the receivers' minimum-length input pair (doc/notes/rx-mismatch-offset.md). The goal on the total static error, the loop's error plus three sigma of offset, is 60.4 ps against 50. The offset bench ties the detector's arm pin to vdd, so in some samples a flop starts set and the pump moves vctrl before the first reset; hand runs with the detector armed late gave a sigma of 8.3 ps at ss, so the bench reads pessimistic, and the mend waits for the bench's other change (signoff/pending). These rows stand in signoff/pending.
+The random jitter is an estimate from .noise of the line's bias and the thermal noise of the starving devices over their switching time, high-passed by the loop. It is over its limit at tt and ff, and it leaves out the receivers, the spine driver and the pump; three recorded attempts at the line (doc/notes/model-rj-bias-noise.md) gave at best 3.41 ps at tt and 3.02 ps at ff (model bench in copies of the project), at the cost of a third of the loop gain, and were not taken in. The detector-and-pump offset is within its limit at every corner since the pump's mirror units were shortened for its start after a wake. Their slow gates had left a start transient in vctrl that the fit read partly as offset, and the sigma at ss was 18.6 ps before (CI run of commit 9dcc029). The goal on the total static error, the loop's error plus three sigma of offset, is met with 34.4 ps against 50. The offset bench still ties the detector's arm pin to vdd and drives the feedback receiver from a pad source, and both mends stand in signoff/pending. The random jitter row stands there too.
 
-The logic bench (`python3 -m benches.logic`) runs dll_ctrl in Icarus around a behavioural loop built from the model's tt and ff tables. It passes its 12 cases: cold lock at 400, 500 and 600 MHz, references above band 0 and below band 3 (both set cal_fail), ff at 400 MHz where band 3 is still early, loss of lock and relock, a reference pause of 25 periods, standby and wake with the held band, wake after the reference moves from 400 to 600 MHz, the register port and a forced band. No output is unknown after reset.
+The logic bench (`python3 -m benches.logic`) runs dll_ctrl in Icarus around a behavioural loop built from the model's tt and ff tables. It passes its 12 cases: cold lock at 400, 500 and 600 MHz, references above band 0 and below band 3 (both set cal_fail), ff at 400 MHz where band 3 is still early, loss of lock and relock, a reference pause of 25 periods, standby and wake with the held band, and wake after the reference moves from 400 to 600 MHz, in both of which clk_div stops in standby and comes back only through dll_ctrl's own rx_en, the register port and a forced band. No output is unknown after reset. A test applies a planted bug, a registered rx_en without the wake path, to a copy of the sources, and both standby cases then fail.
+
+The wake bench (`python3 -m benches.wake`) runs the whole analog loop on transistors with dll_ctrl cosimulated, at 500 MHz, in the band whose v_mid delay on the committed tables lies nearest the period. dll_ctrl locks, standby rises and is held with every enable low and clk_div stopped, and standby falls. The reference reaches the line again only through dll_ctrl's rx_en. The standby bench (`python3 -m benches.standby_analog`) holds the analog cells alone at their standby pin levels through the kit's buffers on vddd, with the reference running at the pad, and follows them for 500 us from dll_ctrl's drop into standby. The figures below are from the same CI run (schematic, T/50 for the wake bench).
+
+| Row | Limit | tt | ss |
+|---|---|---|---|
+| Standby with every enable low (reference cycles) | 20 or more | 24.4 | 25.3 |
+| clk_div edges in standby | 0 | 0 | 0 |
+| Band on the line's pins before and after standby | same | 3, 3 | 1, 1 |
+| Relock, standby falling to the lock flag (ns) | 300 | 111.2 | 111.4 |
+| Relock in the model, same band and start (ns) | | 110.2 | 138.7 |
+| Gap to the model (%) | 20 | 0.9 | 19.7 |
+| Phase error when lock rose, and settled (ps) | | +14.5, -12.2 | +81.2, -22.3 |
+| Analog cells alone in standby, settled, both supplies (uA) | 20 | 0.036 | |
+| Largest 10 us mean in the first 500 us of standby (uA) | 20 | 0.027 | |
+
+On transistors lock follows the wake's arming after two passes and the synchroniser, because the start error lies inside the checker's windows. The model counts a pass only under 60 ps, so at ss it is slower by 19.7%, close to the 20% bound (doc/notes/wake-settling.md). The divider is parked while the receiver is off, because its dynamic stage otherwise floated and drew 29 uA about 175 us into standby (doc/notes/standby-analog-current.md). Standby current with the gate-level logic waits for the standby bench.
 
 The arming test (tests/test_arming.py, tt, 600 MHz, T/50, schematic, run by make test in the same CI run, deck benches/loop_direct.sp) lets the line run unlocked 1.3 periods late, empties it and arms again. The first comparison asks for a shorter line, the first correction shortens it, and the loop locks at one period.
 
@@ -82,7 +99,7 @@ make loop
 make test
 ```
 
-`make loop CORNER=ss FREF=600` runs another corner and frequency, and `make logic`, `make model`, `make range` and `make pump` run the other benches at CORNER. `make tables` runs the model bench at tt, ss and ff, saves its tables in model/params/ and writes the logic bench's tables from them. `make signoff` runs the sign-off.
+`make loop CORNER=ss FREF=600` runs another corner and frequency, and `make logic`, `make model`, `make range`, `make pump`, `make wake` and `make standby` run the other benches at CORNER. `make tables` runs the model bench at tt, ss and ff, saves its tables in model/params/ and writes the logic bench's tables from them. `make signoff` runs the sign-off.
 
 Each bench run by make shows the progress of its transients on stderr, as simulated time against the stop time with the minutes spent, about every 5% of the run. Each command bench ends with `cpu_minutes`, its own CPU time and that of the ngspice runs it waited for, and every ngspice log ends with the CPU time of that run.
 
@@ -103,19 +120,22 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## 5. Continuous integration
 
-.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending, the test log, the CPU minutes of every bench, and its wall and CPU time. It fails when its CPU time, the user and system time of every child, is not under 240 CPU-minutes. The last run, from a clean clone of commit 9dcc029 beside ../shared with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0: 30 of 37 spec items passed, everything that failed stands in signoff/pending, the three planted faults each turned their row failing, and 529 tests passed. It took 1341 s (22 minutes) of wall time and 120.5 CPU-minutes. The table below gives the CPU of each bench in that run, as .ci/run printed it.
+.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending, the test log, the CPU minutes of every bench, and its wall and CPU time. It fails when its CPU time, the user and system time of every child, is not under 240 CPU-minutes. The last run, from a clean clone of commit 95fe881 beside ../shared with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0: 38 of 44 spec items passed, everything that failed stands in signoff/pending, the three planted faults each turned their row failing, and 635 tests passed. It took 1661 s (28 minutes) of wall time and 136.8 CPU-minutes. The table below gives the CPU of each bench in that run, as .ci/run printed it.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| loop | 5 | 39.3 | 8.5 |
-| pdcp | 60 | 18.5 | 0.4 |
-| planted fault on the model bench, every corner | 3 | 11.2 | 4.4 |
-| agree | 3 | 10.5 | 3.8 |
-| checker | 31 | 10.5 | 0.4 |
-| model | 3 | 10.4 | 3.7 |
-| range | 3 | 8.9 | 3.3 |
-| pump_hold | 3 | 5.2 | 1.9 |
-| pump_enable and the pump fault | 6 | 2.1 | 0.4 |
+| loop | 5 | 33.8 | 7.2 |
+| pdcp | 60 | 17.7 | 0.5 |
+| wake | 2 | 14.1 | 7.7 |
+| checker | 31 | 12.9 | 0.6 |
+| agree | 3 | 12.6 | 4.6 |
+| model | 3 | 11.2 | 4.0 |
+| planted fault on the model bench, every corner | 3 | 10.5 | 3.7 |
+| range | 3 | 8.2 | 3.0 |
+| pump_hold | 3 | 6.2 | 2.3 |
+| pump_wake and the pump fault | 6 | 3.1 | 0.6 |
+| standby_analog | 1 | 1.3 | 1.3 |
+| pump_enable | 3 | 1.3 | 0.4 |
 | logic and the logic fault | 2 | 0.0 | 0.0 |
 
-make test and signoff's own work took the remaining 4 CPU-minutes. Wall time on these machines varies twofold or more from run to run, and CPU time with the machine: the same design as commit f979df2 took 1369 to 4499 s, and 168 CPU-minutes in its fastest run. Since that design the forced loop runs and the agreement bench choose their band on the committed model tables, the closed loop runs with trtol 3 and keeps only the vectors it writes, the checker searches each window edge in a paused transient, the offset bench's last step is shorter, and the arming test tables one band (doc/notes/ci-wall-time.md).
+make test and signoff's own work took the remaining 4 CPU-minutes. Wall time on these machines varies twofold or more from run to run, and CPU time with the machine: the same design as commit f979df2 took 1369 to 4499 s, and 168 CPU-minutes in its fastest run. Since that design the forced loop runs and the agreement bench choose their band on the committed model tables, the closed loop runs with trtol 3 and keeps only the vectors it writes, the checker searches each window edge in a paused transient, the offset bench's last step is shorter, and the arming test tables one band (doc/notes/ci-wall-time.md). The wake and standby benches added 15.4 CPU-minutes.

@@ -87,21 +87,21 @@ A timed-out acquisition starts the search again, and a second timeout in the sam
 
 ## 4. Characteristics
 
-Every figure below names its run. All runs are on the schematic of every cell, with estimated wire loads, because no block is drawn yet. The last CI run is .ci/run from a clean clone of commit 9dcc029 with an empty HOME on 8 cores. Figures marked model come from the phase-domain model, whose tables the model bench takes from transistor runs at the same corner.
+Every figure below names its run. All runs are on the schematic of every cell, with estimated wire loads, because no block is drawn yet. The last CI run is .ci/run from a clean clone of commit 95fe881 with an empty HOME on 8 cores. Figures marked model come from the phase-domain model, whose tables the model bench takes from transistor runs at the same corner.
 
 ### 4.1 Closed loop
 
-The loop bench runs the whole analog loop on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, chosen on the committed model tables, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms and sets lock. The figures are from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit 9dcc029, bench loop, with a maximum time step of T/100 and trtol 3. Hand runs of the same design, with the bench of commit f979df2, at the other points of the three corners and three frequencies gave -2.4 ps at tt and 400 MHz, -4.7 ps at tt and 600 MHz, +0.5 ps at ff and 600 MHz, and -8.4 ps at ss and 400 MHz in band 0, in a run of 300 reference cycles so that the lock point near the window bottom settles (design note on the static error at ss and 400 MHz).
+The loop bench runs the whole analog loop on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, chosen on the committed model tables, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms and sets lock. The figures are from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit 95fe881, bench loop, with a maximum time step of T/100 and trtol 3. Hand runs of the design before the pump's mirror units were shortened, with the bench of commit f979df2, at the other points of the three corners and three frequencies gave -2.4 ps at tt and 400 MHz, -4.7 ps at tt and 600 MHz, +0.5 ps at ff and 600 MHz, and -8.4 ps at ss and 400 MHz in band 0, in a run of 300 reference cycles so that the lock point near the window bottom settles (design note on the static error at ss and 400 MHz).
 
 | Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|---|---|---|---|
 | Locked at one period, logic lock high | 1 | 1 | 1 | 1 | 1 | 1 |
 | Band forced, and read on the line's band pins at arming | | 0 | 2 | 0 | 0 | 2 |
-| Static phase error, far end against pad (ps) | 50 | -2.7 | +4.5 | -3.9 | -0.7 | +0.5 |
-| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 1.13 | 2.69 | 1.82 | 2.22 | 1.24 |
-| Analog supply power (mW) | 2.5 at tt | 1.55 | 1.49 | 1.75 | 1.71 | 1.48 |
-| Start error from v_mid in the forced band (ps) | 300 or more | -497 | +391 | -852 | +236 | -1072 |
-| CPU time of the run in CI, eight cores busy (minutes of one core) | 30 | 7.9 | 7.3 | 8.5 | 7.7 | 8.0 |
+| Static phase error, far end against pad (ps) | 50 | -1.9 | -5.6 | -2.3 | -8.8 | +2.3 |
+| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 0.50 | 1.51 | 1.49 | 0.99 | 1.46 |
+| Analog supply power (mW) | 2.5 at tt | 1.56 | 1.53 | 1.76 | 1.74 | 1.48 |
+| Start error from v_mid in the forced band (ps) | 300 or more | -497 | +392 | -852 | +237 | -1072 |
+| CPU time of the run in CI, eight cores busy (minutes of one core) | 30 | 6.8 | 6.1 | 7.2 | 6.7 | 7.1 |
 
 A negative phase error means that the far end is early. The jitter is that of a noiseless run at T/100, which overstates it by about 0.7 ps against T/200 (design note on the loop time step).
 
@@ -111,18 +111,18 @@ The range bench measures the forward delay, reference receiver to feedback recei
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Highest frequency, band 0 at the window top (MHz) | 831 | 622 | 1119 | 600 or more |
-| Lowest frequency, band 3 at the window bottom (MHz) | 301 | 294 | 334 | 400 or less |
-| Least overlap of adjacent bands (%) | 90.6 | 83.5 | 92.1 | 10 or more |
+| Highest frequency, band 0 at the window top (MHz) | 829 | 622 | 1118 | 600 or more |
+| Lowest frequency, band 3 at the window bottom (MHz) | 302 | 294 | 334 | 400 or less |
+| Least overlap of adjacent bands (%) | 90.6 | 84.2 | 91.8 | 10 or more |
 | Band 0 lock point at 600 MHz below the window top (mV) | 325 | 65 | 487 | 50 or more |
-| Band 3 lock point at 400 MHz above the window bottom (mV) | 135 | 249 | 57 | 50 or more |
-| Reach ratio, largest over the bands | 0.889 | 0.943 | 0.863 | below 1 |
+| Band 3 lock point at 400 MHz above the window bottom (mV) | 135 | 248 | 59 | 50 or more |
+| Reach ratio, largest over the bands | 0.891 | 0.940 | 0.866 | below 1 |
 
 The open-loop table runs one transient a band, the four side by side (benches/open_loop.sp).
 
 ### 4.3 Loop dynamics and jitter (model)
 
-The model bench characterises the band tables, the pump current against vctrl, the capacitance of the vctrl node, the wake-up times and the noise of the line's bias at its corner, then runs the model. Bandwidths are over every band whose lock point lies inside the window, from 400 to 600 MHz. Relock and cold lock are the worst of 400, 500 and 600 MHz and follow dll_ctrl's waits, read from its source. The pump's start is measured on a line leaving standby, with line_en and cp_en in dll_ctrl's order (benches/model_wake_pump.sp), so relock sees the pump's start after a wake. The figures are from `signoff sim signoff/dll.toml model --corner tt,ss,ff` at commit ee0eca5 (schematic tables).
+The model bench characterises the band tables, the pump current against vctrl, the capacitance of the vctrl node, the wake-up times and the noise of the line's bias at its corner, then runs the model. Bandwidths are over every band whose lock point lies inside the window, from 400 to 600 MHz. Relock and cold lock are the worst of 400, 500 and 600 MHz and follow dll_ctrl's waits, read from its source. The pump's start is measured on a line leaving standby, with line_en and cp_en in dll_ctrl's order (benches/model_wake_pump.sp), so relock sees the pump's start after a wake. The figures are from the last CI run, bench model (schematic tables).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -142,7 +142,7 @@ The model bench characterises the band tables, the pump current against vctrl, t
 
 The random jitter is an estimate from .noise of the line's bias at three vctrl points and from each starving device's thermal noise over its stage's switching time, high-passed by the loop, from 10 kHz to 250 MHz at 500 MHz. It does not include the receivers, the spine driver or the pump. It is over its limit at tt and ff, and the design note on the random jitter estimate gives the cause and three recorded attempts, of which none is in the design.
 
-The agreement figure compares the loop's response to a reference frequency step from 500 to 520 MHz on transistors with the model's response at the same band and vctrl, both normalised to the step. step_error_pct is the largest difference between the two normalised responses, in percent of the step, over the cycles in which the model's response is above 5%. A frequency step is used because a phase step of the reference passes through the line and corrects itself after one cycle, leaving only a residue of the cycle gain. The transistor run lasts until the model's response is within 1% of its end, plus ten cycles for the settled error, between 40 and 100 cycles after the step (deck benches/loop_direct.sp). `signoff sim signoff/dll.toml agree --corner tt,ss,ff` at commit ee0eca5 gave 11.1% at tt, 9.5% at ss and 12.6% at ff against 20% (schematic). At tt the step was 79 ps in band 3 with a cycle gain of 0.075, over 70 cycles.
+The agreement figure compares the loop's response to a reference frequency step from 500 to 520 MHz on transistors with the model's response at the same band and vctrl, both normalised to the step. step_error_pct is the largest difference between the two normalised responses, in percent of the step, over the cycles in which the model's response is above 5%. A frequency step is used because a phase step of the reference passes through the line and corrects itself after one cycle, leaving only a residue of the cycle gain. The transistor run lasts until the model's response is within 1% of its end, plus ten cycles for the settled error, between 40 and 100 cycles after the step (deck benches/loop_direct.sp). The last CI run gave 10.7% at tt, 9.5% at ss and 12.7% at ff against 20% (bench agree, schematic). At tt the step was 79 ps in band 3 with a cycle gain of 0.075, over 70 cycles.
 
 ### 4.4 Pump
 
@@ -157,11 +157,11 @@ The pump_enable and pump_hold decks run dll_cp on the bias of an enabled dll_vcd
 | Standby current of one line with its pump (nA) | 2.6 | 37.9 | 0.7 | |
 | vctrl drift, pump disabled, 100 cycles (mV) | 0.009 | 0.24 | 0.004 | 2 |
 
-These figures come from `signoff sim signoff/dll.toml pump_enable pump_wake pump_hold --corner tt,ss,ff` at commit ee0eca5 (schematic). The pump's mirror units are short enough for both gates to settle from their standby levels before dll_ctrl arms (design note on the pump's start after a wake).
+These figures come from the last CI run (schematic). The standby current is the wake deck's supply current before line_en, over its six legs. The pump's mirror units are short enough for both gates to settle from their standby levels before dll_ctrl arms (design note on the pump's start after a wake).
 
 ### 4.5 Checker and detector offset
 
-The checker bench (benches/checker.sp) drives both receivers and the checker with the reference and a feedback whose error is set cycle by cycle in one transient at 600, 500 and 400 MHz. Each window is the largest error of its sign that passes with every smaller error passing, on a ladder of 10 ps steps from 50 to 150 ps and 20 ps steps to 290 ps, and each window edge is searched on that ladder in a transient paused at every searched cycle. A window under 50 ps reads as zero. missed_flags counts errors between 300 ps and half a period, in steps of 200 ps, that pass. The rows checker_lead_margin and checker_lag_margin hold each window's mean less three sigma over the samples above 38 ps, the loop's static error, half its deterministic jitter and six times its random jitter at their limits (15, 5 and 18 ps). The pdcp bench drives the receivers, detector, pump and filter on the line's bias with errors of -30, 0 and +30 ps, and the offset is the error at which the pump's net charge per cycle is zero, with vctrl starting at v_mid. The checker figures come from the last CI run (commit 9dcc029) over ten mismatch samples, and the pdcp figures from `signoff sim signoff/dll.toml pdcp --corner tt,ss,ff` at commit ee0eca5 over twenty, at each corner (schematic). Without mismatch the windows are 110 and 140 ps at tt, so the stretch row on the lead window at typical (100 ps) is not met.
+The checker bench (benches/checker.sp) drives both receivers and the checker with the reference and a feedback whose error is set cycle by cycle in one transient at 600, 500 and 400 MHz. Each window is the largest error of its sign that passes with every smaller error passing, on a ladder of 10 ps steps from 50 to 150 ps and 20 ps steps to 290 ps, and each window edge is searched on that ladder in a transient paused at every searched cycle. A window under 50 ps reads as zero. missed_flags counts errors between 300 ps and half a period, in steps of 200 ps, that pass. The rows checker_lead_margin and checker_lag_margin hold each window's mean less three sigma over the samples above 38 ps, the loop's static error, half its deterministic jitter and six times its random jitter at their limits (15, 5 and 18 ps). The pdcp bench drives the receivers, detector, pump and filter on the line's bias with errors of -30, 0 and +30 ps, and the offset is the error at which the pump's net charge per cycle is zero, with vctrl starting at v_mid. The checker figures come from the last CI run (commit 9dcc029) over ten mismatch samples, and the pdcp figures from the last CI run over twenty, at each corner (schematic). Without mismatch the windows are 110 and 140 ps at tt, so the stretch row on the lead window at typical (100 ps) is not met.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -175,13 +175,46 @@ The checker bench (benches/checker.sp) drives both receivers and the checker wit
 
 The offset sigma is within its limit at every corner since the pump's mirror units were shortened for the start after a wake: at ss it was 18.6 ps before (CI run of commit 9dcc029), because the slow mirror gates left a start transient in vctrl that the fit read partly as offset. Five earlier attempts at the receiver had taken it from 51.7 ps (CI run of commit 4b543cb), and the fourth of them is in the design (design note on receiver mismatch). With the loop's error of 4.5 ps, the total static error is 33 ps against the 50 ps goal. The bench still ties the detector's arm pin to vdd, so in some samples a flop starts set from the operating point and the pump moves vctrl before the first reset, and it drives the feedback receiver from a pad source instead of the spine; both mends stand in signoff/pending.
 
+### 4.6 Standby and wake
+
+The wake bench runs the whole analog loop on transistors with dll_ctrl cosimulated, at 500 MHz. It forces the band whose v_mid delay on the committed model tables lies nearest the period. dll_ctrl locks, standby rises and is held with every enable low, and then falls. The reference reaches the line again only through dll_ctrl's rx_en. Relock counts from standby falling to the lock flag, and the model's relock is taken at the same corner and band, starting from v_mid. The figures are from the last CI run, bench wake (schematic, T/50).
+
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| Standby with every enable low (reference cycles) | 24.4 | 25.3 | 20 or more |
+| clk_div edges in standby | 0 | 0 | 0 |
+| Band on the line's pins before and after standby | 3, 3 | 1, 1 | same |
+| Standby falling to arming (ns) | 79.2 | 79.4 | |
+| Relock on transistors (ns) | 111.2 | 111.4 | 300 |
+| Relock in the model, same band and start (ns) | 110.2 | 138.7 | |
+| Gap to the model (%) | 0.9 | 19.7 | 20 |
+| Phase error when lock rose (ps) | +14.5 | +81.2 | |
+| Phase error settled (ps) | -12.2 | -22.3 | |
+| Locked at one period after the wake, no cal_fail | 1 | 1 | 1 |
+| CPU time of the run (minutes of one core) | 6.4 | 7.7 | |
+
+On transistors lock follows the arming after two passes and the synchroniser, because the start error lies inside the checker's windows. The model counts a pass only under 60 ps, so at ss it is the slower by 19.7%. The model bench's own relock, the worst of 400, 500 and 600 MHz, is 191 ns at tt and 157 ns at ss (section 4.3).
+
+The standby bench holds the analog cells alone at the pin levels that dll_ctrl drives in standby, through the kit's buffers on vddd, band 0, with the reference running at the pad at 500 MHz and the receivers disabled. Its settled run starts from the standby operating point. Its hold run starts awake, drops the pump and then the enables in dll_ctrl's order, and holds standby for 500 us. The figures are from the last CI run, bench standby_analog (tt, 27 C, schematic).
+
+| Figure | tt | Limit |
+|---|---|---|
+| Settled current, vdd (uA) | 0.034 | |
+| Settled current, vddd (uA) | 0.0015 | |
+| Settled current, both supplies (uA) | 0.036 | 20 |
+| Largest 10 us mean in the first 500 us of standby (uA) | 0.027 | 20 |
+
+dll_div4 is parked through rx_en while the receiver is off, because its dynamic stage otherwise floated once its clock stopped and drew 29 uA about 175 us into standby (design note on the standby current of the analog cells). The standby current of the analog cells and the logic together waits for the standby bench with the gate-level dll_ctrl.
+
 ## 5. Known limitations
 
 The following are open in this revision.
 
 | Item | State |
 |---|---|
-| Drawn delay line, standby current | not drawn, no standby bench |
+| Drawn delay line | not drawn |
+| Standby current with the logic | no standby bench with the gate-level dll_ctrl yet; the analog cells alone are measured (section 4.6) |
+| Model's relock against the wake run at ss | 19.7% slower than the transistors against a 20% bound, because the model counts a pass only under 60 ps (section 4.6) |
 | dll_ctrl's OpenROAD flow and logic power | not run |
 | slip flag | dll_ctrl has the input, but no analog cell drives it, so a loss of lock through a paused reference relies on the checker |
 | Random jitter estimate | over 3 ps at tt and ff, see section 4.3 |
@@ -189,4 +222,4 @@ The following are open in this revision.
 | Detector power | 0.25 mW at tt, above its 0.15 mW share of the budget (pfd bench) |
 | Spine resistance | the static error holds with the modelled spine, 39 ohm end to end; the far end's edge, and with it the receivers' skew, grows with the spine's resistance: with 116 ohm (6 um segments) the skew was 24.3 ps at ss against 7.7 ps (spine bench, schematic) |
 | Spine driver and spine power | 0.76 mW at tt, above their 0.55 mW share of the budget (spine bench); the stronger driver keeps the far-end edge near the pad's for the static error |
-| Loop run time | 7.3 to 8.5 CPU-minutes in the last CI run, within the 30-minute bound and the aim of 10 |
+| Loop run time | 6.1 to 7.2 CPU-minutes in the last CI run, within the 30-minute bound and the aim of 10 |
