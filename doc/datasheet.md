@@ -161,7 +161,7 @@ These figures come from the last CI run (schematic). The standby current is the 
 
 ### 4.5 Checker and detector offset
 
-The checker bench (benches/checker.sp) drives both receivers and the checker with the reference and a feedback whose error is set cycle by cycle in one transient at 600, 500 and 400 MHz. Each window is the largest error of its sign that passes with every smaller error passing, on a ladder of 10 ps steps from 50 to 150 ps and 20 ps steps to 290 ps, and each window edge is searched on that ladder in a transient paused at every searched cycle. A window under 50 ps reads as zero. missed_flags counts errors between 300 ps and half a period, in steps of 200 ps, that pass. The rows checker_lead_margin and checker_lag_margin hold each window's mean less three sigma over the samples above 38 ps, the loop's static error, half its deterministic jitter and six times its random jitter at their limits (15, 5 and 18 ps). The pdcp bench drives the receivers, detector, pump and filter on the line's bias with errors of -30, 0 and +30 ps, and the offset is the error at which the pump's net charge per cycle is zero, with vctrl starting at v_mid. The checker figures come from the last CI run (commit 9dcc029) over ten mismatch samples, and the pdcp figures from the last CI run over twenty, at each corner (schematic). Without mismatch the windows are 110 and 140 ps at tt, so the stretch row on the lead window at typical (100 ps) is not met.
+The checker bench (benches/checker.sp) drives both receivers and the checker with the reference and a feedback whose error is set cycle by cycle in one transient at 600, 500 and 400 MHz. Each window is the largest error of its sign that passes with every smaller error passing, on a ladder of 10 ps steps from 50 to 150 ps and 20 ps steps to 290 ps, and each window edge is searched on that ladder in a transient paused at every searched cycle. A window under 50 ps reads as zero. missed_flags counts errors between 300 ps and half a period, in steps of 200 ps, that pass. The rows checker_lead_margin and checker_lag_margin hold each window's mean less three sigma over the samples above 38 ps, the loop's static error, half its deterministic jitter and six times its random jitter at their limits (15, 5 and 18 ps). The pdcp bench drives the receivers, detector, pump and filter on the line's bias with errors of -30, 0 and +30 ps, and the offset is the error at which the pump's net charge per cycle is zero, with vctrl starting at v_mid. The figures come from the last CI run, over ten mismatch samples for the checker and twenty for pdcp at each corner (schematic). Without mismatch the windows are 110 and 140 ps at tt, so the stretch row on the lead window at typical (100 ps) is not met.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
