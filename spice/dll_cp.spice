@@ -19,9 +19,9 @@ xnenb   enb   en    vss   vss   sg13_lv_nmos w=0.15u l=0.13u          ; static g
 * and keeps the switch nodes small. The sink and the up source are two units
 * each, and the pmos diode is two units fed by two nmos units, so both currents
 * are 2 x I(ibias). The doubled diode feed charges vbp twice as fast after a
-* wake, which the window bottom needs at ss on the lower floor. The nmos
-* bottoms are 1.5u long, at the W/L of the 2u units, because their gate charge
-* on ibias set the last of the start at the window bottom.
+* wake, which matters most at the window bottom, where the line's leg carries
+* least current. The nmos bottoms are 1.5u long, at the W/L of the 2u units,
+* because their gate charge on ibias sets the last of the start there.
 * The mirrors are never parked, so en only steers the settled currents. With
 * the line disabled ibias carries no current, the mirrors draw none, and both
 * gates drift towards their rails. The units are kept short so that both gates
