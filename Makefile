@@ -67,12 +67,13 @@ wake: setup
 standby: setup
 	$(BENCH) -m benches.standby_analog --corner $(CORNER) --folder $(BUILD)/standby_analog/$(CORNER)
 
-# model tables committed for the logic bench, from tt and ff
+# model tables committed for the model, the loop bench's band choice and the logic bench
 tables: setup
 	for corner in tt ff ss; do \
 	  $(BENCH) -m model.bench --corner $$corner --folder $(BUILD)/model/$$corner \
 	    --save model/params/$$corner.json || exit 1; done
-	$(PYTHON) -m model.tb_tables model/params/tt.json model/params/ff.json --out tb/loop_tables.svh
+	$(PYTHON) -m model.tb_tables model/params/tt.json model/params/ff.json model/params/ss.json \
+	  --out tb/loop_tables.svh
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

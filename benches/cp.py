@@ -188,7 +188,7 @@ xset    vs0  ps lo lo vdd 0 dll_lf
 set wr_singlescale
 set wr_vecnames
 tran 10p 60n 0 50p
-wrdata filter.txt v(vm0) v(vm1) v(vt0) v(vt1) v(vs0) v(xmid0.t5) v(xtop0.t7)
+wrdata filter.txt v(vm0) v(vm1) v(vt0) v(vt1) v(vs0) v(xmid0.t5) v(xtop0.t9)
 .endc
 .end
 """
@@ -257,13 +257,13 @@ def run_corner(corner, folder):
 
     # precharge and preset
     sk.run(filter_deck(head, vdd), folder / "filter", "filter")
-    names = ["vm0", "vm1", "vt0", "vt1", "vs0", "t5", "t7"]
+    names = ["vm0", "vm1", "vt0", "vt1", "vs0", "t5", "t9"]
     w = sk.read_wrdata(folder / "filter" / "filter.txt", names)
     start = 1e-9 + EDGE / 2
-    taps = {"vm0": w["t5"][-1], "vm1": w["t5"][-1], "vt0": w["t7"][-1], "vt1": w["t7"][-1]}
+    taps = {"vm0": w["t5"][-1], "vm1": w["t5"][-1], "vt0": w["t9"][-1], "vt1": w["t9"][-1]}
     fig["prechg_ns"] = max(settle_time(w["time"], w[n], taps[n], SETTLE, start) for n in taps) * 1e9
     fig["tap_mid_v"] = w["t5"][-1]
-    fig["tap_top_v"] = w["t7"][-1]
+    fig["tap_top_v"] = w["t9"][-1]
     fig["preset_ns"] = cross_time(w["time"], w["vs0"], 0.99 * vdd, start) * 1e9
 
     # leakage droop

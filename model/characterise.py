@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import deck, loop, measure, spicekit
-from model import noise
+from model import dll_model, noise
 
 TABLE_FREF_MHZ = 400.0      # longest period, so the slowest band still pairs edges
 WAKE_FREF_MHZ  = 400.0
@@ -100,7 +100,8 @@ def pump_start(t, i_up, i_dn, start, settled=PUMP_SETTLED, flat=PUMP_FLAT_S):
 # ------------------------------------------------------------------------------
 
 def table_points(vdd):
-    return np.round(np.linspace(0.30, vdd - 0.30, 7), 3)
+    """The window and 50 mV past each end, and the top precharge level."""
+    return np.round(np.append(np.linspace(0.30, vdd - 0.30, 7), dll_model.TOP_LEVEL * vdd), 3)
 
 
 def clean_curve(band, points, delays):

@@ -13,6 +13,7 @@ from model import noise
 
 ROOT = Path(__file__).resolve().parent.parent
 WINDOW_V      = 0.35        # vctrl window, this far inside each rail
+TOP_LEVEL     = 0.9         # top precharge of dll_lf, fraction of vdd
 LOCK_WINDOW_S = 60e-12      # narrowest checker window the specification allows
 LOCKED_S      = 5e-12       # phase error that counts as settled
 FREQS_MHZ     = (400.0, 500.0, 600.0)
@@ -83,6 +84,11 @@ class Loop:
     @property
     def window(self):
         return WINDOW_V, self.vdd - WINDOW_V
+
+    @property
+    def top(self):
+        """vctrl of the top precharge, where band 0 is tested again and acquires."""
+        return TOP_LEVEL * self.vdd
 
     def delay(self, band, v):
         """Forward delay, 1/D interpolated in vctrl and held at the table's ends."""
@@ -170,7 +176,7 @@ def cycles_to_pass(errors):
 
 
 def search(loop, period):
-    """Band kept by the search, whether it started from the window top, and tests made."""
+    """Band kept by the search, whether it acquires from the top precharge, and tests made."""
     v_mid = loop.vdd / 2
     tests = 0
     for band in range(4):
@@ -181,8 +187,9 @@ def search(loop, period):
             continue
         if band > 0:
             return band, False, tests
+        # a table that stops short of the top holds its last, slower delay
         tests += 1
-        if loop.delay(0, loop.window[1]) < period:
+        if loop.delay(0, loop.top) < period:
             return 0, True, tests
         return None, False, tests
     return 3, False, tests
@@ -210,7 +217,7 @@ def cold_lock_s(loop, fref, waits):
     clk = DIV * period
     start = (SYNC_STAGES + waits["BIAS_WAIT"]) * clk
     searching = tests * (waits["EMPTY_WAIT"] + waits["READ_WAIT"]) * clk
-    v0 = loop.window[1] if from_top else loop.vdd / 2
+    v0 = loop.top if from_top else loop.vdd / 2
     n = acquire(loop, band, v0, period, waits)
     if n is None:
         return None, band

@@ -58,13 +58,16 @@ xpset   vctrl presetb vdd vdd   sg13_lv_pmos w=3u    l=0.13u          ; 1% of vd
 * ------------------------------------------------------------------------------
 * Precharge divider
 * ------------------------------------------------------------------------------
-* Ten equal rppd units. Tap t5 is vdd/2 and tap t7 is 0.7 vdd, about vdd - 0.35 V.
+* Ten equal rppd units. Tap t5 is vdd/2. Tap t9 is 0.9 vdd, above the pump's
+* window on purpose: the top test must find band 0 at ss and 600 MHz early by
+* more than the detector's offset and three sigma, and the dn sink still pulls
+* vctrl down from there.
 
 xphead  d10   prechgb vdd vdd   sg13_lv_pmos w=8u    l=0.13u          ; small against one unit
-xr10    d10   d9    vss   rppd  w=1u l=3u                             ; unit, 140 uA string at tt
-xr9     d9    d8    vss   rppd  w=1u l=3u                             ; unit
-xr8     d8    t7    vss   rppd  w=1u l=3u                             ; unit
-xr7     t7    d6    vss   rppd  w=1u l=3u                             ; unit
+xr10    d10   t9    vss   rppd  w=1u l=3u                             ; unit, 140 uA string at tt
+xr9     t9    d8    vss   rppd  w=1u l=3u                             ; unit
+xr8     d8    d7    vss   rppd  w=1u l=3u                             ; unit
+xr7     d7    d6    vss   rppd  w=1u l=3u                             ; unit
 xr6     d6    t5    vss   rppd  w=1u l=3u                             ; unit
 xr5     t5    d4    vss   rppd  w=1u l=3u                             ; unit
 xr4     d4    d3    vss   rppd  w=1u l=3u                             ; unit
@@ -79,10 +82,10 @@ xnfoot  d0    prechg vss  vss   sg13_lv_nmos w=4u    l=0.13u          ; same on-
 
 xntgm   vctrl mid   t5    vss   sg13_lv_nmos w=4u    l=0.13u          ; settles 1.5 pF within 40 ns at ss
 xptgm   vctrl midb  t5    vdd   sg13_lv_pmos w=4u    l=0.13u          ; settles 1.5 pF within 40 ns at ss
-xntgh   vctrl high  t7    vss   sg13_lv_nmos w=4u    l=0.13u          ; settles 1.5 pF within 40 ns at ss
-xptgh   vctrl highb t7    vdd   sg13_lv_pmos w=4u    l=0.13u          ; settles 1.5 pF within 40 ns at ss
+xntgh   vctrl high  t9    vss   sg13_lv_nmos w=4u    l=0.13u          ; settles 1.5 pF within 40 ns at ss
+xptgh   vctrl highb t9    vdd   sg13_lv_pmos w=4u    l=0.13u          ; settles 1.5 pF within 40 ns at ss
 
 cwire_t5    t5    vss  2f                                             ; wire estimate
-cwire_t7    t7    vss  2f                                             ; wire estimate
+cwire_t9    t9    vss  2f                                             ; wire estimate
 
 .ends dll_lf

@@ -101,6 +101,25 @@ def test_search_cases():
     assert dll_model.search(loop, 0.8e-9)[0] is None
 
 
+def test_search_tests_band_0_at_the_top_precharge():
+    # band 0's table carried on to the top precharge, 0.9 vdd = 1.08 V
+    p = params()
+    v = np.linspace(0.30, 1.08, 14)
+    p["bands"]["0"] = {"vctrl": v.tolist(), "delay": (1 / (0.3e9 + 1e9 * v)).tolist()}
+    loop = dll_model.Loop.from_params(p)
+    assert loop.top == pytest.approx(1.08)
+    # 1/D is 1.15 GHz at the window top 0.85 V and 1.38 GHz at 1.08 V, so a
+    # 1.3 GHz reference is late at the window top and early at the top precharge
+    assert loop.delay(0, loop.window[1]) > 1 / 1.3e9 > loop.delay(0, loop.top)
+    band, from_top, tests = dll_model.search(loop, 1 / 1.3e9)
+    assert (band, from_top, tests) == (0, True, 2)
+    # and the run starts acquiring from there
+    seconds, band = dll_model.cold_lock_s(loop, 1.3e9, dll_model.logic_waits())
+    assert band == 0 and seconds is not None
+    # 1.45 GHz is late at the top precharge as well
+    assert dll_model.search(loop, 1 / 1.45e9) == (None, False, 2)
+
+
 def test_figures_of_a_synthetic_loop():
     p = params()
     p["noise"]["points"] = [flat_point(v, 20e-6, 2e-12) for v in (0.4, 0.6, 0.8)]
