@@ -67,7 +67,7 @@ def main(argv=None):
     for line in out.splitlines():
         if line.startswith("FAIL") or line.startswith("unknown output"):
             print(line, file=sys.stderr)
-        elif line.startswith("case ") or line.startswith("wake "):
+        elif line.startswith(("case ", "wake ", "search ")):
             print(line)
     for name, value in parse(out).items():
         print(f"{name} = {value}")

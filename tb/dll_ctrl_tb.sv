@@ -39,10 +39,15 @@ module dll_ctrl_tb;
     int  div_edges  = 0;
     int  band_moves = 0;
     real t_lock     = 0.0;
+    real t_cal_fail = 0.0;
+    real t_release  = 0.0;
+    bit  top_seen   = 1'b0;
 
     always @(clk_div)    div_edges++;
     always @(band)       band_moves++;
-    always @(posedge lock) t_lock = $realtime;
+    always @(posedge lock)     t_lock = $realtime;
+    always @(posedge cal_fail) t_cal_fail = $realtime;
+    always @(posedge top)      top_seen = 1'b1;
 
     task automatic check(input bit ok, input string what);
         if (!ok) begin
@@ -72,11 +77,17 @@ module dll_ctrl_tb;
         case_start_failures = failures;
     endtask
 
-    task automatic start(input string case_name, input int corner, input real fref_mhz);
+    task automatic start(input string case_name, input string corner, input real fref_mhz,
+                         input real offset_ns = 0.0);
         close_case();
         name = case_name;
         cases++;
-        analog.corner    = corner;
+        analog.corner = analog.corner_index(corner);
+        if (analog.corner < 0) begin
+            check(1'b0, {"no loop tables for corner ", corner});
+            analog.corner = 0;
+        end
+        analog.offset_ns = offset_ns;
         analog.period_ns = 1000.0 / fref_mhz;
         analog.pause     = 0;
         standby   = 1'b0;
@@ -87,8 +98,18 @@ module dll_ctrl_tb;
         #(5 * analog.period_ns);
         // reset must give known outputs while the clock runs
         check(!$isunknown({band, preset, arm, cp_en, lock, cal_fail}), "unknown output in reset");
-        rst_n = 1'b1;
+        top_seen  = 1'b0;
+        rst_n     = 1'b1;
+        t_release = $realtime;
     endtask
+
+    function automatic real vdd();
+        return analog.VDD(analog.corner);
+    endfunction
+
+    function automatic real band_delay(input int b, input real v);
+        return analog.table_delay(analog.corner, b, v);
+    endfunction
 
     task automatic wait_lock(input real limit_ns);
         real t0;
@@ -189,8 +210,16 @@ module dll_ctrl_tb;
     // Cases
     // -------------------------------------------------------------------------
 
+    // Detector offset at ss, mean and three sigma over mismatch. The pdcp bench
+    // now gives 9.36 + 3 x 9.58 = 38.1 ps (CI run of 95fe881, schematic) and gave
+    // 17.2 + 3 x 19.0 = 74.2 ps before its feedback receiver was driven through
+    // the spine. The larger figure is used so that the top test must clear every
+    // offset measured at ss so far.
+    localparam real SS_OFFSET_NS = 0.074;
+
     logic [7:0] data;
     logic [1:0] held;
+    real        lead_low_ps, lead_top_ps;
 
     initial begin
         rst_n = 1'b0;
@@ -200,30 +229,55 @@ module dll_ctrl_tb;
         cfg_wdata = 8'd0;
 
         // cold lock over the range at typical
-        start("cold_400", 0, 400.0);
+        start("cold_400", "tt", 400.0);
         expect_locked(3000.0);
-        start("cold_500", 0, 500.0);
+        start("cold_500", "tt", 500.0);
         expect_locked(3000.0);
-        start("cold_600", 0, 600.0);
+        start("cold_600", "tt", 600.0);
         expect_locked(3000.0);
 
+        // band 0 late at v_mid and early at 0.7 vdd by less than the offset, so
+        // only the top test at the 0.9 vdd tap can keep it
+        start("top_inside_offset", "ss", 600.0, SS_OFFSET_NS);
+        lead_low_ps = 1000.0 * (analog.period_ns - band_delay(0, 0.7 * vdd()));
+        lead_top_ps = 1000.0 * (analog.period_ns - band_delay(0, 0.9 * vdd()));
+        $display("search %s: band 0 leads %0.1f ps at 0.7 vdd and %0.1f ps at 0.9 vdd, offset %0.1f ps",
+                 name, lead_low_ps, lead_top_ps, 1000.0 * analog.offset_ns);
+        check(band_delay(0, vdd() / 2.0) > analog.period_ns, "band 0 not late at v_mid");
+        check(lead_low_ps > 0.0 && lead_low_ps < 1000.0 * analog.offset_ns,
+              "band 0 at 0.7 vdd not early by less than the offset");
+        check(lead_top_ps > 1000.0 * analog.offset_ns,
+              "band 0 at 0.9 vdd not early by more than the offset");
+        expect_locked(3000.0);
+        check(band === 2'd0, "band 0 not kept");
+        check(top_seen, "band 0 never tested at the top");
+        read_reg(2'd2, data);
+        check(data[3] === 1'b1, "last search test not early");
+        if (lock === 1'b1)
+            $display("search %s: band %0d kept, lock %0.1f ns after reset", name, band,
+                     t_lock - t_release);
+        if (cal_fail === 1'b1)
+            $display("search %s: band %0d, cal_fail %0.1f ns after reset", name, band,
+                     t_cal_fail - t_release);
+
         // a reference above band 0 and one below band 3
-        start("above_band_0", 0, 1000.0);
+        start("above_band_0", "tt", 1000.0);
+        check(band_delay(0, 0.9 * vdd()) > analog.period_ns, "band 0 reaches 1 GHz at 0.9 vdd");
         wait_lock(5000.0);
         check(cal_fail === 1'b1, "cal_fail not set above band 0");
         check(lock === 1'b0, "lock set above band 0");
-        start("below_band_3", 0, 250.0);
+        start("below_band_3", "tt", 250.0);
         wait_lock(20000.0);
         check(cal_fail === 1'b1, "cal_fail not set below band 3");
         check(lock === 1'b0, "lock set below band 3");
 
         // fast corner at 400 MHz, every band early at v_mid
-        start("fast_400_band_3", 1, 400.0);
+        start("fast_400_band_3", "ff", 400.0);
         expect_locked(3000.0);
         check(band == 2'd3, "band 3 not kept");
 
         // loss of lock: vctrl kicked far off, lock must drop and come back
-        start("loss_and_relock", 0, 500.0);
+        start("loss_and_relock", "tt", 500.0);
         expect_locked(3000.0);
         analog.vctrl = analog.vctrl - 0.15;
         #(100 * analog.period_ns);
@@ -235,7 +289,7 @@ module dll_ctrl_tb;
         check(data[2] === 1'b0, "sticky loss of lock not cleared");
 
         // reference pause of 25 periods
-        start("pause_25", 0, 500.0);
+        start("pause_25", "tt", 500.0);
         expect_locked(3000.0);
         analog.pause = 25;
         #(30 * analog.period_ns);
@@ -244,7 +298,7 @@ module dll_ctrl_tb;
         check(data[2] === 1'b1, "the pause left no loss of lock");
 
         // standby and wake with the held band, no search on the way
-        start("standby_wake", 0, 500.0);
+        start("standby_wake", "tt", 500.0);
         expect_locked(3000.0);
         held = band;
         enter_standby();
@@ -256,7 +310,7 @@ module dll_ctrl_tb;
         check(band_moves == 0, "band searched on wake");
 
         // wake after the reference moved from 400 to 600 MHz
-        start("wake_400_to_600", 0, 400.0);
+        start("wake_400_to_600", "tt", 400.0);
         expect_locked(3000.0);
         enter_standby();
         analog.period_ns = 1000.0 / 600.0;
@@ -265,7 +319,7 @@ module dll_ctrl_tb;
         report_relock();
 
         // register port
-        start("registers", 0, 500.0);
+        start("registers", "tt", 500.0);
         #(20 * analog.period_ns);
         read_reg(2'd3, data);
         check(data === 8'd16, "timeout reset value");
@@ -285,7 +339,7 @@ module dll_ctrl_tb;
         check(data[1:0] === band, "band read back");
 
         // forced band, written after the reset synchroniser and before the bias wait ends
-        start("band_forced", 0, 500.0);
+        start("band_forced", "tt", 500.0);
         @(negedge clk_div);
         @(negedge clk_div);
         write_reg(2'd1, 8'd1);

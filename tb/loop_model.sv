@@ -37,6 +37,9 @@ module loop_model (
     int  pause     = 0;       // reference edges still to be skipped
     real lead_ns   = 0.070;   // checker windows
     real lag_ns    = 0.110;
+    real offset_ns = 0.0;     // detector offset against an early far end
+
+    localparam real TOP_LEVEL = 0.9;   // top precharge tap of dll_lf, fraction of vdd
 
     // -------------------------------------------------------------------------
     // Loop state
@@ -48,6 +51,12 @@ module loop_model (
     logic armed;
     logic first;
     int  edges;
+
+    function automatic int corner_index(string corner_name);
+        for (int i = 0; i < NC; i++)
+            if (CORNER_NAME(i) == corner_name) return i;
+        return -1;
+    endfunction
 
     function automatic real table_delay(int c, int b, real v);
         int  base;
@@ -128,7 +137,7 @@ module loop_model (
 
         // filter
         if (preset)      vctrl = vdd;
-        else if (prechg) vctrl = top ? vdd - 0.35 : vdd / 2.0;
+        else if (prechg) vctrl = top ? TOP_LEVEL * vdd : vdd / 2.0;
 
         delay_ns = table_delay(corner, band, vctrl);
 
@@ -149,8 +158,9 @@ module loop_model (
             end else begin
                 error_ns = delay_ns - period_ns;
             end
+            // a far end that leads by less than the offset reads late
             if (first) begin
-                early = delay_ns < period_ns;
+                early = delay_ns < period_ns - offset_ns;
                 first = 1'b0;
             end
             if (cp_en) begin
