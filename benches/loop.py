@@ -46,6 +46,12 @@ WINDOW_V       = 0.35       # vctrl window, this far inside each rail
 RUN_LIMIT_S    = 4800       # hang guard only, over twice the slowest CI loop run so far (35.6 min) with every core busy
 SETTLE_NS      = 250        # settling time allowed after arming, 6 time constants at 4 MHz
 LOGIC_CYCLES   = 64         # reset, register writes, bias wait, precharge and pump wait
+STEPS_SEARCH   = 100        # maximum time step of a search run, as in the forced run
+SETTLE_TOL_S   = 1e-12      # the model's error must be this small when the window opens
+SETTLE_MARGIN  = 1.2        # search run: the model's settling time with this margin
+NOMINAL_MHZ    = 500.0      # every corner's own reference; the forced band runs here
+SEARCH_SPARE   = 1          # search run: tests allowed beyond the model's
+RESET_CYCLES   = 2          # reference cycles before rst_n rises, t_rst in loop.sp
 STDCELLS       = spicekit.KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 
@@ -400,7 +406,8 @@ def first_comparison(w, vdd, arm_at):
 # ------------------------------------------------------------------------------
 # Closed loop under dll_ctrl
 # ------------------------------------------------------------------------------
-LOGIC_PROBES = PROBES + ["arm", "lock", "cal_fail", "iddd", "band0", "band1"]
+LOGIC_PROBES = PROBES + ["arm", "lock", "cal_fail", "iddd", "band0", "band1", "cp_en", "top",
+                         "rst_n"]
 
 
 def choose_forced_band(curves, period, vdd):
@@ -498,10 +505,15 @@ def logic_deck(header, cells, vdd, vddd, fref_mhz, settings):
 
 
 def closed_loop_logic(header, cells, vdd, vddd, fref_mhz, band, cycles, folder, steps=None):
-    """Run the loop with dll_ctrl forcing band; return waves and the arming time."""
+    """Run the loop under dll_ctrl; return waves and the last arming time.
+
+    With band None nothing is written to the register port and dll_ctrl
+    searches by itself, otherwise band is forced.
+    """
     folder = Path(folder)
     logic_build(folder)
-    settings = {"band_code": int(band), "cycles": int(cycles), "steps": int(steps or STEPS_PER_CYCLE)}
+    settings = {"force": 0 if band is None else 1, "band_code": 0 if band is None else int(band),
+                "cycles": int(cycles), "steps": int(steps or STEPS_PER_CYCLE)}
     deck = spicekit.save_written(logic_deck(header, cells, vdd, vddd, fref_mhz, settings))
     spicekit.run(deck, folder, "loop", timeout=RUN_LIMIT_S)
     w = spicekit.read_wrdata(folder / "wave.txt", LOGIC_PROBES)
@@ -529,6 +541,143 @@ def logic_flags(w, vddd):
 
 
 # ------------------------------------------------------------------------------
+# Search mode
+# ------------------------------------------------------------------------------
+def choose_mode(fref_mhz, mode=None):
+    """forced at the corner's own reference, search away from it, unless mode is given."""
+    if mode is not None:
+        if mode not in ("forced", "search"):
+            raise ValueError(f"unknown mode {mode!r}, not forced or search")
+        return mode
+    if not np.isfinite(fref_mhz) or not fref_mhz > 0:
+        raise ValueError("the reference frequency must be positive")
+    return "forced" if abs(fref_mhz - NOMINAL_MHZ) < 0.5 else "search"
+
+
+def logic_level(w, name, at, vdd):
+    """Level of a logic pin at time at, 0 or 1; a pin between levels is an error."""
+    value = float(np.interp(at, w["time"], w[name]))
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is not finite at {at * 1e9:.2f} ns")
+    if 0.2 * vdd < value < 0.8 * vdd:
+        raise BenchError(f"{name} is between levels at {at * 1e9:.2f} ns")
+    return int(value > vdd / 2)
+
+
+def search_tests(w, vddd):
+    """Rising times of arm with the pump off, the search's tests in order."""
+    t = w["time"]
+    for name in ("arm", "cp_en"):
+        if len(w[name]) != len(t):
+            raise ValueError(f"{name} is of another length than time")
+        if not np.all(np.isfinite(w[name])):
+            raise ValueError(f"{name} holds non-finite samples")
+    rises = measure.crossings(t, w["arm"], vddd / 2, "rise")
+    return [float(at) for at in rises if not logic_level(w, "cp_en", at, vddd)]
+
+
+def lock_time(w, vddd):
+    """Time from reset release to the first rise of the logic's lock, None if it never rises."""
+    t = w["time"]
+    for name in ("rst_n", "lock"):
+        if len(w[name]) != len(t):
+            raise ValueError(f"{name} is of another length than time")
+        if not np.all(np.isfinite(w[name])):
+            raise ValueError(f"{name} holds non-finite samples")
+    release = measure.crossings(t, w["rst_n"], vddd / 2, "rise")
+    if len(release) != 1:
+        raise BenchError(f"rst_n rose {len(release)} times, not once")
+    rises = measure.crossings(t, w["lock"], vddd / 2, "rise")
+    if np.any(rises < release[0]):
+        raise BenchError("lock rose before the reset was released")
+    if len(rises) == 0:
+        return None
+    return float(rises[0] - release[0])
+
+
+def search_comparisons(w, vdd, vddd, period, tests):
+    """What the first comparison of each search test saw.
+
+    error is the first far-end edge after arming less the pad edge that
+    launched it and one period, negative when the far end is early. early is
+    the detector's flag half a period before arm falls, top the filter's top
+    select and vctrl the filter voltage, both at arming.
+    """
+    t = w["time"]
+    mid = vdd / 2
+    ref_in = measure.crossings(t, w["ref_in"], mid, "rise")
+    linein = measure.crossings(t, w["linein"], mid, "rise")
+    far = measure.crossings(t, w["far"], mid, "rise")
+    arm_falls = measure.crossings(t, w["arm"], vddd / 2, "fall")
+    found = []
+    for at in tests:
+        launched = linein[linein > at]
+        if len(launched) == 0:
+            raise BenchError(f"no line edge after the test armed at {at * 1e9:.1f} ns")
+        pads = ref_in[ref_in < launched[0]]
+        arrivals = far[far > launched[0]]
+        ends = arm_falls[arm_falls > at]
+        if len(pads) == 0 or len(arrivals) == 0 or len(ends) == 0:
+            raise BenchError(f"the test armed at {at * 1e9:.1f} ns has no pad edge, "
+                             "far-end edge or end")
+        found.append({
+            "at": at,
+            "error": float(arrivals[0] - pads[-1] - period),
+            "early": logic_level(w, "early", ends[0] - period / 2, vdd),
+            "top": logic_level(w, "top", at, vddd),
+            "vctrl": float(np.interp(at, t, w["vctrl"])),
+        })
+    return found
+
+
+def model_cold_lock(corner, fref_mhz):
+    """Cold lock of dll_model on the committed tables model/params/CORNER.json.
+
+    Returns the time from reset to the lock flag (None where the model does
+    not lock), the band (None where the search fails) and the search tests.
+    """
+    model = model_tables(corner)
+    period = 1e-6 / fref_mhz
+    band, _, tests = dll_model.search(model, period)
+    seconds, _ = dll_model.cold_lock_s(model, fref_mhz * 1e6, dll_model.logic_waits())
+    return seconds, band, tests
+
+
+def settle_allowance(model, band, v0, period):
+    """Reference cycles allowed for settling after arming, from the model.
+
+    The allowance is the model's time until its error stays within
+    SETTLE_TOL_S, with SETTLE_MARGIN, and never over SETTLE_NS. It is
+    SETTLE_NS where the model does not settle in band from v0.
+    """
+    if not np.isfinite(period) or not period > 0:
+        raise ValueError("the period must be positive")
+    most = int(np.ceil(round(SETTLE_NS * 1e-9 / period, 6)))
+    errors, _, slipped = dll_model.settle(model, band, v0, period, most)
+    errors = np.abs(np.asarray(errors, float))
+    if slipped or errors.size < most or not np.all(np.isfinite(errors)) or errors[-1] > SETTLE_TOL_S:
+        return most
+    outside = np.flatnonzero(errors > SETTLE_TOL_S)
+    needed = int(outside[-1]) + 1 if outside.size else 0
+    return min(most, int(np.ceil(SETTLE_MARGIN * needed)))
+
+
+def search_cycles(tests, settle, waits):
+    """Reference cycles of a search run: reset, tests, acquisition, settling, window.
+
+    dll_ctrl counts in clk_div cycles: the reset synchroniser and BIAS_WAIT,
+    EMPTY_WAIT and READ_WAIT for every test, then EMPTY_WAIT and one cycle
+    before the acquisition arms.
+    """
+    if int(tests) != tests or tests < 1 or int(settle) != settle or settle < 0:
+        raise ValueError("a search run needs one test or more and a settling count")
+    clocks = (dll_model.SYNC_STAGES + waits["BIAS_WAIT"]
+              + int(tests) * (waits["EMPTY_WAIT"] + waits["READ_WAIT"])
+              + waits["EMPTY_WAIT"] + 1)
+    return RESET_CYCLES + clocks * dll_model.DIV + int(settle) + WINDOW_CYCLES + 2
+
+
+# ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
 def cycles_needed(fref_mhz, rearm=False):
@@ -547,17 +696,21 @@ def corner_vddd(vdd):
 
 
 def run(corner, fref_mhz, folder, cycles=None, stand_ins=(), band=None, vpreset=None,
-        rearm=False, steps=None, log=print):
+        rearm=False, steps=None, mode=None, log=print):
     """Band choice, closed-loop run and figures at one corner and frequency.
 
-    The lock run picks its band on the committed tables and forces it through
-    dll_ctrl's register port. The rearm run drives arm directly, to test the
+    A forced run picks its band on the committed tables and forces it through
+    dll_ctrl's register port. A search run writes nothing and leaves the band
+    to dll_ctrl's own search. The rearm run drives arm directly, to test the
     detector's arming on its own.
     """
     started = time.monotonic()
     header, cells, vdd = corner_setup(corner, stand_ins)
     period = 1e-6 / fref_mhz
     folder = Path(folder)
+    mode = "rearm" if rearm else choose_mode(fref_mhz, mode)
+    if mode == "search" and band is not None:
+        raise ValueError("a search run forces no band")
 
     start_error = None
     if rearm and (band is None or vpreset is None):
@@ -567,17 +720,18 @@ def run(corner, fref_mhz, folder, cycles=None, stand_ins=(), band=None, vpreset=
             log(f"band {number}: " + " ".join(
                 f"{v:.2f}:{d * 1e9:.3f}" for v, d in zip(points[coarse], delays[coarse])))
         band, vpreset = choose_preset(curves, period, REARM_LATE * period, vdd)
-    elif band is None:
+    elif mode == "forced" and band is None:
         band, start_error = choose_forced_band(committed_curves(corner), period, vdd)
         log(f"band {band}, {start_error * 1e12:+.0f} ps at v_mid on the committed tables")
 
+    figures = {}
     if rearm:
         cycles = cycles or cycles_needed(fref_mhz, rearm=True)
         w, arm_at = rearm_loop(header, cells, vdd, period, band, vpreset, cycles,
                                folder / "closed", steps)
         figures, error = loop_figures(w, vdd, period, arm_at)
         figures["vpreset"] = float(vpreset)
-    else:
+    elif mode == "forced":
         cycles = cycles or cycles_needed(fref_mhz) + LOGIC_CYCLES
         vddd = corner_vddd(vdd)
         w, arm_at = closed_loop_logic(header, cells, vdd, vddd, fref_mhz, band, cycles,
@@ -594,13 +748,104 @@ def run(corner, fref_mhz, folder, cycles=None, stand_ins=(), band=None, vpreset=
         figures["locked"] = int(figures["locked"] and lock and not cal_fail)
         if start_error is not None:
             figures["start_from_table_ps"] = start_error * 1e12
+    else:
+        figures, error = search_run(corner, fref_mhz, header, cells, vdd, period, folder,
+                                    cycles, steps, log)
+        if error is None:
+            return finish(figures, folder, corner, fref_mhz, period, mode, started, None)
+        w, arm_at = figures.pop("waves")
 
     figures["first_correction"] = first_correction(w, vdd, period, arm_at)
     figures["first_comparison"] = first_comparison(w, vdd, arm_at)
-    figures["band"] = int(band)
+    if band is not None:
+        figures["band"] = int(band)
+    return finish(figures, folder, corner, fref_mhz, period, mode, started, error)
+
+
+def search_run(corner, fref_mhz, header, cells, vdd, period, folder, cycles, steps, log):
+    """The closed loop under dll_ctrl's own search, with its figures.
+
+    Returns the figures and the error record, None where the search ended
+    without an acquisition. The waves and the last arming are left in the
+    figures under waves.
+    """
+    vddd = corner_vddd(vdd)
+    model_s, model_band, model_tests = model_cold_lock(corner, fref_mhz)
+    figures = {}
+    planned_tests = None
+    if cycles is None:
+        if model_s is None:
+            raise BenchError(f"the model does not lock at {corner} and {fref_mhz:g} MHz, "
+                             "so the run needs its cycles given")
+        model = model_tables(corner)
+        _, from_top, _ = dll_model.search(model, period)
+        v0 = model.top if from_top else model.vdd / 2
+        settle = settle_allowance(model, model_band, v0, period)
+        planned_tests = model_tests
+        figures["settle_allowed_ns"] = settle * period * 1e9
+    steps = steps or STEPS_SEARCH
+
+    # The run is sized on the model's tests. Should the transistors make more,
+    # the window would fall in their acquisition, so the run is made again
+    # with SEARCH_SPARE more tests.
+    while True:
+        if planned_tests is not None:
+            cycles = search_cycles(planned_tests, settle, dll_model.logic_waits())
+        w, arm_at = closed_loop_logic(header, cells, vdd, vddd, fref_mhz, None, cycles,
+                                      folder / "closed", steps)
+        tests = search_tests(w, vddd)
+        if planned_tests is None or len(tests) <= planned_tests:
+            break
+        if planned_tests >= model_tests + SEARCH_SPARE:
+            raise BenchError(f"the search made {len(tests)} tests, and the run was sized for "
+                             f"{planned_tests}, the model's {model_tests} and {SEARCH_SPARE} more")
+        log(f"the search made {len(tests)} tests against the model's {model_tests}, "
+            f"so the run is made again for {model_tests + SEARCH_SPARE}")
+        planned_tests = model_tests + SEARCH_SPARE
+    figures["cycles"] = int(cycles)
+
+    # per test log
+    for number, seen in enumerate(search_comparisons(w, vdd, vddd, period, tests)):
+        log(f"test {number}: armed at {seen['at'] * 1e9:.1f} ns, band "
+            f"{band_at(w, vdd, seen['at'])}, top {seen['top']}, vctrl {seen['vctrl']:.3f} V, "
+            f"far end {seen['error'] * 1e12:+.1f} ps, early {seen['early']}")
+        if seen["top"]:
+            figures["top_test_error_ps"] = seen["error"] * 1e12
+
+    # search figures beside the model's
+    lock, cal_fail = logic_flags(w, vddd)
+    figures["band_pins"] = band_at(w, vdd, arm_at)
+    figures["cal_fail"] = cal_fail
+    figures["logic_lock"] = lock
+    figures["search_tests"] = len(tests)
+    to_lock = lock_time(w, vddd)
+    if to_lock is not None:
+        figures["lock_ns"] = to_lock * 1e9
+    if model_s is not None:
+        figures["model_tables_cold_lock_ns"] = model_s * 1e9
+    figures["model_tables_band"] = -1 if model_band is None else model_band
+    figures["model_tables_search_tests"] = model_tests
+
+    # A search that fails, or ends on a test, leaves no acquisition to judge.
+    if cal_fail or not tests or tests[-1] >= arm_at:
+        figures["locked"] = 0
+        return figures, None
+
+    judged, error = loop_figures(w, vdd, period, arm_at)
+    figures["analog_locked"] = judged.pop("locked")
+    figures.update(judged)
+    figures["locked"] = int(figures["analog_locked"] and lock and not cal_fail)
+    figures["waves"] = (w, arm_at)
+    return figures, error
+
+
+def finish(figures, folder, corner, fref_mhz, period, mode, started, error):
+    """Run time, the error record and figures.json beside the run."""
     figures["run_minutes"] = (time.monotonic() - started) / 60
-    np.savetxt(folder / "error.txt", error)
-    record = dict(figures, corner=corner, fref_mhz=fref_mhz, period_s=period, rearm=rearm)
+    folder.mkdir(parents=True, exist_ok=True)
+    if error is not None:
+        np.savetxt(folder / "error.txt", error)
+    record = dict(figures, corner=corner, fref_mhz=fref_mhz, period_s=period, mode=mode)
     (folder / "figures.json").write_text(json.dumps(record, indent=1))
     return figures
 
@@ -618,11 +863,14 @@ def main(argv=None):
     parser.add_argument("--steps", type=int, default=None, help="time steps a cycle")
     parser.add_argument("--rearm", action="store_true",
                         help="run the line unlocked near 1.4 periods, then disarm and arm")
+    parser.add_argument("--mode", choices=["forced", "search"], default=None,
+                        help="forced band or dll_ctrl's own search; by default forced at "
+                             f"{NOMINAL_MHZ:g} MHz and search elsewhere")
     args = parser.parse_args(argv)
 
     stand_ins = tuple(s for s in args.stand_in.split(",") if s)
     figures = run(args.corner, args.fref_mhz, args.folder, args.cycles, stand_ins,
-                  args.band, args.vpreset, args.rearm, args.steps)
+                  args.band, args.vpreset, args.rearm, args.steps, args.mode)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     spicekit.print_cpu_minutes()

@@ -3,14 +3,16 @@ Closed deskew loop on transistors with dll_ctrl by d_cosim
 * loop.sp                Closed loop, dll_ctrl cosimulated on vddd
 * ==============================================================================
 * Models, temperature, vdd, vddd and fref_mhz come from benches/loop.py, which
-* also compiles dll_ctrl into dll_ctrl.vvp in the run folder. The bench forces
-* band_code through the register port and dll_ctrl then precharges, arms,
-* enables the pump and sets lock. standby is high from t_sleep to t_wake,
-* after the run's end unless benches/loop.py sets them, and the reference
-* reaches the line only through dll_ctrl's own rx_en.
+* also compiles dll_ctrl into dll_ctrl.vvp in the run folder. With force = 1
+* the bench forces band_code through the register port and dll_ctrl then
+* precharges, arms, enables the pump and sets lock. With force = 0 cfg_we
+* never rises and dll_ctrl searches the band by itself. standby is high from
+* t_sleep to t_wake, after the run's end unless benches/loop.py sets them, and
+* the reference reaches the line only through dll_ctrl's own rx_en.
 
 .param period    = {1u / fref_mhz}
 .param band_code = 0
+.param force     = 1
 .param steps     = 100
 .param cycles    = 300
 .param t_stop    = {cycles * period}
@@ -87,12 +89,12 @@ xilag  lag_ok   lag_b     vddd 0  logic_in
 xiear  early    early_b   vddd 0  logic_in
 
 * ------------------------------------------------------------------------------
-* Bench stimulus: reset, then band_code and band_force through the register port
+* Bench stimulus: reset, then band_code and band_force when forced
 * ------------------------------------------------------------------------------
 
 vrst   rst_n  0 pwl(0 0 {t_rst} 0 {t_rst + edge} {vddd})
 vstby  standby 0 pwl(0 0 {t_sleep} 0 {t_sleep + edge} {vddd} {t_wake} {vddd} {t_wake + edge} 0)
-vwe    cfg_we 0 pwl(0 0 {t_band} 0 {t_band + edge} {vddd} {t_done} {vddd} {t_done + edge} 0)
+vwe    cfg_we 0 pwl(0 0 {t_band} 0 {t_band + edge} {force * vddd} {t_done} {force * vddd} {t_done + edge} 0)
 va0    cfg_a0 0 pwl(0 0 {t_band} 0 {t_band + edge} {vddd} {t_force} {vddd} {t_force + edge} 0)
 vw0    cfg_w0 0 pwl(0 0 {t_band} 0 {t_band + edge} {b0 * vddd} {t_force} {b0 * vddd} {t_force + edge} {vddd} {t_done} {vddd} {t_done + edge} 0)
 vw1    cfg_w1 0 pwl(0 0 {t_band} 0 {t_band + edge} {b1 * vddd} {t_force} {b1 * vddd} {t_force + edge} 0)
@@ -135,6 +137,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 tran $&t_step $&t_end 0 $&t_step
-wrdata wave.txt v(ref_in) v(far) v(xcore.rref) v(xcore.rfb) v(xcore.linein) v(xcore.vctrl) v(pass) v(lead_ok) v(lag_ok) v(early) v(xcore.up) v(xcore.dn) v(clk_div) i(vmeas) v(arm) v(lock) v(cal_fail) i(vddd) v(band0) v(band1)
+wrdata wave.txt v(ref_in) v(far) v(xcore.rref) v(xcore.rfb) v(xcore.linein) v(xcore.vctrl) v(pass) v(lead_ok) v(lag_ok) v(early) v(xcore.up) v(xcore.dn) v(clk_div) i(vmeas) v(arm) v(lock) v(cal_fail) i(vddd) v(band0) v(band1) v(cp_en) v(top) v(rst_n)
 .endc
 .end

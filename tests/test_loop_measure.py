@@ -777,3 +777,378 @@ def test_band_at_rejects_a_pin_between_levels_and_a_short_record():
         loop.band_at(band_waves(0.6, 0.0), 1.2, 5 * NS)
     with pytest.raises(ValueError):
         loop.band_at(band_waves(1.2, 0.0), 1.2, 20 * NS)
+
+
+# ------------------------------------------------------------------------------
+# Search mode
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize(
+    "fref_mhz, mode, chosen",
+    [(500, None, "forced"), (500.2, None, "forced"), (600, None, "search"), (400, None, "search"),
+     (501, None, "search"), (600, "forced", "forced"), (500, "search", "search")],
+    ids=["nominal", "nominal-rounded", "fast-end", "slow-end", "one-mhz-off", "forced-at-600",
+         "search-at-500"],
+)
+def test_choose_mode(fref_mhz, mode, chosen):
+    assert loop.choose_mode(fref_mhz, mode) == chosen
+
+
+@pytest.mark.parametrize("fref_mhz, mode", [(math.nan, None), (0, None), (-500, None), (500, "serach")],
+                         ids=["nan", "zero", "negative", "misspelt"])
+@pytest.mark.filterwarnings("ignore::RuntimeWarning")
+def test_choose_mode_rejects(fref_mhz, mode):
+    with pytest.raises(ValueError):
+        loop.choose_mode(fref_mhz, mode)
+
+
+def test_logic_level_reads_both_levels():
+    w = {"time": TIME, "top": pulses([20 * NS], [10 * NS])}
+    assert loop.logic_level(w, "top", 25 * NS, VDD) == 1
+    assert loop.logic_level(w, "top", 15 * NS, VDD) == 0
+
+
+@pytest.mark.parametrize("value, error", [(VDD / 2, loop.BenchError), (math.nan, ValueError)],
+                         ids=["between-levels", "nan"])
+def test_logic_level_rejects(value, error):
+    w = {"time": TIME, "top": np.full(TIME.size, value)}
+    with pytest.raises(error):
+        loop.logic_level(w, "top", 25 * NS, VDD)
+
+
+def search_run(arms, pump_on=None, releases=(4 * NS,), locks=()):
+    """Logic pins: arm pulses (start, width), cp_en high from pump_on, rst_n and lock rises."""
+    def steps(rises):
+        wave = np.zeros(TIME.size)
+        for rise in rises:
+            wave = np.maximum(wave, np.interp(TIME, [rise - 10 * PS, rise], [0, VDD], left=0, right=VDD))
+        return wave
+    cp_en = steps([pump_on]) if pump_on is not None else np.zeros(TIME.size)
+    return {"time": TIME, "arm": pulses([a for a, _ in arms], [w for _, w in arms]),
+            "cp_en": cp_en, "rst_n": steps(releases), "lock": steps(locks)}
+
+
+TEST_ARMS = [(20 * NS, 10 * NS), (40 * NS, 10 * NS), (60 * NS, 10 * NS)]
+
+
+def test_search_tests_counts_arming_with_the_pump_off():
+    # three tests, then the pump comes on and the acquisition arms at 90 ns
+    run = search_run(TEST_ARMS + [(90 * NS, 20 * NS)], pump_on=80 * NS)
+    found = loop.search_tests(run, VDD)
+    np.testing.assert_allclose(found, [19.995 * NS, 39.995 * NS, 59.995 * NS], rtol=0, atol=FS)
+
+
+def test_search_tests_without_acquisition():
+    run = search_run(TEST_ARMS[:2])
+    assert len(loop.search_tests(run, VDD)) == 2
+
+
+def test_search_tests_none_when_forced():
+    run = search_run([(90 * NS, 20 * NS)], pump_on=80 * NS)
+    assert loop.search_tests(run, VDD) == []
+
+
+@pytest.mark.parametrize(
+    "change, error",
+    [
+        (lambda w: w.update(cp_en=np.full(TIME.size, VDD / 2)), loop.BenchError),
+        (lambda w: w["arm"].__setitem__(100, math.nan), ValueError),
+        (lambda w: w["cp_en"].__setitem__(100, math.nan), ValueError),
+        (lambda w: w.update(cp_en=w["cp_en"][:-1]), ValueError),
+        (lambda w: w.pop("cp_en"), KeyError),
+    ],
+    ids=["pump-between-levels", "nan-arm", "nan-pump", "pump-length", "no-pump"],
+)
+def test_search_tests_rejects(change, error):
+    run = search_run(TEST_ARMS)
+    change(run)
+    with pytest.raises(error):
+        loop.search_tests(run, VDD)
+
+
+def test_lock_time_from_reset_release():
+    run = search_run([], releases=[4 * NS], locks=[100 * NS])
+    assert loop.lock_time(run, VDD) == pytest.approx(96 * NS, abs=FS)
+
+
+def test_lock_time_takes_the_first_lock():
+    run = search_run([], releases=[4 * NS], locks=[50 * NS])
+    run["lock"] = np.where((TIME > 60 * NS) & (TIME < 70 * NS), 0.0, run["lock"])
+    assert loop.lock_time(run, VDD) == pytest.approx(46 * NS, abs=FS)
+
+
+def test_lock_time_never_locked():
+    assert loop.lock_time(search_run([], releases=[4 * NS]), VDD) is None
+
+
+@pytest.mark.parametrize(
+    "change, error",
+    [
+        (lambda w: w.update(rst_n=np.zeros(TIME.size)), loop.BenchError),
+        (lambda w: w.update(rst_n=pulses([4 * NS, 30 * NS], [10 * NS, 90 * NS])), loop.BenchError),
+        (lambda w: w.update(lock=pulses([2 * NS, 100 * NS], [1 * NS, 10 * NS])), loop.BenchError),
+        (lambda w: w["lock"].__setitem__(100, math.nan), ValueError),
+        (lambda w: w.update(rst_n=w["rst_n"][:-1]), ValueError),
+        (lambda w: w.pop("rst_n"), KeyError),
+    ],
+    ids=["never-released", "released-twice", "lock-in-reset", "nan-lock", "reset-length", "no-reset"],
+)
+def test_lock_time_rejects(change, error):
+    run = search_run([], releases=[4 * NS], locks=[100 * NS])
+    change(run)
+    with pytest.raises(error):
+        loop.lock_time(run, VDD)
+
+
+def comparison_run(errors, early, top):
+    """Two tests armed at 20 and 60 ns, each launching pad edges into the line."""
+    arms = [(20 * NS, 16 * NS), (60 * NS, 16 * NS)]
+    launched, arrived = [], []
+    for (at, width), error in zip(arms, errors):
+        pads = RISES[(RISES > at) & (RISES < at + width)]
+        launched += list(pads + LAUNCH)
+        arrived += list(pads + PERIOD + error)
+    early_pin = pulses([at for at, _ in arms], [w if e else 0 for (_, w), e in zip(arms, early)])
+    top_pin = pulses([at - 5 * NS for at, _ in arms],
+                     [w + 5 * NS if t else 0 for (_, w), t in zip(arms, top)])
+    return {"time": TIME, "ref_in": square(RISES), "linein": square(launched), "far": square(arrived),
+            "arm": pulses([a for a, _ in arms], [w for _, w in arms]), "early": early_pin,
+            "top": top_pin, "vctrl": np.where(TIME < 50 * NS, 0.57, 0.99)}
+
+
+@pytest.mark.parametrize(
+    "errors, early, top",
+    [((264 * PS, -120 * PS), (0, 1), (0, 1)), ((-120 * PS, 264 * PS), (1, 0), (1, 0))],
+    ids=["late-then-early", "early-then-late"],
+)
+def test_search_comparisons(errors, early, top):
+    run = comparison_run(errors, early, top)
+    found = loop.search_comparisons(run, VDD, VDD, PERIOD, [20 * NS, 60 * NS])
+    assert [f["error"] for f in found] == pytest.approx(list(errors), abs=FS)
+    assert [f["early"] for f in found] == list(early)
+    assert [f["top"] for f in found] == list(top)
+    assert [f["vctrl"] for f in found] == pytest.approx([0.57, 0.99])
+
+
+@pytest.mark.parametrize(
+    "change, error",
+    [
+        (lambda w: w.update(far=np.zeros(TIME.size)), loop.BenchError),
+        (lambda w: w.update(linein=np.zeros(TIME.size)), loop.BenchError),
+        (lambda w: w.update(early=np.full(TIME.size, VDD / 2)), loop.BenchError),
+        (lambda w: w["far"].__setitem__(100, math.nan), ValueError),
+        (lambda w: w.pop("top"), KeyError),
+    ],
+    ids=["far-silent", "line-silent", "early-between-levels", "nan-far", "no-top"],
+)
+def test_search_comparisons_rejects(change, error):
+    run = comparison_run((264 * PS, -120 * PS), (0, 1), (0, 1))
+    change(run)
+    with pytest.raises(error):
+        loop.search_comparisons(run, VDD, VDD, PERIOD, [20 * NS, 60 * NS])
+
+
+WAITS = {"BIAS_WAIT": 6, "EMPTY_WAIT": 6, "PUMP_WAIT": 3, "READ_WAIT": 5}
+
+
+def test_search_cycles():
+    # reset, synchroniser and bias wait, tests of 11 clk_div, drain and pump, settling, window
+    assert loop.search_cycles(2, 150, WAITS) == 2 + (2 + 6 + 2 * 11 + 7) * 4 + 150 + 32
+    assert loop.search_cycles(4, 66, WAITS) == 2 + (2 + 6 + 4 * 11 + 7) * 4 + 66 + 32
+
+
+def test_search_cycles_read_the_logic_waits():
+    waits = loop.dll_model.logic_waits()
+    assert {name: waits[name] for name in WAITS} == WAITS
+
+
+@pytest.mark.parametrize("tests, settle", [(0, 100), (1.5, 100), (2, -1), (2, 10.5)],
+                         ids=["no-test", "half-test", "negative-settle", "half-cycle"])
+def test_search_cycles_rejects(tests, settle):
+    with pytest.raises(ValueError):
+        loop.search_cycles(tests, settle, WAITS)
+
+
+def line_model(i_pump=50e-6, c_vctrl=1e-12):
+    """A model whose bands run 2.4 to 1.6 ns over 0.3 to 0.9 V, 1/D linear."""
+    band = {"vctrl": [0.3, 0.6, 0.9], "delay": [2.4e-9, 1 / (0.5 / 2.4e-9 + 0.5 / 1.6e-9), 1.6e-9]}
+    params = {"vdd": 1.2, "bands": {str(b): band for b in range(4)}, "c_vctrl": c_vctrl,
+              "pump": {"vctrl": [0.0, 1.2], "i_up": [i_pump, i_pump], "i_dn": [i_pump, i_pump]},
+              "wake": {}}
+    return loop.dll_model.Loop.from_params(params)
+
+
+def cycles_within(model, v, period, tolerance):
+    errors = []
+    for _ in range(1000):
+        e = model.delay(0, v) - period
+        errors.append(abs(e))
+        v += model.pump(v)[0] * e / model.c_vctrl
+    return int(np.flatnonzero(np.asarray(errors) > tolerance)[-1]) + 1
+
+
+@pytest.mark.parametrize("v0", [0.6, 0.45], ids=["start-early", "start-late"])
+def test_settle_allowance_known_answer(v0):
+    model = line_model()
+    needed = cycles_within(model, v0, PERIOD, loop.SETTLE_TOL_S)
+    assert 30 < needed < 100
+    assert loop.settle_allowance(model, 0, v0, PERIOD) == math.ceil(loop.SETTLE_MARGIN * needed)
+
+
+def test_settle_allowance_follows_the_loop_gain():
+    fast = loop.settle_allowance(line_model(i_pump=100e-6), 0, 0.6, PERIOD)
+    slow = loop.settle_allowance(line_model(i_pump=100e-6, c_vctrl=2e-12), 0, 0.6, PERIOD)
+    assert 1.8 * fast <= slow <= 2.2 * fast
+
+
+def test_settle_allowance_never_past_settle_ns():
+    most = math.ceil(round(loop.SETTLE_NS * NS / PERIOD, 6))
+    assert loop.settle_allowance(line_model(c_vctrl=10e-12), 0, 0.6, PERIOD) == most
+    # a start beyond two periods slips, and the model says nothing
+    assert loop.settle_allowance(line_model(), 0, 0.6, 0.9 * NS) == math.ceil(round(loop.SETTLE_NS / 0.9, 6))
+
+
+@pytest.mark.parametrize("period", [0.0, -PERIOD, math.nan], ids=["zero", "negative", "nan"])
+def test_settle_allowance_rejects(period):
+    with pytest.raises(ValueError):
+        loop.settle_allowance(line_model(), 0, 0.6, period)
+
+
+@pytest.mark.parametrize("corner, fref_mhz, band, tests", [("ss", 600, 0, 2), ("ff", 400, 3, 4)],
+                         ids=["fast-end", "slow-end"])
+def test_model_cold_lock_on_committed_tables(corner, fref_mhz, band, tests):
+    seconds, found_band, found_tests = loop.model_cold_lock(corner, fref_mhz)
+    assert (found_band, found_tests) == (band, tests)
+    # reset and bias wait, the tests, the acquisition waits, then the model's settling
+    clk = 4 / (fref_mhz * 1e6)
+    assert seconds > (2 + 6 + tests * 11 + 7) * clk
+    assert seconds < 2e-6
+
+
+def test_model_cold_lock_above_band_0():
+    # band 0 at the top precharge of the ss tables gives 1.54 ns, so 700 MHz is out of reach
+    seconds, band, tests = loop.model_cold_lock("ss", 700)
+    assert (seconds, band, tests) == (None, None, 2)
+
+
+def test_model_cold_lock_without_tables():
+    with pytest.raises(loop.BenchError):
+        loop.model_cold_lock("nokit", 600)
+
+
+def test_logic_deck_search_writes_nothing():
+    text = loop.logic_deck("* header", "* cells", 1.2, 1.2, 600.0, {"force": 0, "cycles": 10})
+    body = text[text.index("* end of settings"):]
+    assert ".param force = 0" in body
+    we = re.search(r"^vwe .+$", text, re.M).group(0)
+    assert we.count("{force * vddd}") == 2 and "{vddd}" not in we
+
+
+def test_logic_run_forces_only_a_given_band(monkeypatch, tmp_path):
+    decks = capture_deck(monkeypatch)
+    for band in (None, 2):
+        with pytest.raises(Captured):
+            loop.closed_loop_logic("* header", "* cells", 1.2, 1.2, 600.0, band, 10, tmp_path)
+    assert ".param force = 0" in decks[0] and ".param force = 1" in decks[1]
+    assert ".param band_code = 2" in decks[1]
+
+
+def test_logic_run_writes_the_search_probes(monkeypatch, tmp_path):
+    decks = capture_deck(monkeypatch)
+    with pytest.raises(Captured):
+        loop.closed_loop_logic("* header", "* cells", 1.2, 1.2, 600.0, None, 10, tmp_path)
+    _, written = saved_and_written(decks[0])
+    assert len(written) == len(loop.LOGIC_PROBES)
+    assert written[-3:] == ["v(cp_en)", "v(top)", "v(rst_n)"]
+    assert loop.LOGIC_PROBES[-3:] == ["cp_en", "top", "rst_n"]
+
+
+@pytest.mark.parametrize("fref_mhz, mode, searched", [(600, None, True), (400, None, True),
+                                                      (500, "search", True), (600, "forced", False)],
+                         ids=["fast-end", "slow-end", "search-at-500", "forced-at-600"])
+def test_run_writes_nothing_in_search_mode(tmp_path, monkeypatch, fref_mhz, mode, searched):
+    seen = {}
+
+    def closed(header, cells, vdd, vddd, fref, band, cycles, folder, steps=None):
+        seen.update(band=band, cycles=cycles, steps=steps)
+        raise Captured
+
+    monkeypatch.setattr(loop, "corner_setup", lambda corner, stand_ins=(): ("", "", 1.14))
+    monkeypatch.setattr(loop, "committed_curves", lambda corner: forced_curves())
+    monkeypatch.setattr(loop, "closed_loop_logic", closed)
+    with pytest.raises(Captured):
+        loop.run("ss", fref_mhz, tmp_path, mode=mode, log=lambda text: None)
+    if searched:
+        model = loop.model_tables("ss")
+        _, band, tests = loop.model_cold_lock("ss", fref_mhz)
+        _, from_top, _ = loop.dll_model.search(model, 1e-6 / fref_mhz)
+        settle = loop.settle_allowance(model, band, model.top if from_top else model.vdd / 2,
+                                       1e-6 / fref_mhz)
+        assert seen == {"band": None, "steps": loop.STEPS_SEARCH,
+                        "cycles": loop.search_cycles(tests, settle, loop.dll_model.logic_waits())}
+    else:
+        # bands 1 to 3 cover 1.667 ns inside the window; band 3 starts farthest from lock
+        assert seen["band"] == 3 and seen["steps"] is None
+
+
+def test_run_search_refuses_a_band(tmp_path):
+    with pytest.raises(ValueError):
+        loop.run("ss", 600, tmp_path, band=0, mode="search")
+
+
+def test_run_search_without_model_lock_needs_cycles(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "corner_setup", lambda corner, stand_ins=(): ("", "", 1.08))
+    with pytest.raises(loop.BenchError):
+        loop.run("ss", 700, tmp_path, log=lambda text: None)
+
+
+@pytest.mark.parametrize("made, runs", [([2], [2]), ([3, 3], [2, 3]), ([3, 4], [2, 3])],
+                         ids=["as-the-model", "one-more", "two-more"])
+def test_search_run_made_again_for_a_spare_test(tmp_path, monkeypatch, made, runs):
+    # ss at 600 MHz: the model makes two tests
+    sized = []
+
+    def closed(header, cells, vdd, vddd, fref, band, cycles, folder, steps=None):
+        sized.append(cycles)
+        return {"run": len(sized)}, 0.0
+
+    def tests(w, vddd):
+        return [float(n) for n in range(made[w["run"] - 1])]
+
+    def comparisons(*args):
+        raise Captured
+
+    monkeypatch.setattr(loop, "corner_setup", lambda corner, stand_ins=(): ("", "", 1.08))
+    monkeypatch.setattr(loop, "closed_loop_logic", closed)
+    monkeypatch.setattr(loop, "search_tests", tests)
+    monkeypatch.setattr(loop, "search_comparisons", comparisons)
+    error = loop.BenchError if made[-1] > 3 else Captured
+    with pytest.raises(error):
+        loop.run("ss", 600, tmp_path, log=lambda text: None)
+    model = loop.model_tables("ss")
+    settle = loop.settle_allowance(model, 0, model.top, 1e-6 / 600)
+    assert sized == [loop.search_cycles(n, settle, loop.dll_model.logic_waits()) for n in runs]
+
+
+def failed_search():
+    """Two tests, band 0 late at v_mid and late again at the top, then cal_fail."""
+    run = comparison_run((264 * PS, 90 * PS), (0, 0), (0, 1))
+    steps = search_run(TEST_ARMS[:2])
+    high_after = lambda at: np.where(TIME > at, VDD, 0.0)
+    run.update(cp_en=np.zeros(TIME.size), rst_n=steps["rst_n"], lock=np.zeros(TIME.size),
+               cal_fail=high_after(80 * NS), band0=np.zeros(TIME.size), band1=np.zeros(TIME.size))
+    return run
+
+
+def test_failed_search_reports_without_lock(tmp_path, monkeypatch):
+    logged = []
+    monkeypatch.setattr(loop, "corner_setup", lambda corner, stand_ins=(): ("", "", VDD))
+    monkeypatch.setattr(loop, "closed_loop_logic",
+                        lambda *args, **kwargs: (failed_search(), 60 * NS - 5 * PS))
+    figures = loop.run("ss", 500, tmp_path, cycles=60, mode="search", log=logged.append)
+    assert figures["locked"] == 0 and figures["cal_fail"] == 1 and figures["logic_lock"] == 0
+    assert figures["search_tests"] == 2 and figures["band_pins"] == 0
+    assert figures["top_test_error_ps"] == pytest.approx(90, abs=1e-3)
+    assert "lock_ns" not in figures and "spe_ps" not in figures
+    assert len(logged) == 2 and "far end +264.0 ps, early 0" in logged[0]
+    assert (tmp_path / "figures.json").exists() and not (tmp_path / "error.txt").exists()
