@@ -962,6 +962,15 @@ def test_search_cycles_read_the_logic_waits():
     assert {name: waits[name] for name in WAITS} == WAITS
 
 
+@pytest.mark.parametrize("fref_mhz, tests, armed_ns", [(600, 2, 246.3), (400, 4, 588.6)],
+                         ids=["fast-end", "slow-end"])
+def test_search_cycles_arm_no_earlier_than_the_transistors(fref_mhz, tests, armed_ns):
+    # last arming in the search runs at ss and 600 MHz and at ff and 400 MHz (transistors)
+    armed = armed_ns * 1e-3 * fref_mhz
+    planned = loop.search_cycles(tests, 0, WAITS) - loop.WINDOW_CYCLES - 2
+    assert armed <= planned <= armed + loop.dll_model.DIV
+
+
 @pytest.mark.parametrize("tests, settle", [(0, 100), (1.5, 100), (2, -1), (2, 10.5)],
                          ids=["no-test", "half-test", "negative-settle", "half-cycle"])
 def test_search_cycles_rejects(tests, settle):
