@@ -16,7 +16,7 @@ The top precharge of dll_lf is its 0.9 vdd tap (node t9). Band 0 is faster there
 
 The loop bench was given a search mode in which cfg_we never rises, so dll_ctrl resets, searches, precharges, arms and locks by itself. It is the default at every reference but 500 MHz, so lock_fast_end and lock_slow_end run in it. Each run is sized from the model's tests on the committed tables, its settling time to 1 ps with a margin of 1.2 (at most 250 ns) and the final window of 30 cycles.
 
-The runs below were made with `BENCH_JOBS=1 python3 -m benches.loop --corner C --fref-mhz F --folder F` on the working copy of commit a8b8af1, whose benches, model tables and logic-bench tables it matches (schematic, dll_ctrl cosimulated, T/100, vddd = vdd, three runs side by side). The ss run at 700 MHz was given 200 cycles, because the model does not lock there.
+The runs below were made with `BENCH_JOBS=1 python3 -m benches.loop --corner C --fref-mhz F --folder DIR` on the working copy of commit a8b8af1, whose benches, model tables and logic-bench tables it matches (schematic, dll_ctrl cosimulated, T/100, vddd = vdd, three runs side by side). The ss run at 700 MHz was given 200 cycles, because the model does not lock there.
 
 | Figure | ss, 600 MHz | ff, 400 MHz | ss, 700 MHz |
 |---|---|---|---|
@@ -34,8 +34,8 @@ The runs below were made with `BENCH_JOBS=1 python3 -m benches.loop --corner C -
 | Reference cycles | 332 | 336 | 200 |
 | Run time, one core (minutes) | 8.7 | 11.7 | 5.2 |
 
-The same two points run by `signoff sim signoff/dll.toml loop --corner C --at fref_mhz=F -j 1` at commit e9e8bcc, with the corner's own vddd, gave the same figures, and lock_fast_end and lock_slow_end were met (9.6 and 13.0 minutes of one core, two runs side by side).
+The same two points run by `signoff sim signoff/dll.toml loop --corner C --at fref_mhz=F -j 1` on the working copy of commit a8b8af1, with the corner's own vddd, gave the same figures, and lock_fast_end and lock_slow_end were met (9.6 and 13.0 minutes of one core, two runs side by side).
 
 The top test's lead of 87.5 ps is more than twice the 38.2 ps needed at ss. At ss and 700 MHz the far end is still 149.2 ps late at t9, so dll_ctrl sets cal_fail after its two tests, as the model does.
 
-At ss and 600 MHz the logic set lock 26.7 ns after the acquisition armed, with the far end still about 75 ps early, because that lies inside the checker's lead window at ss. The model waits for 60 ps, the narrowest window allowed, and so reports a later lock. The loop settles at vctrl 0.776 V, 14 mV below the window top, with a static error of -8.9 ps. Band 0 forced from v_mid, which starts from the late side, gave -8.8 ps (CI run of commit 95fe881), so the error does not depend on the side the acquisition starts from.
+At ss and 600 MHz the logic set lock 26.7 ns after the acquisition armed, with the far end still 63 ps early, because that lies inside the checker's lead window at ss. The model reports a later lock for two reasons. Its tables put band 0 at t9 123 ps early, against 87.5 ps on transistors, and it waits for the error to fall under 60 ps, the narrowest window allowed. The loop settles at vctrl 0.776 V, 14 mV below the window top, with a static error of -8.9 ps. Band 0 forced from v_mid, which starts from the late side, gave -8.8 ps (CI run of commit 95fe881), so the error does not depend on the side the acquisition starts from.
