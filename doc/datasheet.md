@@ -19,7 +19,7 @@ Each analog block is one SPICE subcircuit on sg13_lv devices, rppd and cap_cmim.
 | dll_rx | Replica-biased receiver with output buffer, used for reference and feedback | in out buf en vdd vss |
 | dll_pfd | Tri-state detector with reset delay, arm flops, line gate and early flag | ref refbuf fb arm linein up upb dn dnb early vdd vss |
 | dll_cp | Current-steering pump with replica buffer, current twice ibias | up upb dn dnb en ibias vctrl vdd vss |
-| dll_lf | Filter capacitor with preset to vdd and precharge to v_mid or the window top | vctrl preset prechg top vdd vss |
+| dll_lf | Filter capacitor with preset to vdd and precharge to v_mid or to 0.9 vdd | vctrl preset prechg top vdd vss |
 | dll_vcdl | Eight starved stages, 2-bit band, rppd-degenerated V-to-I | in out vctrl band0 band1 en ibias vdd vss |
 | dll_spine_drv | Tapered driver, parked low when disabled | in out en vdd vss |
 | dll_spine | Four rppd segments of 10 ohm, each loaded by 100 fF of cap_cmim (39 ohm and 417 fF end to end at tt, spine bench) | near far vss |
@@ -44,7 +44,7 @@ The ports of dll_ctrl are listed below. Every flag input passes a two-flop synch
 | early | in | first comparison after arming found the feedback early |
 | slip | in | an up or dn pulse longer than one period; counts as a failed test |
 | band[1:0] | out | band code |
-| preset, prechg, top | out | vctrl to vdd, to v_mid, or with prechg to the window top |
+| preset, prechg, top | out | vctrl to vdd, to v_mid, or with prechg to 0.9 vdd |
 | arm | out | releases the detector and opens the line on an empty line |
 | cp_en | out | pump enable |
 | line_en, spine_en, chk_en | out | block enables, low in standby |
@@ -74,14 +74,16 @@ dll_ctrl counts every wait in clk_div cycles, sized at 600 MHz, where one cycle 
 | Reset | preset holds vctrl at vdd, the line is empty, the biases settle | 6 |
 | Search test | band code set, vctrl precharged to v_mid, line empty | 6 |
 | | armed, early read through the synchroniser | 5 |
-| | early: next band, or band 3 kept. Late: band kept, or for band 0 the test is repeated at the window top, where late sets cal_fail | |
-| Acquisition | disarmed, vctrl precharged, then the pump enabled | 3 + 3 |
+| | early: next band, or band 3 kept. Late: band kept, or for band 0 the test is repeated with vctrl at 0.9 vdd, where late sets cal_fail | |
+| Acquisition | disarmed, vctrl precharged to v_mid, or to 0.9 vdd after a top test, then the pump enabled | 3 + 3 |
 | | armed, until two consecutive passes set lock | timeout, 128 after reset |
 | Locked | two consecutive fails or a slip clear lock, set the sticky bit, and acquisition starts again from v_mid on an empty line | |
 | Standby | lock and the pump drop, then every enable; the band and the filter charge are held | 2 |
 | Wake | rx_en on as standby falls, then the other enables, vctrl precharged, pump enabled, armed | 3 + 3 |
 
 In standby rx_en is low, so the reference receiver is off and clk_div stops. When standby falls, rx_en rises at once without a clk_div edge, and the registered enable takes over once dll_ctrl has left standby. The path from standby to rx_en is combinational and must be constrained as asynchronous in the flow.
+
+The top test precharges vctrl above the window top on purpose. At ss and 600 MHz band 0 at the window top is early by less than the detector's offset and three sigma of its mismatch, so a test there could read either way, while at 0.9 vdd the lead is larger than that margin. Acquisition then starts from 0.9 vdd and the pump's dn sink walks vctrl down to the lock point. A reference that band 0 does not reach even at 0.9 vdd still reads late and sets cal_fail.
 
 A timed-out acquisition starts the search again, and a second timeout in the same band sets cal_fail. After a wake, a timeout or a slip starts a full search, because the reference may have changed during standby.
 
