@@ -39,6 +39,7 @@ rearm: setup
 
 plot: setup
 	$(PYTHON) doc/lock_transient.py $(BUILD)/loop/tt_500 doc/lock_transient.png
+	$(PYTHON) doc/lock_transient.py $(BUILD)/loop/ss_600 doc/search_transient.png
 
 # ------------------------------------------------------------------------------
 # Logic, model, range and pump at one corner

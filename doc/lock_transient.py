@@ -24,10 +24,13 @@ def main(run_folder, png):
     vdd = float(np.max(w["ref_in"]))
     period = float(figures["period_s"])
 
-    # edge-by-edge error, far end against the pad
+    # edge-by-edge error from the last arming, far end against the pad
     ref_in = measure.crossings(t, w["ref_in"], vdd / 2, "rise")
-    far = measure.crossings(t, w["far"], vdd / 2, "rise")
+    arm_at = measure.crossings(t, w["arm"], float(np.max(w["arm"])) / 2, "rise")[-1]
     linein = measure.crossings(t, w["linein"], vdd / 2, "rise")
+    linein = linein[linein > arm_at]
+    far = measure.crossings(t, w["far"], vdd / 2, "rise")
+    far = far[far > linein[0]]
     k0 = int(np.sum(ref_in < linein[0])) - 1
     error = measure.delays_by_count(ref_in[k0:], far) - period
     t_error = far[: len(error)]
@@ -45,8 +48,9 @@ def main(run_folder, png):
     axes[3].set_ylabel("dll_ctrl (V)")
     axes[3].legend(loc="center right", fontsize=8)
     axes[3].set_xlabel("time (ns)")
+    chosen = "searched" if figures.get("mode") == "search" else "forced"
     axes[0].set_title(f"Closed loop, {figures['corner']}, {figures['fref_mhz']:.0f} MHz, "
-                      f"band {figures['band']} (schematic)", fontsize=10)
+                      f"band {figures['band_pins']} {chosen} (schematic)", fontsize=10)
     fig.tight_layout()
     fig.savefig(png, dpi=80)
 

@@ -28,21 +28,38 @@ Each analog block is one hand-written SPICE subcircuit in spice/, on sg13_lv dev
 
 The figures below are on the schematic of every cell, with estimated wire loads, because no block is drawn yet. Each table names the run that made it. The datasheet (doc/datasheet.md) gives every figure with its limit and its definition.
 
-The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, chosen on the committed model tables, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms on an empty line and sets lock. The figures come from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit 95fe881 (bench loop, maximum time step T/100, trtol 3). The start error at ss and 600 MHz is short of 300 ps, because no band that covers the period there lies farther from v_mid. Hand runs of the design before the pump's mirror units were shortened, with the bench of commit f979df2, at the other four points of the three corners and three frequencies gave -2.4 ps at tt and 400 MHz, -4.7 ps at tt and 600 MHz, +0.5 ps at ff and 600 MHz and, in a run of 300 reference cycles so that band 0 near the window bottom settles, -8.4 ps at ss and 400 MHz, all locked. The systematic error is therefore within 15 ps at every corner and frequency (R14). It came down from -29.7 ps at ss and 400 MHz when the spine driver and spine were made stronger, so that both receivers see like edges (doc/notes/loop-ss400-static-error.md).
+The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd. At 500 MHz the bench forces a band through the register port, chosen on the committed model tables so that the line starts at least 300 ps from lock, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms on an empty line and sets lock. At the two range ends, ss at 600 MHz and ff at 400 MHz, nothing is written to the register port. dll_ctrl comes out of reset, searches the band, precharges, arms and locks by itself, and the bench reads the band on the line's pins. The figures come from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit ad0b335 (bench loop, maximum time step T/100, trtol 3). Hand runs of the design before the pump's mirror units were shortened, with the bench of commit f979df2, at the other four points of the three corners and three frequencies gave -2.4 ps at tt and 400 MHz, -4.7 ps at tt and 600 MHz, +0.5 ps at ff and 600 MHz and, in a run of 300 reference cycles so that band 0 near the window bottom settles, -8.4 ps at ss and 400 MHz, all locked. The systematic error is therefore within 15 ps at every corner and frequency (R14). It came down from -29.7 ps at ss and 400 MHz when the spine driver and spine were made stronger, so that both receivers see like edges (doc/notes/loop-ss400-static-error.md).
 
 | Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|---|---|---|---|
-| Locked at one period, logic lock high | 1 | 1 | 1 | 1 | 1 | 1 |
-| Band forced, and read on the line's band pins at arming | | 0 | 2 | 0 | 0 | 2 |
-| Static phase error, far end against pad (ps) | 50 | -1.9 | -5.6 | -2.3 | -8.8 | +2.3 |
-| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 0.50 | 1.51 | 1.49 | 0.99 | 1.46 |
-| Analog supply power (mW) | 2.5 at tt | 1.56 | 1.53 | 1.76 | 1.74 | 1.48 |
-| Start error from v_mid in the forced band (ps) | 300 or more | -497 | +392 | -852 | +237 | -1072 |
-| CPU time of the run in CI, eight cores busy (minutes of one core) | 30 | 6.8 | 6.1 | 7.2 | 6.7 | 7.1 |
+| Locked at one period, logic lock high, no cal_fail | 1 | 1 | 1 | 1 | 1 | 1 |
+| Band, forced or searched | | 0, forced | 2, forced | 0, forced | 0, searched | 3, searched |
+| Static phase error, far end against pad (ps) | 50 | -1.9 | -5.6 | -2.9 | -8.9 | +4.9 |
+| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 0.50 | 1.53 | 2.38 | 0.99 | 0.51 |
+| Analog supply power (mW) | 2.5 at tt | 1.56 | 1.53 | 1.76 | 1.74 | 1.51 |
+| Start error from v_mid in the forced band (ps) | 300 or more | -517 | +353 | -862 | | |
+| CPU time of the run in CI, eight cores busy (minutes of one core) | 30 | 8.2 | 7.3 | 9.2 | 10.5 | 14.5 |
+
+The band search in the same CI run gave the figures below, beside the model's cold lock on the committed tables at the same corner and frequency. At ss and 600 MHz band 0 reads late at v_mid, and the top test at 0.9 vdd finds the far end 87.5 ps early, more than the detector's offset and three sigma of its mismatch there (37.6 ps in the same run). At ff and 400 MHz every band reads early and band 3 is kept. A hand run of the bench at ss and 700 MHz, above band 0's reach, read the far end 149.2 ps late at 0.9 vdd and set cal_fail without lock (working copy of commit a8b8af1, doc/notes/loop-search-top-test.md).
+
+| Figure | ss, 600 MHz | ff, 400 MHz |
+|---|---|---|
+| Tests made by the search (model) | 2 (2) | 4 (4) |
+| Far-end error at the top test's first comparison (ps) | -87.5 | not made |
+| Band kept (model) | 0 (0) | 3 (3) |
+| cal_fail | 0 | 0 |
+| Reset release to the logic's lock (ns) | 269.6 | 663.6 |
+| Cold lock of the model, same corner and frequency (ns, model) | 396.7 | 680.0 |
+
+The model's cold lock at ss is the slower because it counts a pass only under 60 ps, while the checker at ss passes the loop with the far end 63 ps early, and because its tables put band 0 at 0.9 vdd 123 ps early against 87.5 ps on transistors. At ss and 600 MHz the loop settles at vctrl 0.776 V, 14 mV below the window top, while the range bench reads 65 mV from its 400 MHz table, so the margin at the fast end stands in signoff/pending.
 
 ![Lock transient at tt under dll_ctrl](doc/lock_transient.png)
 
 The lock transient above is drawn by doc/lock_transient.py from the tt run of the loop bench in the same CI run (schematic, band 0). vctrl is preset to vdd, precharged to v_mid, and the loop is armed about 120 ns after reset. The checker passes once the far end is within its lead window, and dll_ctrl sets lock two clk_div samples later. The phase error is that of each far-end edge against the pad edge one period earlier.
+
+![Band search and lock at ss and 600 MHz under dll_ctrl](doc/search_transient.png)
+
+The search transient above is drawn by the same script from the ss run at 600 MHz. Band 0 is tested at v_mid (about 100 ns) and again at 0.9 vdd (about 175 ns), and the acquisition then starts from 0.9 vdd. The phase error is shown from the last arming.
 
 The range, model, agree, pump, checker and pdcp benches gave the figures below in the same CI run. Model figures are from the phase-domain model on tables that the model bench measured on transistors at the same corner. Checker and pdcp figures are over ten and twenty mismatch samples.
 
@@ -57,7 +74,7 @@ The range, model, agree, pump, checker and pdcp benches gave the figures below i
 | Relock from standby, worst of 400, 500, 600 MHz (ns, model) | 300 | 191 | 157 | 186 |
 | Cold lock (ns, model) | 2000, stretch | 685 | 645 | 680 |
 | Added random jitter (ps rms, model estimate) | 3 | 3.71 | 2.72 | 3.34 |
-| Model against transistors on a frequency step (%) | 20 | 10.7 | 9.5 | 12.7 |
+| Model against transistors on a frequency step (%) | 20 | 10.9 | 9.5 | 12.7 |
 | Pump current error 20 ns after enable (%) | 10 | 1.2 | 3.0 | 0.7 |
 | Pump current error when dll_ctrl arms after a wake (%, 600 MHz) | 10 | 1.1 | 1.6 | 0.3 |
 | vctrl drift with the pump disabled, 100 cycles (mV) | 2 | 0.009 | 0.24 | 0.004 |
@@ -66,11 +83,11 @@ The range, model, agree, pump, checker and pdcp benches gave the figures below i
 | Lead window, mean less three sigma (ps) | 38 or more | 82 | 118 | 57 |
 | Lag window, mean less three sigma (ps) | 38 or more | 119 | 141 | 89 |
 | Errors of 300 ps to half a period not flagged | 0 | 0 | 0 | 0 |
-| Detector and pump offset, one sigma over mismatch (ps) | 16.7 | 7.3 | 9.6 | 5.6 |
+| Detector and pump offset, one sigma over mismatch (ps) | 16.7 | 7.7 | 9.4 | 5.7 |
 
-The random jitter is an estimate from .noise of the line's bias and the thermal noise of the starving devices over their switching time, high-passed by the loop. It is over its limit at tt and ff, and it leaves out the receivers, the spine driver and the pump; three recorded attempts at the line (doc/notes/model-rj-bias-noise.md) gave at best 3.41 ps at tt and 3.02 ps at ff (model bench in copies of the project), at the cost of a third of the loop gain, and were not taken in. The detector-and-pump offset is within its limit at every corner since the pump's mirror units were shortened for its start after a wake. Their slow gates had left a start transient in vctrl that the fit read partly as offset, and the sigma at ss was 18.6 ps before (CI run of commit 9dcc029). The goal on the total static error, the loop's error plus three sigma of offset, is met with 34.4 ps against 50. The offset bench still ties the detector's arm pin to vdd and drives the feedback receiver from a pad source, and both mends stand in signoff/pending. The random jitter row stands there too.
+The random jitter is an estimate from .noise of the line's bias and the thermal noise of the starving devices over their switching time, high-passed by the loop. It is over its limit at tt and ff, and it leaves out the receivers, the spine driver and the pump; three recorded attempts at the line (doc/notes/model-rj-bias-noise.md) gave at best 3.41 ps at tt and 3.02 ps at ff (model bench in copies of the project), at the cost of a third of the loop gain, and were not taken in. The detector-and-pump offset is within its limit at every corner since the pump's mirror units were shortened for its start after a wake. Their slow gates had left a start transient in vctrl that the fit read partly as offset, and the sigma at ss was 18.6 ps before (CI run of commit 9dcc029). The goal on the total static error, the loop's error plus three sigma of offset, is met with 33.9 ps against 50. The offset bench still ties the detector's arm pin to vdd and drives the feedback receiver from a pad source, and both mends stand in signoff/pending. The random jitter row stands there too.
 
-The logic bench (`python3 -m benches.logic`) runs dll_ctrl in Icarus around a behavioural loop built from the model's tt and ff tables. It passes its 12 cases: cold lock at 400, 500 and 600 MHz, references above band 0 and below band 3 (both set cal_fail), ff at 400 MHz where band 3 is still early, loss of lock and relock, a reference pause of 25 periods, standby and wake with the held band, and wake after the reference moves from 400 to 600 MHz, in both of which clk_div stops in standby and comes back only through dll_ctrl's own rx_en, the register port and a forced band. No output is unknown after reset. A test applies a planted bug, a registered rx_en without the wake path, to a copy of the sources, and both standby cases then fail.
+The logic bench (`python3 -m benches.logic`) runs dll_ctrl in Icarus around a behavioural loop built from the model's tt, ff and ss tables. It passes its 13 cases: cold lock at 400, 500 and 600 MHz, references above band 0 and below band 3 (both set cal_fail), ff at 400 MHz where band 3 is still early, ss at 600 MHz where band 0 is late at v_mid and the top test at 0.9 vdd must read early past a detector offset of 74 ps, loss of lock and relock, a reference pause of 25 periods, standby and wake with the held band, and wake after the reference moves from 400 to 600 MHz, in both of which clk_div stops in standby and comes back only through dll_ctrl's own rx_en, the register port and a forced band. No output is unknown after reset. Tests apply planted bugs to copies of the sources: a registered rx_en without the wake path makes both standby cases fail, and a top precharge back at 0.7 vdd makes exactly the ss case at 600 MHz fail.
 
 The wake bench (`python3 -m benches.wake`) runs the whole analog loop on transistors with dll_ctrl cosimulated, at 500 MHz, in the band whose v_mid delay on the committed tables lies nearest the period. dll_ctrl locks, standby rises and is held with every enable low and clk_div stopped, and standby falls. The reference reaches the line again only through dll_ctrl's rx_en. The standby bench (`python3 -m benches.standby_analog`) holds the analog cells alone at their standby pin levels through the kit's buffers on vddd, with the reference running at the pad, and follows them for 500 us from dll_ctrl's drop into standby. The figures below are from the same CI run (schematic, T/50 for the wake bench).
 
@@ -82,7 +99,7 @@ The wake bench (`python3 -m benches.wake`) runs the whole analog loop on transis
 | Relock, standby falling to the lock flag (ns) | 300 | 111.2 | 111.4 |
 | Relock in the model, same band and start (ns) | | 110.2 | 138.7 |
 | Gap to the model (%) | 20 | 0.9 | 19.7 |
-| Phase error when lock rose, and settled (ps) | | +14.5, -12.2 | +81.2, -22.3 |
+| Phase error when lock rose, and settled (ps) | | +13.8, -12.0 | +81.0, -22.2 |
 | Analog cells alone in standby, settled, both supplies (uA) | 20 | 0.036 | |
 | Largest 10 us mean in the first 500 us of standby (uA) | 20 | 0.027 | |
 
@@ -120,22 +137,22 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## 5. Continuous integration
 
-.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending, the test log, the CPU minutes of every bench, and its wall and CPU time. It fails when its CPU time, the user and system time of every child, is not under 240 CPU-minutes. The last run, from a clean clone of commit 95fe881 beside ../shared with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0: 38 of 44 spec items passed, everything that failed stands in signoff/pending, the three planted faults each turned their row failing, and 635 tests passed. It took 1661 s (28 minutes) of wall time and 136.8 CPU-minutes. The table below gives the CPU of each bench in that run, as .ci/run printed it.
+.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending, the test log, the CPU minutes of every bench, and its wall and CPU time. It fails when its CPU time, the user and system time of every child, is not under 240 CPU-minutes. The last run, from a clean clone of commit ad0b335 beside ../shared with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0: 38 of 44 spec items passed, everything that failed stands in signoff/pending, the three planted faults each turned their row failing, and 717 tests passed. It took 1811 s (30 minutes) of wall time and 162.6 CPU-minutes. The table below gives the CPU of each bench in that run, as .ci/run printed it.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| loop | 5 | 33.8 | 7.2 |
-| pdcp | 60 | 17.7 | 0.5 |
-| wake | 2 | 14.1 | 7.7 |
-| checker | 31 | 12.9 | 0.6 |
-| agree | 3 | 12.6 | 4.6 |
-| model | 3 | 11.2 | 4.0 |
-| planted fault on the model bench, every corner | 3 | 10.5 | 3.7 |
-| range | 3 | 8.2 | 3.0 |
-| pump_hold | 3 | 6.2 | 2.3 |
-| pump_wake and the pump fault | 6 | 3.1 | 0.6 |
-| standby_analog | 1 | 1.3 | 1.3 |
-| pump_enable | 3 | 1.3 | 0.4 |
+| loop | 5 | 49.7 | 14.5 |
+| pdcp | 60 | 20.5 | 0.4 |
+| checker | 31 | 15.1 | 0.7 |
+| wake | 2 | 13.3 | 7.1 |
+| model | 3 | 12.9 | 4.7 |
+| agree | 3 | 12.4 | 4.5 |
+| planted fault on the model bench, every corner | 3 | 11.0 | 4.0 |
+| range | 3 | 9.6 | 3.4 |
+| pump_hold | 3 | 7.3 | 2.7 |
+| pump_wake and the pump fault | 6 | 3.2 | 0.6 |
+| pump_enable | 3 | 1.6 | 0.6 |
+| standby_analog | 1 | 1.5 | 1.5 |
 | logic and the logic fault | 2 | 0.0 | 0.0 |
 
-make test and signoff's own work took the remaining 4 CPU-minutes. Wall time on these machines varies twofold or more from run to run, and CPU time with the machine: the same design as commit f979df2 took 1369 to 4499 s, and 168 CPU-minutes in its fastest run. Since that design the forced loop runs and the agreement bench choose their band on the committed model tables, the closed loop runs with trtol 3 and keeps only the vectors it writes, the checker searches each window edge in a paused transient, the offset bench's last step is shorter, and the arming test tables one band (doc/notes/ci-wall-time.md). The wake and standby benches added 15.4 CPU-minutes.
+make test and signoff's own work took the remaining 4.4 CPU-minutes. Wall time on these machines varies twofold or more from run to run, and CPU time with the machine: the same design as commit f979df2 took 1369 to 4499 s, and 168 CPU-minutes in its fastest run. Since that design the forced loop runs and the agreement bench choose their band on the committed model tables, the closed loop runs with trtol 3 and keeps only the vectors it writes, the checker searches each window edge in a paused transient, the offset bench's last step is shorter, and the arming test tables one band (doc/notes/ci-wall-time.md). The wake and standby benches added 15.4 CPU-minutes. The two range-end loop runs took 10.5 and 14.5 CPU-minutes in search mode, against 6.7 and 7.1 forced in the CI run of commit 95fe881. The benches that did not change, pdcp, checker, range and pump_hold, took 16 to 18% more CPU than in that run, so the search mode itself added about 9 CPU-minutes.

@@ -89,23 +89,37 @@ A timed-out acquisition starts the search again, and a second timeout in the sam
 
 ## 4. Characteristics
 
-Every figure below names its run. All runs are on the schematic of every cell, with estimated wire loads, because no block is drawn yet. The last CI run is .ci/run from a clean clone of commit 95fe881 with an empty HOME on 8 cores. Figures marked model come from the phase-domain model, whose tables the model bench takes from transistor runs at the same corner.
+Every figure below names its run. All runs are on the schematic of every cell, with estimated wire loads, because no block is drawn yet. The last CI run is .ci/run from a clean clone of commit ad0b335 with an empty HOME on 8 cores. Figures marked model come from the phase-domain model, whose tables the model bench takes from transistor runs at the same corner.
 
 ### 4.1 Closed loop
 
-The loop bench runs the whole analog loop on transistors with dll_ctrl cosimulated by d_cosim on vddd. The bench forces a band through the register port, chosen on the committed model tables, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms and sets lock. The figures are from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit 95fe881, bench loop, with a maximum time step of T/100 and trtol 3. Hand runs of the design before the pump's mirror units were shortened, with the bench of commit f979df2, at the other points of the three corners and three frequencies gave -2.4 ps at tt and 400 MHz, -4.7 ps at tt and 600 MHz, +0.5 ps at ff and 600 MHz, and -8.4 ps at ss and 400 MHz in band 0, in a run of 300 reference cycles so that the lock point near the window bottom settles (design note on the static error at ss and 400 MHz).
+The loop bench runs the whole analog loop on transistors with dll_ctrl cosimulated by d_cosim on vddd. At 500 MHz the bench forces a band through the register port, chosen on the committed model tables so that the line starts at least 300 ps from lock, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms and sets lock. At ss and 600 MHz and at ff and 400 MHz, the two ends of the range, nothing is written to the register port and dll_ctrl runs its own band search from reset. The figures are from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit ad0b335, bench loop, with a maximum time step of T/100 and trtol 3. Hand runs of the design before the pump's mirror units were shortened, with the bench of commit f979df2, at the other points of the three corners and three frequencies gave -2.4 ps at tt and 400 MHz, -4.7 ps at tt and 600 MHz, +0.5 ps at ff and 600 MHz, and -8.4 ps at ss and 400 MHz in band 0, in a run of 300 reference cycles so that the lock point near the window bottom settles (design note on the static error at ss and 400 MHz).
 
 | Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|---|---|---|---|
-| Locked at one period, logic lock high | 1 | 1 | 1 | 1 | 1 | 1 |
-| Band forced, and read on the line's band pins at arming | | 0 | 2 | 0 | 0 | 2 |
-| Static phase error, far end against pad (ps) | 50 | -1.9 | -5.6 | -2.3 | -8.8 | +2.3 |
-| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 0.50 | 1.51 | 1.49 | 0.99 | 1.46 |
-| Analog supply power (mW) | 2.5 at tt | 1.56 | 1.53 | 1.76 | 1.74 | 1.48 |
-| Start error from v_mid in the forced band (ps) | 300 or more | -497 | +392 | -852 | +237 | -1072 |
-| CPU time of the run in CI, eight cores busy (minutes of one core) | 30 | 6.8 | 6.1 | 7.2 | 6.7 | 7.1 |
+| Locked at one period, logic lock high, no cal_fail | 1 | 1 | 1 | 1 | 1 | 1 |
+| Band, forced or searched, read on the line's band pins at the last arming | | 0, forced | 2, forced | 0, forced | 0, searched | 3, searched |
+| Static phase error, far end against pad (ps) | 50 | -1.9 | -5.6 | -2.9 | -8.9 | +4.9 |
+| Deterministic jitter in lock, peak-to-peak (ps) | 10 | 0.50 | 1.53 | 2.38 | 0.99 | 0.51 |
+| Analog supply power (mW) | 2.5 at tt | 1.56 | 1.53 | 1.76 | 1.74 | 1.51 |
+| Start error from v_mid in the forced band (ps) | 300 or more | -517 | +353 | -862 | | |
+| CPU time of the run in CI, eight cores busy (minutes of one core) | 30 | 8.2 | 7.3 | 9.2 | 10.5 | 14.5 |
 
 A negative phase error means that the far end is early. The jitter is that of a noiseless run at T/100, which overstates it by about 0.7 ps against T/200 (design note on the loop time step).
+
+The band search of the two range-end runs is given in the table below, beside the model's cold lock on the committed tables at the same corner and frequency. Each test is one first comparison after arming on an empty line. A hand run of the bench at ss and 700 MHz, above band 0's reach, is given for the other side (working copy of commit a8b8af1, 200 reference cycles, design note on the top test at ss and 600 MHz).
+
+| Figure | ss, 600 MHz | ff, 400 MHz | ss, 700 MHz, hand run |
+|---|---|---|---|
+| Tests made by the search (model) | 2 (2) | 4 (4) | 2 (2) |
+| Far-end error at the first test, band 0 at v_mid (ps) | +241.3 | -1349.5 | +467.2 |
+| Far-end error at the top test, band 0 at 0.9 vdd (ps) | -87.5 | not made | +149.2 |
+| Band kept (model) | 0 (0) | 3 (3) | none (none) |
+| cal_fail | 0 | 0 | 1 |
+| Reset release to the logic's lock (ns) | 269.6 | 663.6 | no lock |
+| Cold lock of the model, same corner and frequency (ns, model) | 396.7 | 680.0 | no lock |
+
+At ss and 600 MHz the top test's lead of 87.5 ps exceeds the detector's offset and three sigma of its mismatch, 37.6 ps in the same CI run (section 4.5). The model's cold lock there is the slower, because it counts a pass only under 60 ps while the checker at ss passes the loop with the far end 63 ps early, and because its tables put band 0 at 0.9 vdd 123 ps early. The loop settles at vctrl 0.776 V, 14 mV below the window top, while the range bench puts band 0's lock point 65 mV below it. The range bench and the model's tables measure the line at 400 MHz, and at 600 MHz the loop's forward delay at the same vctrl is longer: the top test read the far end 87.5 ps early against 123 ps on the tables. The margin at the fast end is therefore thinner in the loop than the row range_fast_margin shows, and it stands in signoff/pending.
 
 ### 4.2 Range
 
@@ -144,7 +158,7 @@ The model bench characterises the band tables, the pump current against vctrl, t
 
 The random jitter is an estimate from .noise of the line's bias at three vctrl points and from each starving device's thermal noise over its stage's switching time, high-passed by the loop, from 10 kHz to 250 MHz at 500 MHz. It does not include the receivers, the spine driver or the pump. It is over its limit at tt and ff, and the design note on the random jitter estimate gives the cause and three recorded attempts, of which none is in the design.
 
-The agreement figure compares the loop's response to a reference frequency step from 500 to 520 MHz on transistors with the model's response at the same band and vctrl, both normalised to the step. step_error_pct is the largest difference between the two normalised responses, in percent of the step, over the cycles in which the model's response is above 5%. A frequency step is used because a phase step of the reference passes through the line and corrects itself after one cycle, leaving only a residue of the cycle gain. The transistor run lasts until the model's response is within 1% of its end, plus ten cycles for the settled error, between 40 and 100 cycles after the step (deck benches/loop_direct.sp). The last CI run gave 10.7% at tt, 9.5% at ss and 12.7% at ff against 20% (bench agree, schematic). At tt the step was 79 ps in band 3 with a cycle gain of 0.075, over 70 cycles.
+The agreement figure compares the loop's response to a reference frequency step from 500 to 520 MHz on transistors with the model's response at the same band and vctrl, both normalised to the step. step_error_pct is the largest difference between the two normalised responses, in percent of the step, over the cycles in which the model's response is above 5%. A frequency step is used because a phase step of the reference passes through the line and corrects itself after one cycle, leaving only a residue of the cycle gain. The transistor run lasts until the model's response is within 1% of its end, plus ten cycles for the settled error, between 40 and 100 cycles after the step (deck benches/loop_direct.sp). The last CI run gave 10.9% at tt, 9.5% at ss and 12.7% at ff against 20% (bench agree, schematic). At tt the step was 79 ps in band 3 with a cycle gain of 0.075, over 70 cycles.
 
 ### 4.4 Pump
 
@@ -172,10 +186,10 @@ The checker bench (benches/checker.sp) drives both receivers and the checker wit
 | Lead window, mean less three sigma (ps) | 82 | 118 | 57 | 38 or more |
 | Lag window, mean less three sigma (ps) | 119 | 141 | 89 | 38 or more |
 | Missed flags | 0 | 0 | 0 | 0 |
-| Detector and pump offset, mean (ps) | -6.7 | -9.4 | -0.1 | |
-| Detector and pump offset, one sigma (ps) | 7.3 | 9.6 | 5.6 | 16.7 |
+| Detector and pump offset, mean (ps) | -6.4 | -9.4 | 0.0 | |
+| Detector and pump offset, one sigma (ps) | 7.7 | 9.4 | 5.7 | 16.7 |
 
-The offset sigma is within its limit at every corner since the pump's mirror units were shortened for the start after a wake: at ss it was 18.6 ps before (CI run of commit 9dcc029), because the slow mirror gates left a start transient in vctrl that the fit read partly as offset. Five earlier attempts at the receiver had taken it from 51.7 ps (CI run of commit 4b543cb), and the fourth of them is in the design (design note on receiver mismatch). With the loop's error of 4.5 ps, the total static error is 33 ps against the 50 ps goal. The bench still ties the detector's arm pin to vdd, so in some samples a flop starts set from the operating point and the pump moves vctrl before the first reset, and it drives the feedback receiver from a pad source instead of the spine; both mends stand in signoff/pending.
+The offset sigma is within its limit at every corner since the pump's mirror units were shortened for the start after a wake: at ss it was 18.6 ps before (CI run of commit 9dcc029), because the slow mirror gates left a start transient in vctrl that the fit read partly as offset. Five earlier attempts at the receiver had taken it from 51.7 ps (CI run of commit 4b543cb), and the fourth of them is in the design (design note on receiver mismatch). With the loop's worst error at 500 MHz, 5.6 ps at ss, the total static error is 33.9 ps against the 50 ps goal. The bench still ties the detector's arm pin to vdd, so in some samples a flop starts set from the operating point and the pump moves vctrl before the first reset, and it drives the feedback receiver from a pad source instead of the spine; both mends stand in signoff/pending.
 
 ### 4.6 Standby and wake
 
@@ -190,10 +204,10 @@ The wake bench runs the whole analog loop on transistors with dll_ctrl cosimulat
 | Relock on transistors (ns) | 111.2 | 111.4 | 300 |
 | Relock in the model, same band and start (ns) | 110.2 | 138.7 | |
 | Gap to the model (%) | 0.9 | 19.7 | 20 |
-| Phase error when lock rose (ps) | +14.5 | +81.2 | |
-| Phase error settled (ps) | -12.2 | -22.3 | |
+| Phase error when lock rose (ps) | +13.8 | +81.0 | |
+| Phase error settled (ps) | -12.0 | -22.2 | |
 | Locked at one period after the wake, no cal_fail | 1 | 1 | 1 |
-| CPU time of the run (minutes of one core) | 6.4 | 7.7 | |
+| CPU time of the run (minutes of one core) | 6.2 | 7.1 | |
 
 On transistors lock follows the arming after two passes and the synchroniser, because the start error lies inside the checker's windows. The model counts a pass only under 60 ps, so at ss it is the slower by 19.7%. The model bench's own relock, the worst of 400, 500 and 600 MHz, is 191 ns at tt and 157 ns at ss (section 4.3).
 
@@ -219,9 +233,10 @@ The following are open in this revision.
 | Model's relock against the wake run at ss | 19.7% slower than the transistors against a 20% bound, because the model counts a pass only under 60 ps (section 4.6) |
 | dll_ctrl's OpenROAD flow and logic power | not run |
 | slip flag | dll_ctrl has the input, but no analog cell drives it, so a loss of lock through a paused reference relies on the checker |
+| Margin at the fast end in the loop | at ss and 600 MHz the loop settles 14 mV below the window top, against 65 mV in the range bench's 400 MHz table (section 4.1) |
 | Random jitter estimate | over 3 ps at tt and ff, see section 4.3 |
 | Checker lead window at ff | mean less three sigma 57 ps; it holds the loop's errors at their limits (38 ps), but not with three sigma of offset added (about 75 ps) |
 | Detector power | 0.25 mW at tt, above its 0.15 mW share of the budget (pfd bench) |
 | Spine resistance | the static error holds with the modelled spine, 39 ohm end to end; the far end's edge, and with it the receivers' skew, grows with the spine's resistance: with 116 ohm (6 um segments) the skew was 24.3 ps at ss against 7.7 ps (spine bench, schematic) |
 | Spine driver and spine power | 0.76 mW at tt, above their 0.55 mW share of the budget (spine bench); the stronger driver keeps the far-end edge near the pad's for the static error |
-| Loop run time | 6.1 to 7.2 CPU-minutes in the last CI run, within the 30-minute bound and the aim of 10 |
+| Loop run time | 7.3 to 14.5 CPU-minutes in the last CI run, within the 30-minute bound; the two search-mode runs, 10.5 and 14.5, are over the aim of 10 |

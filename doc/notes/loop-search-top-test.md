@@ -36,6 +36,8 @@ The runs below were made with `BENCH_JOBS=1 python3 -m benches.loop --corner C -
 
 The same two points run by `signoff sim signoff/dll.toml loop --corner C --at fref_mhz=F -j 1` on the working copy of commit a8b8af1, with the corner's own vddd, gave the same figures, and lock_fast_end and lock_slow_end were met (9.6 and 13.0 minutes of one core, two runs side by side).
 
+The .ci/run from a clean clone of commit ad0b335 gave the same figures for both points, in 10.5 and 14.5 minutes of one core with every core busy.
+
 The top test's lead of 87.5 ps is more than twice the 38.2 ps needed at ss. At ss and 700 MHz the far end is still 149.2 ps late at t9, so dll_ctrl sets cal_fail after its two tests, as the model does.
 
 At ss and 600 MHz the logic set lock 26.7 ns after the acquisition armed, with the far end still 63 ps early, because that lies inside the checker's lead window at ss. The model reports a later lock for two reasons. Its tables put band 0 at t9 123 ps early, against 87.5 ps on transistors, and it waits for the error to fall under 60 ps, the narrowest window allowed. The loop settles at vctrl 0.776 V, 14 mV below the window top, with a static error of -8.9 ps. Band 0 forced from v_mid, which starts from the late side, gave -8.8 ps (CI run of commit 95fe881), so the error does not depend on the side the acquisition starts from.
