@@ -2,29 +2,24 @@ Detector and pump offset through both receivers
 * ==============================================================================
 * pdcp.sp                Net pump charge against phase error, one sample
 * ==============================================================================
-* Models, temperature, vdd, the cells, period and t_stop come from
-* benches/pdcp.py, under signoff or by hand. The driver writes stimulus.spice
-* beside the deck: vref and vfb, PWL sources whose rises hold zero error while
-* the detector, bias and replica settle, then step the feedback through
-* -30, 0 and +30 ps, a few cycles each. The run ends just after the last
-* reading of vctrl, a quarter period before the next rise would come.
 
 .param steps  = 100                 ; time steps a cycle
 .param period = 2n                  ; set by the driver, 500 MHz
 .param t_stop = 40n                 ; set by the driver, after the last reading of vctrl
+.param t_arm  = 1n                  ; set by the driver, before the first falling edge
 
 * ------------------------------------------------------------------------------
-* Supply, pads and receivers
+* Supply, pad and receivers
 * ------------------------------------------------------------------------------
+* The feedback receiver sees the spine's far end, as in the loop, because its
+* delay and its offset both follow the slower edge there.
 
 vsup   vdd    0 {vdd}
 .include stimulus.spice
 rref   sref   ref_in 50
 cpr    ref_in 0 50f
-rfb    sfb    fb_in  50
-cpf    fb_in  0 50f
 xrxr   ref_in rref rrefbuf vdd vdd 0  dll_rx
-xrxf   fb_in  rfb  rfbbuf  vdd vdd 0  dll_rx
+xrxf   far    rfb  rfbbuf  vdd vdd 0  dll_rx
 crb    rrefbuf 0 12f                ; line gate and divider on the reference side
 cfb    rfbbuf  0 12f                ; the same load on the feedback side
 
@@ -32,12 +27,28 @@ cfb    rfbbuf  0 12f                ; the same load on the feedback side
 * Detector, pump, filter, and the line for the pump's bias
 * ------------------------------------------------------------------------------
 
-xpfd   rref rrefbuf rfb vdd linein up upb dn dnb early vdd 0  dll_pfd
+* The detector is armed after the start, as the logic arms it. Armed from the
+* operating point, its flops could start set and the pump would move vctrl
+* before the first reset.
+varm   arm_s  0 pwl(0 0 {t_arm} 0 {t_arm + 100p} {vdd})
+rarm   arm_s  arm 200               ; logic output
+xpfd   rref rrefbuf rfb arm linein up upb dn dnb early vdd 0  dll_pfd
 xcp    up upb dn dnb vdd ibias vctrl vdd 0  dll_cp
 xlf    vctrl 0 0 0 vdd 0  dll_lf
 xline  0 lout vctrl 0 0 vdd ibias vdd 0  dll_vcdl
 clin   linein 0 5f                  ; line input gate
 clout  lout   0 10f                 ; spine driver input
+
+* ------------------------------------------------------------------------------
+* Spine driver and spine for the feedback
+* ------------------------------------------------------------------------------
+* Placed after the cells above, so that they draw the same mismatch for a seed
+* as in a deck without the spine.
+
+rline  sfb    lineout 50            ; line output stage
+clo    lineout 0 2f                 ; wire estimate, as in dll_core
+xdrv   lineout near vdd vdd 0  dll_spine_drv
+xspine near   far  0  dll_spine
 
 * vctrl starts at v_mid, the centre of the lock points over bands and range
 .ic v(vctrl)={vdd / 2}
@@ -54,6 +65,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 tran $&t_step $&t_end 0 $&t_step
-wrdata pdcp.dat v(vctrl) v(ref_in)
+wrdata pdcp.dat v(vctrl) v(ref_in) v(far)
 .endc
 .end

@@ -84,87 +84,159 @@ def test_steps_per_cycle_known():
 
 
 def test_steps_per_cycle_short_record_fails():
-    edges = [2e-9, 4e-9, 6e-9]
-    # the last reading falls at 7.5 ns, the first at 1.5 ns
-    t = np.linspace(0, 7.4e-9, 741)
+    t = np.linspace(0, 6.5e-9, 651)
     with pytest.raises(ValueError):
-        pdcp.steps_per_cycle(t, np.zeros_like(t), edges)
-    t = np.linspace(1.6e-9, 20e-9, 1841)
+        pdcp.steps_per_cycle(t, np.zeros_like(t), [2e-9, 4e-9, 6e-9])
+    t = np.linspace(2e-9, 20e-9, 1801)
     with pytest.raises(ValueError):
-        pdcp.steps_per_cycle(t, np.zeros_like(t), edges)
+        pdcp.steps_per_cycle(t, np.zeros_like(t), [2e-9, 4e-9, 6e-9])
     with pytest.raises(ValueError):
-        pdcp.steps_per_cycle(np.linspace(0, 20e-9, 201), np.zeros(201), [6e-9])
+        pdcp.steps_per_cycle(t, np.zeros_like(t), [6e-9])
 
 
-def test_schedule_judges_all_but_the_first_cycle_of_each_error():
-    shifts = np.asarray(pdcp.schedule()) * 1e12
-    judged = pdcp.judged_cycles()
-    assert judged == [[9, 10, 11, 12], [14, 15, 16, 17], [19, 20]]
-    assert len(shifts) == judged[-1][-1] + 1
-    assert list(shifts[:pdcp.START_CYCLES]) == [0.0] * pdcp.START_CYCLES
-    for error, cycles in zip(pdcp.ERRORS_PS, judged):
-        # the cycle before the first judged one already holds the same error
-        assert list(shifts[cycles[0] - 1:cycles[-1] + 1]) == pytest.approx([error] * (len(cycles) + 1))
-
-
-def test_run_ends_after_the_last_reading_and_before_another_rise():
-    text, info = pdcp.stimulus(1.2)
-    period = info["period"]
+def test_feedback_leads_by_the_spine_delay():
+    ref, fb, period = pdcp.rises(200.0)
+    shifts = pdcp.schedule()
+    assert len(fb) == len(ref) == len(shifts)
     assert period == pytest.approx(2e-9)
-    rises = [info["start"] + n * period for n in range(len(pdcp.schedule()))]
-    last_read = rises[-1] + (1 - pdcp.READ_BEFORE) * period
-    assert last_read < info["stop"] < rises[-1] + period - 40e-12
-    text = pdcp.deck("* header", "* cells", 1.2, info)
-    assert f".param t_stop = {info['stop']:.6e}" in text
-    assert ".param period = 2.000000e-09" in text
+    lead = (np.asarray(ref) + np.asarray(shifts) - np.asarray(fb)) * 1e12
+    assert lead == pytest.approx(np.full(len(ref), 200.0), abs=1e-6)
 
 
-def synthetic_run(vdd, offset_ps, gain=30e-6, drop=None):
-    """Reference clock and vctrl whose net charge a cycle is gain * (error - offset) volts."""
-    _, info = pdcp.stimulus(vdd)
-    period = info["period"]
-    shifts = np.asarray(pdcp.schedule()) * 1e12
-    ref = info["start"] + period * np.arange(len(shifts))
-    t = np.arange(0.0, info["stop"], 1e-12)
+def test_feedback_lead_out_of_range_fails():
+    with pytest.raises(ValueError):
+        pdcp.rises(-5.0)
+    with pytest.raises(ValueError):
+        pdcp.rises(pdcp.FALL_S * 1e12)
+
+
+def test_every_corner_has_a_lead():
+    assert set(pdcp.LEAD_PS) == set(spicekit.CORNERS)
+    with pytest.raises(ValueError):
+        pdcp.run("nokit", "unused")
+
+
+def test_cycle_errors_far_late_is_positive():
+    ref = np.array([2e-9, 4e-9, 6e-9])
+    far = ref + np.array([5e-12, -20e-12, 0.0])
+    assert pdcp.cycle_errors(ref, far, 2e-9) * 1e12 == pytest.approx([5.0, -20.0, 0.0], abs=1e-9)
+
+
+def test_cycle_errors_garbled_fails():
+    ref = np.array([2e-9, 4e-9, 6e-9])
+    with pytest.raises(ValueError):
+        pdcp.cycle_errors(ref, ref[:2], 2e-9)
+    with pytest.raises(ValueError):
+        pdcp.cycle_errors(ref[:2], ref, 2e-9)
+    with pytest.raises(ValueError):
+        pdcp.cycle_errors(ref, ref + np.array([0.0, 0.6e-9, 0.0]), 2e-9)
+    with pytest.raises(ValueError):
+        pdcp.cycle_errors([], [], 2e-9)
+
+
+def synthetic_run(vdd, offset_ps, misplaced_ps, gain=30e-6, drop_far=None):
+    """Pad and far-end clocks and vctrl, with the far end misplaced on every cycle.
+
+    The net charge of each cycle is gain * (error - offset) volts, with the
+    error that the far end actually shows.
+    """
+    ref, fb, period = pdcp.rises(0.0)
+    ref = np.asarray(ref)
+    far = np.asarray(fb) + misplaced_ps * 1e-12
     edge = 80e-12
-    points = [(0.0, 0.0)]
-    for r in ref:
-        points += [(r - edge / 2, 0.0), (r + edge / 2, vdd),
-                   (r + period / 2 - edge / 2, vdd), (r + period / 2 + edge / 2, 0.0)]
-    times, levels = zip(*points)
-    clock = np.interp(t, times, levels)
+    t = np.arange(0.0, ref[-1] + period, 1e-12)
+
+    def clock(rises):
+        fall = rises[0] - period / 2
+        points = [(0.0, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
+        for r in rises:
+            points += [(r - edge / 2, 0.0), (r + edge / 2, vdd),
+                       (r + period / 2 - edge / 2, vdd), (r + period / 2 + edge / 2, 0.0)]
+        times, levels = zip(*points)
+        return np.interp(t, times, levels)
+
+    errors = (far - ref) * 1e12
     vctrl = np.full_like(t, vdd / 2)
-    for r, shift in zip(ref, shifts):
-        vctrl[t >= r + period / 10] += gain * (shift - offset_ps)
-    if drop is not None:
-        r = ref[drop]
-        clock[(t > r - period / 2) & (t < r + period / 2 + edge)] = 0.0
-    return {"time": t, "ref": clock, "vctrl": vctrl}, info
+    for r, e in zip(ref, errors):
+        vctrl[t >= r + period / 10] += gain * (e - offset_ps)
+    if drop_far is not None:
+        far = np.delete(far, drop_far)
+    w = {"time": t, "ref": clock(ref), "far": clock(far), "vctrl": vctrl}
+    return w, dict(period=period, start=ref[0], arm=pdcp.FALL_S / 2, stop=t[-1])
 
 
-def test_figures_known_offset_and_gain():
-    w, info = synthetic_run(1.2, 7.0)
+def test_figures_take_the_errors_read_at_the_far_end():
+    # the far end sits 4 ps off the schedule; a fit on the scheduled errors gives 3 ps
+    w, info = synthetic_run(1.2, 7.0, 4.0)
     out = pdcp.figures(w, 1.2, info)
-    assert out["offset_ps"] == pytest.approx(7.0, abs=0.01)
+    assert out["offset_ps"] == pytest.approx(7.0, abs=0.05)
+    assert out["zero_step_ps"] == pytest.approx(4.0, abs=0.05)
     assert out["gain_uv_per_ps"] == pytest.approx(30.0, rel=1e-3)
-    w, info = synthetic_run(1.14, -12.0, gain=20e-6)
+    w, info = synthetic_run(1.14, -12.0, -3.0, gain=20e-6)
     out = pdcp.figures(w, 1.14, info)
-    assert out["offset_ps"] == pytest.approx(-12.0, abs=0.01)
-    assert out["gain_uv_per_ps"] == pytest.approx(20.0, rel=1e-3)
+    assert out["offset_ps"] == pytest.approx(-12.0, abs=0.05)
+    assert out["zero_step_ps"] == pytest.approx(-3.0, abs=0.05)
 
 
-def test_figures_missing_rise_or_short_record_fails():
-    w, info = synthetic_run(1.2, 0.0, drop=3)
+def test_figures_far_end_off_the_pad_fails():
+    w, info = synthetic_run(1.2, 0.0, pdcp.ALIGN_PS + 5.0)
     with pytest.raises(ValueError):
         pdcp.figures(w, 1.2, info)
-    w, info = synthetic_run(1.2, 0.0)
-    cut = w["time"] < info["stop"] - 0.2 * info["period"]
+    w, info = synthetic_run(1.2, 0.0, -pdcp.ALIGN_PS - 5.0)
     with pytest.raises(ValueError):
-        pdcp.figures({k: v[cut] for k, v in w.items()}, 1.2, info)
+        pdcp.figures(w, 1.2, info)
 
 
-def test_offset_takes_the_errors_in_any_order():
-    errors = [0.0, -30.0, 30.0]
-    changes = [[2e-6 * (e - 5.0)] for e in errors]
-    assert pdcp.offset_ps(errors, changes) == pytest.approx(5.0, abs=1e-9)
-    assert pdcp.offset_ps(errors[::-1], changes[::-1]) == pytest.approx(5.0, abs=1e-9)
+def test_figures_missing_far_edge_fails():
+    w, info = synthetic_run(1.2, 0.0, 0.0, drop_far=5)
+    with pytest.raises(ValueError):
+        pdcp.figures(w, 1.2, info)
+    w, info = synthetic_run(1.2, 0.0, 0.0)
+    del w["far"]
+    with pytest.raises(KeyError):
+        pdcp.figures(w, 1.2, info)
+
+
+def test_pdcp_deck_feedback_through_the_spine_and_armed_late():
+    text = pdcp.deck("* header", "* cells", 1.2, dict(period=2e-9, arm=5e-10, stop=5e-8))
+    lines = {l.split()[0]: l.split() for l in text.splitlines()
+             if l.strip() and not l.startswith(("*", "."))}
+    assert lines["xrxf"][1] == "far"
+    assert lines["xspine"][1:3] == ["near", "far"]
+    assert lines["xdrv"][1:3] == ["lineout", "near"]
+    assert lines["rline"][1:3] == ["sfb", "lineout"]
+    assert lines["xpfd"][4] == "arm"
+    assert lines["rarm"][1:3] == ["arm_s", "arm"]
+    assert ".param t_stop = 5.000000e-08" in text
+    assert ".param t_arm = 5.000000e-10" in text
+
+
+def test_pdcp_armed_before_the_first_fall_and_ends_after_the_last_reading():
+    text, info = pdcp.stimulus(1.2, 183.0)
+    ref, fb, period = pdcp.rises(183.0)
+    first_fall = ref[0] - period / 2
+    assert first_fall == pytest.approx(pdcp.FALL_S)
+    # arm has risen, through its 100 ps edge, before the pad clock starts to fall
+    assert 0 < info["arm"] + 100e-12 < first_fall - 40e-12
+    # the last reading of vctrl is inside the run, a rise after it is not
+    last_read = ref[-1] + (1 - pdcp.READ_BEFORE) * period
+    assert last_read < info["stop"] < ref[-1] + period - 40e-12
+    # every error is judged on its last cycle, after at least one compared cycle
+    assert pdcp.STEP_CYCLES >= 2 and pdcp.START_CYCLES >= 3
+    assert len(ref) == pdcp.START_CYCLES + (len(pdcp.ERRORS_PS) - 1) * pdcp.STEP_CYCLES
+    assert pdcp.judged_cycles() == [2, 4, 6]
+    shifts = np.asarray(pdcp.schedule()) * 1e12
+    assert list(shifts[pdcp.judged_cycles()]) == pytest.approx(list(pdcp.ERRORS_PS))
+
+
+def test_pdcp_clocks_start_high_and_fall_first():
+    text, info = pdcp.stimulus(1.2, 183.0)
+    ref, fb, period = pdcp.rises(183.0)
+    for name, rises in (("vref", ref), ("vfb", fb)):
+        words = next(l for l in text.splitlines() if l.startswith(name)).split("pwl(")[1].rstrip(")").split()
+        times = [int(w[:-1]) * 1e-15 for w in words[0::2]]
+        levels = [float(v) for v in words[1::2]]
+        assert levels[:3] == [1.2, 1.2, 0.0]
+        assert np.all(np.diff(times) > 0)
+        ups = [(a + b) / 2 for a, b, la, lb in zip(times, times[1:], levels, levels[1:]) if la < lb]
+        assert ups == pytest.approx(rises, abs=1e-15)

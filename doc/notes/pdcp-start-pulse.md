@@ -10,4 +10,4 @@ The bench ties the detector's arm pin to vdd, so its flops take their state from
 
 ## 3. Fix
 
-Not made yet. In copies of the bench the detector was armed late, with arm driven low through 200 ohm and raised with a 100 ps edge before the first falling reference edge. The sigma then read 5.47, 8.30 and 3.81 ps at tt, ss and ff, against 10.92, 18.97 and 7.16 ps, and the samples hit before moved by up to 48.7 ps. The spe_mismatch figure of the bench as it stands is therefore pessimistic. The arming belongs with the bench's other change, the feedback receiver driven through the spine driver and spine (review item R20), and stands in signoff/pending as pdcp:start_pulse until a bench with both has run. The eight settling cycles of the present bench are kept, and the sample was cut only at its last step (note on CI time, section 10).
+In copies of the bench the detector was armed late, with arm driven low through 200 ohm and raised with a 100 ps edge before the first falling reference edge. The sigma then read 5.47, 8.30 and 3.81 ps at tt, ss and ff, against 10.92, 18.97 and 7.16 ps, and the samples hit before moved by up to 48.7 ps. The arming was taken into the bench together with the feedback through the spine driver and spine, with the shorter sample, and no sample of the three corners moves vctrl before the first compared rise there (note "Detector-and-pump bench fed from a pad instead of the spine").
