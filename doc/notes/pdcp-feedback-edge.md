@@ -30,15 +30,15 @@ The driver and spine are placed after every other instance in the deck. The kit 
 
 ## 4. Result
 
-Every run below is `signoff sim signoff/dll.toml pdcp --corner C -j 2 --out /tmp/runs/i19/pdcp/signoff_C` with the row's 20 mismatch samples, hand run on the working copy of commit 3c7f263, schematic, 500 MHz and T/100. The column for the pad feedback is the bench of commit 3c7f263, run in the same way at ss beside the new one.
+Every run below is `signoff sim signoff/dll.toml pdcp --corner C -j 4 --out /tmp/runs/i19/pdcp/commit_C` at commit 63179b8 with the row's 20 mismatch samples, schematic, 500 MHz and T/100. Earlier runs of the same deck with -j 2 on the working copy gave the same offsets in every sample. The row for the pad feedback is the bench of commit 3c7f263, run with -j 2 at ss beside the new bench's run with -j 2.
 
 The table below gives the offset over the samples and the CPU of the 20 samples.
 
 | Corner | Bench | Mean (ps) | Sigma (ps) | Least (ps) | Greatest (ps) | CPU (min) |
 |---|---|---|---|---|---|---|
-| tt | far end, armed late | -8.62 | 7.10 | -22.39 | +4.95 | 2.67 |
-| ss | far end, armed late | -17.19 | 10.09 | -37.73 | -0.37 | 2.53 |
-| ff | far end, armed late | +2.46 | 5.33 | -7.31 | +14.19 | 3.08 |
+| tt | far end, armed late | -8.62 | 7.10 | -22.39 | +4.95 | 3.25 |
+| ss | far end, armed late | -17.19 | 10.09 | -37.73 | -0.37 | 2.86 |
+| ff | far end, armed late | +2.46 | 5.33 | -7.31 | +14.19 | 2.86 |
 | ss | pad, armed at the start | -9.36 | 9.43 | -27.74 | +5.61 | 5.23 |
 
 At ss the two benches correlate at 0.993 seed for seed. The far end moves the mean by -7.8 ps, which matches the receivers' skew on the far end's slower edge that the spine bench reports at ss (7.7 ps, note "dll_spine_drv: first taper too slow"), and the difference has a sigma of only 1.35 ps. The sigma grows by 7%, less than the 10 to 15% that the review expected. Twenty samples give a sigma to within about 16%, so that growth is seen only seed for seed. The zero step read the far end within -5.1 to +4.4 ps of the pad in every sample, and the gain was 30 to 39, 22 to 29 and 37 to 48 uV of vctrl a cycle per ps at tt, ss and ff.
@@ -47,4 +47,4 @@ No sample moved vctrl before the first compared rise. The two compared cycles at
 
 spe_mismatch is met at every corner, with 10.09 ps at ss against at most 16.7 ps. With the loop's static error of 5.6 ps (CI run of commit ad0b335), spe_total_ps is 5.6 + 3 x 10.09 = 35.9 ps against at most 50. The offset's mean and three sigma at ss are 47.5 ps, against 37.6 ps from the pad bench in that CI run, which is still less than the 87.5 ps lead of the top test at ss and 600 MHz.
 
-The bench takes 8.3 CPU-minutes for the three corners, against 17.7 to 20.5 in CI before. At ss, run side by side on the same machine, the old bench took 5.23 CPU-minutes and the new one 2.53.
+The bench takes 9.0 CPU-minutes for the three corners, against 17.7 to 20.5 in CI before. At ss, run side by side with -j 2 on the same machine, the old bench took 5.23 CPU-minutes and the new one 2.53.
