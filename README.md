@@ -40,7 +40,7 @@ The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd
 | Start error from v_mid in the forced band (ps) | 300 or more | -517 | +353 | -862 | | |
 | CPU time of the run in CI, eight cores busy (minutes of one core) | 30 | 8.2 | 7.3 | 9.2 | 10.5 | 14.5 |
 
-The band search in the same CI run gave the figures below, beside the model's cold lock on the committed tables at the same corner and frequency. At ss and 600 MHz band 0 reads late at v_mid, and the top test at 0.9 vdd finds the far end 87.5 ps early, more than the detector's offset and three sigma of its mismatch there (37.6 ps in the same run). At ff and 400 MHz every band reads early and band 3 is kept. A hand run of the bench at ss and 700 MHz, above band 0's reach, read the far end 149.2 ps late at 0.9 vdd and set cal_fail without lock (working copy of commit a8b8af1, doc/notes/loop-search-top-test.md).
+The band search in the same CI run gave the figures below, beside the model's cold lock on the committed tables at the same corner and frequency. At ss and 600 MHz band 0 reads late at v_mid, and the top test at 0.9 vdd finds the far end 87.5 ps early, more than the detector's offset and three sigma of its mismatch there (47.5 ps on the offset bench through the spine, signoff sim at commit 63179b8). At ff and 400 MHz every band reads early and band 3 is kept. A hand run of the bench at ss and 700 MHz, above band 0's reach, read the far end 149.2 ps late at 0.9 vdd and set cal_fail without lock (working copy of commit a8b8af1, doc/notes/loop-search-top-test.md).
 
 | Figure | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|
@@ -61,7 +61,7 @@ The lock transient above is drawn by doc/lock_transient.py from the tt run of th
 
 The search transient above is drawn by the same script from the ss run at 600 MHz. Band 0 is tested at v_mid (about 100 ns) and again at 0.9 vdd (about 175 ns), and the acquisition then starts from 0.9 vdd. The phase error is shown from the last arming.
 
-The range, model, agree, pump, checker and pdcp benches gave the figures below in the same CI run. Model figures are from the phase-domain model on tables that the model bench measured on transistors at the same corner. Checker and pdcp figures are over ten and twenty mismatch samples.
+The range, model, agree, pump and checker benches gave the figures below in the same CI run, and the pdcp bench in the runs named below the table. Model figures are from the phase-domain model on tables that the model bench measured on transistors at the same corner. Checker and pdcp figures are over ten and twenty mismatch samples.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -83,9 +83,9 @@ The range, model, agree, pump, checker and pdcp benches gave the figures below i
 | Lead window, mean less three sigma (ps) | 38 or more | 82 | 118 | 57 |
 | Lag window, mean less three sigma (ps) | 38 or more | 119 | 141 | 89 |
 | Errors of 300 ps to half a period not flagged | 0 | 0 | 0 | 0 |
-| Detector and pump offset, one sigma over mismatch (ps) | 16.7 | 7.7 | 9.4 | 5.7 |
+| Detector and pump offset, one sigma over mismatch, far end against pad (ps) | 16.7 | 7.10 | 10.09 | 5.33 |
 
-The random jitter is an estimate from .noise of the line's bias and the thermal noise of the starving devices over their switching time, high-passed by the loop. It is over its limit at tt and ff, and it leaves out the receivers, the spine driver and the pump; three recorded attempts at the line (doc/notes/model-rj-bias-noise.md) gave at best 3.41 ps at tt and 3.02 ps at ff (model bench in copies of the project), at the cost of a third of the loop gain, and were not taken in. The detector-and-pump offset is within its limit at every corner since the pump's mirror units were shortened for its start after a wake. Their slow gates had left a start transient in vctrl that the fit read partly as offset, and the sigma at ss was 18.6 ps before (CI run of commit 9dcc029). The goal on the total static error, the loop's error plus three sigma of offset, is met with 33.9 ps against 50. The offset bench still ties the detector's arm pin to vdd and drives the feedback receiver from a pad source, and both mends stand in signoff/pending. The random jitter row stands there too.
+The random jitter is an estimate from .noise of the line's bias and the thermal noise of the starving devices over their switching time, high-passed by the loop. It is over its limit at tt and ff, and it leaves out the receivers, the spine driver and the pump; three recorded attempts at the line (doc/notes/model-rj-bias-noise.md) gave at best 3.41 ps at tt and 3.02 ps at ff (model bench in copies of the project), at the cost of a third of the loop gain, and were not taken in. The detector-and-pump offset is within its limit at every corner since the pump's mirror units were shortened for its start after a wake. Their slow gates had left a start transient in vctrl that the fit read partly as offset, and the sigma at ss was 18.6 ps before (CI run of commit 9dcc029). The offset bench drives the feedback receiver through the spine driver and spine, as in the loop, and arms the detector after the start as dll_ctrl does. Its figures in the table above are from `signoff sim signoff/dll.toml pdcp` at commit 63179b8, 20 mismatch samples a corner (schematic): the mean is -8.6, -17.2 and +2.5 ps at tt, ss and ff. The far end's slower edge moves the mean at ss by -7.8 ps against the pad-fed bench and adds 7% to the sigma (doc/notes/pdcp-feedback-edge.md). The goal on the total static error, the loop's error plus three sigma of offset, is met with 35.9 ps against 50. The random jitter row stands in signoff/pending.
 
 The logic bench (`python3 -m benches.logic`) runs dll_ctrl in Icarus around a behavioural loop built from the model's tt, ff and ss tables. It passes its 13 cases: cold lock at 400, 500 and 600 MHz, references above band 0 and below band 3 (both set cal_fail), ff at 400 MHz where band 3 is still early, ss at 600 MHz where band 0 is late at v_mid and the top test at 0.9 vdd must read early past a detector offset of 74 ps, loss of lock and relock, a reference pause of 25 periods, standby and wake with the held band, and wake after the reference moves from 400 to 600 MHz, in both of which clk_div stops in standby and comes back only through dll_ctrl's own rx_en, the register port and a forced band. No output is unknown after reset. Tests apply planted bugs to copies of the sources: a registered rx_en without the wake path makes both standby cases fail, and a top precharge back at 0.7 vdd makes exactly the ss case at 600 MHz fail.
 
@@ -155,4 +155,4 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | standby_analog | 1 | 1.5 | 1.5 |
 | logic and the logic fault | 2 | 0.0 | 0.0 |
 
-make test and signoff's own work took the remaining 4.4 CPU-minutes. Wall time on these machines varies twofold or more from run to run, and CPU time with the machine: the same design as commit f979df2 took 1369 to 4499 s, and 168 CPU-minutes in its fastest run. Since that design the forced loop runs and the agreement bench choose their band on the committed model tables, the closed loop runs with trtol 3 and keeps only the vectors it writes, the checker searches each window edge in a paused transient, the offset bench's last step is shorter, and the arming test tables one band (doc/notes/ci-wall-time.md). The wake and standby benches added 15.4 CPU-minutes. The two range-end loop runs took 10.5 and 14.5 CPU-minutes in search mode, against 6.7 and 7.1 forced in the CI run of commit 95fe881. The benches that did not change, pdcp, checker, range and pump_hold, took 16 to 18% more CPU than in that run, so the search mode itself added about 9 CPU-minutes.
+make test and signoff's own work took the remaining 4.4 CPU-minutes. Wall time on these machines varies twofold or more from run to run, and CPU time with the machine: the same design as commit f979df2 took 1369 to 4499 s, and 168 CPU-minutes in its fastest run. Since that design the forced loop runs and the agreement bench choose their band on the committed model tables, the closed loop runs with trtol 3 and keeps only the vectors it writes, the checker searches each window edge in a paused transient, the offset bench's last step is shorter, and the arming test tables one band (doc/notes/ci-wall-time.md). The wake and standby benches added 15.4 CPU-minutes. The two range-end loop runs took 10.5 and 14.5 CPU-minutes in search mode, against 6.7 and 7.1 forced in the CI run of commit 95fe881. The benches that did not change, pdcp, checker, range and pump_hold, took 16 to 18% more CPU than in that run, so the search mode itself added about 9 CPU-minutes. The offset bench through the spine, with its shorter schedule, took 9.0 CPU-minutes for its three corners in `signoff sim` at commit 63179b8, against 20.5 in that run.

@@ -119,7 +119,7 @@ The band search of the two range-end runs is given in the table below, beside th
 | Reset release to the logic's lock (ns) | 269.6 | 663.6 | no lock |
 | Cold lock of the model, same corner and frequency (ns, model) | 396.7 | 680.0 | no lock |
 
-At ss and 600 MHz the top test's lead of 87.5 ps exceeds the detector's offset and three sigma of its mismatch, 37.6 ps in the same CI run (section 4.5). The model's cold lock there is the slower, because it counts a pass only under 60 ps while the checker at ss passes the loop with the far end 63 ps early, and because its tables put band 0 at 0.9 vdd 123 ps early. The loop settles at vctrl 0.776 V, 14 mV below the window top, while the range bench puts band 0's lock point 65 mV below it. The range bench and the model's tables measure the line at 400 MHz, and at 600 MHz the loop's forward delay at the same vctrl is longer: the top test read the far end 87.5 ps early against 123 ps on the tables. The margin at the fast end is therefore thinner in the loop than the row range_fast_margin shows, and it stands in signoff/pending.
+At ss and 600 MHz the top test's lead of 87.5 ps exceeds the detector's offset and three sigma of its mismatch, 47.5 ps on the offset bench through the spine (section 4.5). The model's cold lock there is the slower, because it counts a pass only under 60 ps while the checker at ss passes the loop with the far end 63 ps early, and because its tables put band 0 at 0.9 vdd 123 ps early. The loop settles at vctrl 0.776 V, 14 mV below the window top, while the range bench puts band 0's lock point 65 mV below it. The range bench and the model's tables measure the line at 400 MHz, and at 600 MHz the loop's forward delay at the same vctrl is longer: the top test read the far end 87.5 ps early against 123 ps on the tables. The margin at the fast end is therefore thinner in the loop than the row range_fast_margin shows, and it stands in signoff/pending.
 
 ### 4.2 Range
 
@@ -177,7 +177,7 @@ These figures come from the last CI run (schematic). The standby current is the 
 
 ### 4.5 Checker and detector offset
 
-The checker bench (benches/checker.sp) drives both receivers and the checker with the reference and a feedback whose error is set cycle by cycle in one transient at 600, 500 and 400 MHz. Each window is the largest error of its sign that passes with every smaller error passing, on a ladder of 10 ps steps from 50 to 150 ps and 20 ps steps to 290 ps, and each window edge is searched on that ladder in a transient paused at every searched cycle. A window under 50 ps reads as zero. missed_flags counts errors between 300 ps and half a period, in steps of 200 ps, that pass. The rows checker_lead_margin and checker_lag_margin hold each window's mean less three sigma over the samples above 38 ps, the loop's static error, half its deterministic jitter and six times its random jitter at their limits (15, 5 and 18 ps). The pdcp bench drives the receivers, detector, pump and filter on the line's bias with errors of -30, 0 and +30 ps, and the offset is the error at which the pump's net charge per cycle is zero, with vctrl starting at v_mid. The figures come from the last CI run, over ten mismatch samples for the checker and twenty for pdcp at each corner (schematic). Without mismatch the windows are 110 and 140 ps at tt, so the stretch row on the lead window at typical (100 ps) is not met.
+The checker bench (benches/checker.sp) drives both receivers and the checker with the reference and a feedback whose error is set cycle by cycle in one transient at 600, 500 and 400 MHz. Each window is the largest error of its sign that passes with every smaller error passing, on a ladder of 10 ps steps from 50 to 150 ps and 20 ps steps to 290 ps, and each window edge is searched on that ladder in a transient paused at every searched cycle. A window under 50 ps reads as zero. missed_flags counts errors between 300 ps and half a period, in steps of 200 ps, that pass. The rows checker_lead_margin and checker_lag_margin hold each window's mean less three sigma over the samples above 38 ps, the loop's static error, half its deterministic jitter and six times its random jitter at their limits (15, 5 and 18 ps). The pdcp bench drives the receivers, detector, pump and filter on the line's bias, with the feedback receiver on the far end of the spine driver and spine as in the loop. The detector is armed after the start as dll_ctrl arms it. The far end is held on the pad, then 30 ps early and 30 ps late, the error of every judged cycle is read far end against pad, and the offset is the error at which the pump's net charge per cycle is zero, with vctrl starting at v_mid. The checker figures come from the last CI run over ten mismatch samples at each corner, and the pdcp figures from `signoff sim signoff/dll.toml pdcp` at commit 63179b8 over twenty (schematic). Without mismatch the windows are 110 and 140 ps at tt, so the stretch row on the lead window at typical (100 ps) is not met.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -186,10 +186,10 @@ The checker bench (benches/checker.sp) drives both receivers and the checker wit
 | Lead window, mean less three sigma (ps) | 82 | 118 | 57 | 38 or more |
 | Lag window, mean less three sigma (ps) | 119 | 141 | 89 | 38 or more |
 | Missed flags | 0 | 0 | 0 | 0 |
-| Detector and pump offset, mean (ps) | -6.4 | -9.4 | 0.0 | |
-| Detector and pump offset, one sigma (ps) | 7.7 | 9.4 | 5.7 | 16.7 |
+| Detector and pump offset, mean (ps) | -8.6 | -17.2 | +2.5 | |
+| Detector and pump offset, one sigma (ps) | 7.10 | 10.09 | 5.33 | 16.7 |
 
-The offset sigma is within its limit at every corner since the pump's mirror units were shortened for the start after a wake: at ss it was 18.6 ps before (CI run of commit 9dcc029), because the slow mirror gates left a start transient in vctrl that the fit read partly as offset. Five earlier attempts at the receiver had taken it from 51.7 ps (CI run of commit 4b543cb), and the fourth of them is in the design (design note on receiver mismatch). With the loop's worst error at 500 MHz, 5.6 ps at ss, the total static error is 33.9 ps against the 50 ps goal. The bench still ties the detector's arm pin to vdd, so in some samples a flop starts set from the operating point and the pump moves vctrl before the first reset, and it drives the feedback receiver from a pad source instead of the spine; both mends stand in signoff/pending.
+The offset sigma is within its limit at every corner since the pump's mirror units were shortened for the start after a wake: at ss it was 18.6 ps before (CI run of commit 9dcc029), because the slow mirror gates left a start transient in vctrl that the fit read partly as offset. Five earlier attempts at the receiver had taken it from 51.7 ps (CI run of commit 4b543cb), and the fourth of them is in the design (design note on receiver mismatch). With the loop's worst error at 500 MHz, 5.6 ps at ss, the total static error is 35.9 ps against the 50 ps goal. Against the bench that fed the feedback receiver from a pad, the far end's slower edge moves the mean at ss by -7.8 ps, the receivers' skew on that edge, and adds 7% to the sigma (design note on the pdcp feedback edge).
 
 ### 4.6 Standby and wake
 
