@@ -10,7 +10,7 @@ BUILD   := build
 # Benches run by hand show the progress of each transient; signoff's runs never do.
 BENCH   := BENCH_PROGRESS=1 $(PYTHON)
 
-.PHONY: setup loop rearm test signoff blocks plot logic model range pump wake standby tables clean
+.PHONY: setup loop rearm test signoff blocks plot logic model range pump wake standby tables isf_check clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -40,6 +40,7 @@ rearm: setup
 plot: setup
 	$(PYTHON) doc/lock_transient.py $(BUILD)/loop/tt_500 doc/lock_transient.png
 	$(PYTHON) doc/lock_transient.py $(BUILD)/loop/ss_600 doc/search_transient.png
+	$(PYTHON) doc/jitter_by_source.py model/params doc/jitter_by_source.png
 
 # ------------------------------------------------------------------------------
 # Logic, model, range and pump at one corner
@@ -75,6 +76,10 @@ tables: setup
 	    --save model/params/$$corner.json || exit 1; done
 	$(PYTHON) -m model.tb_tables model/params/tt.json model/params/ff.json model/params/ss.json \
 	  --out tb/loop_tables.svh
+
+# line stage jitter from the kick tables against a seeded-noise transient, tt only
+isf_check: setup
+	$(BENCH) -m model.isf_check --folder $(BUILD)/isf_check/tt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -52,6 +52,7 @@ SETTLE_MARGIN  = 1.2        # search run: the model's settling time with this ma
 NOMINAL_MHZ    = 500.0      # every corner's own reference; the forced band runs here
 SEARCH_SPARE   = 1          # search run: tests allowed beyond the model's
 RESET_CYCLES   = 2          # reference cycles before rst_n rises, t_rst in loop.sp
+FORWARD_PATH   = f".include {spicekit.ROOT / 'benches' / 'loop_forward.spice'}\n"
 STDCELLS       = spicekit.KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 
@@ -197,7 +198,7 @@ def open_band(header, cells, vdd, period, folder, points, band):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stimulus.spice").write_text(
         f"* written by benches/loop.py: arm and vctrl of band {band}'s points\n" + pins)
-    text = spicekit.plain_deck("open_loop", header, cells, vdd, band=band,
+    text = spicekit.plain_deck("open_loop", header, cells + FORWARD_PATH, vdd, band=band,
                                period=f"{period:.6e}", t_stop=f"{stop:.6e}",
                                steps=OPEN_STEPS, edge=f"{EDGE_S:.3e}")
     spicekit.run(text, folder, "open")

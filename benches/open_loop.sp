@@ -3,10 +3,10 @@ Forward delay against vctrl in one band, open loop
 * open_loop.sp           Receiver-to-receiver delay of one band at set vctrl points
 * ==============================================================================
 * Models, temperature, vdd, the cells, band, period and t_stop come from
-* benches/loop.py (open_band), under signoff or by hand. The driver writes
-* stimulus.spice beside the deck: varm and vhold. Each point disarms the line,
-* sets vctrl at once so the bias settles while the line empties, then arms.
-* Only the forward path is simulated, with the pump parked as the bias sink.
+* benches/loop.py (open_band), under signoff or by hand, and so does the
+* forward path (benches/loop_forward.spice). The driver writes stimulus.spice
+* beside the deck: varm and vhold. Each point disarms the line, sets vctrl at
+* once so the bias settles while the line empties, then arms.
 
 .param band   = 0                   ; set by the driver
 .param period = 2.5n                ; set by the driver, 400 MHz for the tables
@@ -15,20 +15,6 @@ Forward delay against vctrl in one band, open loop
 .param edge   = 80p                 ; reference rise and fall at the pad
 .param b0     = {band - 2 * floor(band / 2)}
 .param b1     = {floor(band / 2)}
-
-* ------------------------------------------------------------------------------
-* Forward path: receivers, detector as launcher, pump as bias sink, line, spine
-* ------------------------------------------------------------------------------
-
-.subckt loop_forward ref_in far arm band0 band1 vctrl vdd vss
-xrx_ref  ref_in rref rrefbuf vdd vdd vss  dll_rx
-xrx_fb   far    rfb  rfbbuf  vdd vdd vss  dll_rx
-xpfd     rref rrefbuf rfb arm linein up upb dn dnb early vdd vss  dll_pfd
-xcp      up upb dn dnb vss ibias vctrl vdd vss  dll_cp
-xline    linein lineout vctrl band0 band1 vdd ibias vdd vss  dll_vcdl
-xdrv     lineout near vdd vdd vss  dll_spine_drv
-xspine   near far vss  dll_spine
-.ends loop_forward
 
 * ------------------------------------------------------------------------------
 * Supply, reference, control pins

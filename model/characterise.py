@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import deck, loop, measure, spicekit
-from model import dll_model, noise
+from model import dll_model, isf, noise
 
 TABLE_FREF_MHZ = 400.0      # longest period, so the slowest band still pairs edges
 WAKE_FREF_MHZ  = 400.0
@@ -19,6 +19,7 @@ PRECHARGE_V    = 0.010      # precharge done within 10 mV
 DELAY_SETTLED  = 0.02       # line and receiver started within 2% of their final delay
 PUMP_SETTLED   = 0.10       # pump started within 10% of its final current
 PUMP_FLAT_S    = 20e-9      # the pump's final current holds over this tail of the record
+JITTER_FREF_HZ = 500e6      # the random jitter row's reference
 
 
 class CharacteriseError(RuntimeError):
@@ -211,8 +212,16 @@ def characterise(corner, folder):
         "wake": wake,
         "noise": bias_noise,
     }
+    params["isf"] = kick_tables(corner, folder, params)
     (folder / "params.json").write_text(json.dumps(params, indent=1))
     return params
+
+
+def kick_tables(corner, folder, params, fref=JITTER_FREF_HZ):
+    """Charge kicks and node noise at the lock point of the jitter band."""
+    band, vctrl, _ = dll_model.jitter_band(dll_model.Loop.from_params(params), fref)
+    header, cells, vdd = loop.corner_setup(corner)
+    return isf.characterise(header, cells, vdd, Path(folder) / "isf", band, vctrl, fref)
 
 
 def corner_from_env(default="tt"):

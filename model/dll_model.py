@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import noise
+from model import isf, noise
 
 ROOT = Path(__file__).resolve().parent.parent
 WINDOW_V      = 0.35        # vctrl window, this far inside each rail
@@ -19,6 +19,7 @@ LOCKED_S      = 5e-12       # phase error that counts as settled
 FREQS_MHZ     = (400.0, 500.0, 600.0)
 SYNC_STAGES   = 2
 DIV           = 4
+JITTER_SOURCES = ("bias", "stage", "gate", "rx", "rx_fb", "drv")
 
 
 class ModelError(RuntimeError):
@@ -260,27 +261,50 @@ def line_delay(loop, period):
     return period - fixed
 
 
-def random_jitter_s(loop, fref=500e6):
-    """Added rms jitter at fref, an estimate from .noise of the line bias."""
-    if not loop.noise_points:
-        raise ModelError("no noise spectra in the tables")
+def jitter_band(loop, fref=500e6):
+    """The band that locks at fref with the least line current, its vctrl and bandwidth.
+
+    The line's current rises with vctrl, so that band's lock point is the
+    lowest. Its stages switch slowest, which gives the most random jitter.
+    """
     period = 1.0 / fref
-    worst = None
-    for band in range(4):
-        v = loop.lock_point(band, period)
-        if v is None:
-            continue
-        bw = bandwidth_hz(cycle_gain(loop, band, v), fref)
-        # the bias point nearest the lock point
-        vs = np.asarray([p["vctrl"] for p in loop.noise_points])
-        point = loop.noise_points[int(np.argmin(np.abs(vs - v)))]
-        corr, white = noise.line_jitter(point, line_delay(loop, period), bw)
-        total = math.hypot(corr, white)
-        if worst is None or total > worst[0]:
-            worst = (total, corr, white, band)
-    if worst is None:
+    found = [(loop.lock_point(band, period), band) for band in range(4)]
+    found = [(v, band) for v, band in found if v is not None]
+    if not found:
         raise ModelError("no band locks at the jitter frequency")
-    return worst
+    v, band = min(found)
+    return band, v, bandwidth_hz(cycle_gain(loop, band, v), fref)
+
+
+def jitter_densities(loop, isf_tables, fref=500e6, grid=None):
+    """Output edge-time density of every source, s^2/Hz, an estimate.
+
+    The stages, line gate, receivers and spine driver come from their charge
+    kicks and .noise at their switching points (model/isf.py), the line's bias
+    from .noise of its leg. Each is taken in the band where the kicks ran,
+    with that band's loop bandwidth. Returns the grid, the densities and the
+    band.
+    """
+    if not loop.noise_points:
+        raise ModelError("no bias noise spectra in the tables")
+    band, v, bw = jitter_band(loop, fref)
+    if int(isf_tables["band"]) != band or abs(float(isf_tables["fref"]) - fref) > 1:
+        raise ModelError(f"the kicks ran in band {isf_tables['band']}, not in band {band}")
+    grid = isf.band_grid() if grid is None else np.asarray(grid, float)
+    vs = np.asarray([p["vctrl"] for p in loop.noise_points])
+    point = loop.noise_points[int(np.argmin(np.abs(vs - v)))]
+    densities = {"bias": noise.bias_density(point, line_delay(loop, 1.0 / fref), bw, grid)}
+    densities.update(isf.path_density(isf_tables, bw, fref, grid))
+    return grid, densities, band
+
+
+def random_jitter_s(loop, isf_tables, fref=500e6):
+    """Added rms jitter at fref, 10 kHz to 250 MHz, and its share by source."""
+    grid, densities, band = jitter_densities(loop, isf_tables, fref)
+    trapezoid = getattr(np, "trapezoid", None) or np.trapz
+    shares = {source: math.sqrt(float(trapezoid(d, grid))) for source, d in densities.items()}
+    total = math.sqrt(sum(value ** 2 for value in shares.values()))
+    return total, shares, band
 
 
 def figures(params):
@@ -312,9 +336,13 @@ def figures(params):
     out["cold_lock_ns"] = max(cold) * 1e9 if cold else float("nan")
     out["relock_ns"] = max(relock) * 1e9 if relock else float("nan")
 
-    total, corr, white, band = random_jitter_s(loop)
+    if "isf" not in params:
+        raise ModelError("no charge-kick tables")
+    total, shares, band = random_jitter_s(loop, params["isf"])
     out["rj_ps"] = total * 1e12
-    out["rj_bias_ps"] = corr * 1e12
-    out["rj_stage_ps"] = white * 1e12
+    for source in JITTER_SOURCES:
+        if source not in shares:
+            raise ModelError(f"no jitter share for {source}")
+        out[f"rj_{source}_ps"] = shares[source] * 1e12
     out["rj_band"] = band
     return out

@@ -9,10 +9,7 @@ import numpy as np
 
 from benches import deck
 
-K_BOLTZMANN  = 1.380649e-23
-TRANSRES_OHM = 10e3         # hsense in model_noise.sp
-STAGES       = 8
-STARVE_RATIO = 3.75 / 1.3   # starving device against the ibias leg, dll_vcdl
+TRANSRES_OHM  = 10e3        # hsense in model_noise.sp
 WHITE_FROM_HZ = 1e9         # above this the leg's own thermal noise is all that is left
 
 
@@ -72,7 +69,7 @@ def characterise(corner, folder):
 
 
 # ------------------------------------------------------------------------------
-# Jitter from the spectra
+# Jitter of the line bias
 # ------------------------------------------------------------------------------
 
 def integrate_log(freq, psd, f_low, f_high):
@@ -89,25 +86,31 @@ def integrate_log(freq, psd, f_low, f_high):
     return float(trapezoid(values, grid))
 
 
-def line_jitter(point, line_delay, bandwidth, f_low=10e3, f_high=250e6):
-    """Added rms jitter of the line at one bias point, seconds.
+def bias_density(point, line_delay, bandwidth, grid):
+    """Output edge-time density from the line's bias, s^2/Hz.
 
-    The correlated part is the bias noise above the leg's white floor, taken as
-    a delay modulation D x dI/I and high-passed by the loop. The white part is
-    each starving device's thermal noise integrated over its stage's switching
-    time, which moves that stage's edge by dq / I.
+    The bias noise above the leg's white floor reaches every starving device
+    at once, so it modulates the whole line's delay as D x dI/I, and the loop
+    high-passes it. The floor is the leg's own thermal noise, which the
+    stages' charge kicks take on their own.
     """
     freq = np.asarray(point["freq"], float)
     i_noise = np.asarray(point["i_noise"], float)
     i_bias = float(point["i_bias"])
+    grid = np.asarray(grid, float)
     if not (i_bias > 0 and line_delay > 0 and bandwidth > 0):
         raise NoiseError("bias current, line delay and bandwidth must be positive")
+    if not (freq[0] <= grid[0] and grid[-1] <= freq[-1]):
+        raise NoiseError("the band lies outside the spectrum")
 
     floor = float(np.interp(WHITE_FROM_HZ, freq, i_noise ** 2))
-    correlated = np.maximum(i_noise ** 2 - floor, 0.0) / i_bias ** 2 * line_delay ** 2
-    highpass = freq ** 2 / (freq ** 2 + bandwidth ** 2)
-    var_correlated = integrate_log(freq, correlated * highpass, f_low, f_high)
+    excess = np.maximum(i_noise ** 2 - floor, 0.0) / i_bias ** 2 * line_delay ** 2
+    logged = np.interp(np.log(grid), np.log(freq), np.log(np.maximum(excess, 1e-300)))
+    return np.exp(logged) * grid ** 2 / (grid ** 2 + bandwidth ** 2)
 
-    stage_time = line_delay / STAGES
-    var_white = STAGES * floor * stage_time / (2 * STARVE_RATIO * i_bias ** 2)
-    return math.sqrt(var_correlated), math.sqrt(var_white)
+
+def bias_jitter(point, line_delay, bandwidth, f_low=10e3, f_high=250e6):
+    """Added rms jitter from the line's bias at one bias point, seconds."""
+    grid = np.geomspace(f_low, f_high, 400)
+    trapezoid = getattr(np, "trapezoid", None) or np.trapz
+    return math.sqrt(float(trapezoid(bias_density(point, line_delay, bandwidth, grid), grid)))

@@ -123,10 +123,26 @@ def test_search_tests_band_0_at_the_top_precharge():
 def test_figures_of_a_synthetic_loop():
     p = params()
     p["noise"]["points"] = [flat_point(v, 20e-6, 2e-12) for v in (0.4, 0.6, 0.8)]
+    # at 500 MHz bands 0 and 1 lock below the window and band 2 at 0.42 V
+    p["isf"] = kick_tables(2)
     f = dll_model.figures(p)
     assert f["bw_min_mhz"] < f["bw_max_mhz"]
     assert f["locks"] in (0, 1)
-    assert f["rj_ps"] > 0
+    assert f["rj_band"] == 2
+    # flat bias noise adds nothing, each kicked node 0.1 ps a stage
+    assert f["rj_bias_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert f["rj_stage_ps"] == pytest.approx(0.2 * IN_BAND, rel=1e-9, abs=0)
+    assert f["rj_rx_ps"] == pytest.approx(0.1 * math.sqrt(2) * IN_BAND, rel=1e-9, abs=0)
+    for source in ("gate", "rx_fb", "drv"):
+        assert f[f"rj_{source}_ps"] == pytest.approx(0.1 * IN_BAND, rel=1e-9, abs=0)
+    assert f["rj_ps"] == pytest.approx(0.3 * IN_BAND, rel=1e-9, abs=0)
+
+
+def test_figures_without_kick_tables_fail():
+    p = params()
+    p["noise"]["points"] = [flat_point(v, 20e-6, 2e-12) for v in (0.4, 0.6, 0.8)]
+    with pytest.raises(dll_model.ModelError):
+        dll_model.figures(p)
 
 
 def test_garbled_tables_fail():
@@ -177,23 +193,35 @@ def test_integral_limits_outside_fail():
         noise.integrate_log(freq, np.ones(10), 1e4, 1e7)
 
 
-def test_white_line_jitter_known():
-    point = flat_point(0.6, 20e-6, 2e-12)
-    corr, white = noise.line_jitter(point, 2e-9, 4e6)
-    assert corr == pytest.approx(0.0, abs=1e-18)
-    expected = math.sqrt((2e-12) ** 2 * 2e-9 / (2 * noise.STARVE_RATIO * (20e-6) ** 2))
-    assert white == pytest.approx(expected, rel=1e-9)
-    # twice the current, half the relative noise charge: jitter falls by 2
-    _, half = noise.line_jitter(flat_point(0.6, 40e-6, 2e-12), 2e-9, 4e6)
-    assert half == pytest.approx(white / 2, rel=1e-9)
+def stepped_point(excess, floor=1e-24, current=20e-6):
+    """Bias noise of floor + excess A^2/Hz below 1 GHz and floor above."""
+    freq = np.geomspace(1e3, 1e10, 141)
+    psd = np.where(freq < noise.WHITE_FROM_HZ, floor + excess, floor)
+    return {"vctrl": 0.6, "i_bias": current, "freq": freq.tolist(),
+            "i_noise": np.sqrt(psd).tolist()}
+
+
+def test_bias_jitter_known():
+    # (D/I)^2 x 9.9e-23 = 9.9e-31 s^2/Hz, high-passed at 1 MHz over 10 kHz to
+    # 250 MHz: 9.9e-31 x (2.4999e8 - 1e6 x (atan 250 - atan 0.01)), 15.7 ps rms
+    point = stepped_point(9.9e-23)
+    j = noise.bias_jitter(point, 2e-9, 1e6)
+    assert j == pytest.approx(15.7e-12, rel=0.02, abs=0)
+    # twice the current, half the relative noise
+    assert noise.bias_jitter(stepped_point(9.9e-23, current=40e-6), 2e-9, 1e6) == pytest.approx(
+        j / 2, rel=1e-9, abs=0)
+
+
+def test_flat_bias_noise_gives_no_jitter():
+    # the floor is the leg's own thermal noise, which the stages' kicks take
+    assert noise.bias_jitter(flat_point(0.6, 20e-6, 2e-12), 2e-9, 4e6) == pytest.approx(
+        0.0, abs=1e-18)
 
 
 def test_correlated_jitter_is_high_passed():
-    freq = np.geomspace(1e3, 1e10, 141)
-    psd = np.where(freq < 1e9, 1e-11, 1e-12)
-    point = {"vctrl": 0.6, "i_bias": 20e-6, "freq": freq.tolist(), "i_noise": psd.tolist()}
-    wide, _ = noise.line_jitter(point, 2e-9, 1e6)
-    narrow, _ = noise.line_jitter(point, 2e-9, 20e6)
+    point = stepped_point(1e-22)
+    wide = noise.bias_jitter(point, 2e-9, 1e6)
+    narrow = noise.bias_jitter(point, 2e-9, 20e6)
     assert narrow < wide
 
 
@@ -451,3 +479,75 @@ def test_step_model_garbled_curve_fails():
     rising["delay"] = rising["delay"][::-1]
     with pytest.raises(dll_model.ModelError):
         agree.step_model(committed, 1, rising, VDD, p["pump"], C, T1, T2)
+
+
+# ------------------------------------------------------------------------------
+# Random jitter
+# ------------------------------------------------------------------------------
+
+# share of a white edge density, spread over 0 to 250 MHz, that falls in 10 kHz to 250 MHz
+IN_BAND = math.sqrt((250e6 - 10e3) / 250e6)
+
+
+def kick_tables(band, fref=500e6):
+    """One all-pass node for every source, each 0.1 ps rms a stage, rx in two nodes."""
+    freq = (1e3 * 10 ** (np.arange(28) / 5)).tolist()
+    nodes = []
+    for source, count in (("stage", 4), ("gate", 1), ("rx", 1), ("rx", 1), ("rx_fb", 1),
+                          ("drv", 1)):
+        nodes.append({"name": f"{source}_{len(nodes)}", "source": source, "count": count,
+                      "path": "allpass", "white_s2": (0.1e-12) ** 2,
+                      "freq": freq, "slow_s2_hz": [0.0] * len(freq)})
+    return {"band": band, "fref": fref, "nodes": nodes}
+
+
+def test_jitter_band_lowest_lock_point_in_either_order():
+    # bands 0 and 3 lock outside the window, bands 1 and 2 at 0.50 V and 0.70 V
+    for locks, band in (((0.2, 0.50, 0.70, 0.95), 1), ((0.2, 0.70, 0.50, 0.95), 2)):
+        loop = stepped_loop(locks)
+        found, v, bw = dll_model.jitter_band(loop, 1 / T1)
+        assert found == band
+        assert v == pytest.approx(0.50, abs=2e-3)
+        assert bw == pytest.approx(
+            dll_model.bandwidth_hz(dll_model.cycle_gain(loop, band, v), 1 / T1), rel=1e-12, abs=0)
+
+
+def test_jitter_band_none_locks_fails():
+    with pytest.raises(dll_model.ModelError):
+        dll_model.jitter_band(stepped_loop((0.2, 0.2, 0.95, 0.95)), 1 / T1)
+
+
+def test_random_jitter_adds_the_bias_and_every_kicked_source():
+    p = params()
+    # the points' excess 1, 4 and 9 times the first's, so a wrong pick shows
+    p["noise"]["points"] = [dict(stepped_point(9.9e-23 * k ** 2), vctrl=v)
+                            for k, v in ((1, 0.4), (2, 0.6), (3, 0.8))]
+    loop = dll_model.Loop.from_params(p)
+    total, shares, band = dll_model.random_jitter_s(loop, kick_tables(2))
+    assert band == 2
+    assert sorted(shares) == sorted(dll_model.JITTER_SOURCES)
+    # the bias at the point nearest 0.42 V, with band 2's bandwidth, over a whole period
+    _, v, bw = dll_model.jitter_band(loop)
+    assert v == pytest.approx(0.42, abs=2e-3)
+    assert shares["bias"] == pytest.approx(noise.bias_jitter(p["noise"]["points"][0], 2e-9, bw),
+                                           rel=1e-9, abs=0)
+    assert shares["stage"] == pytest.approx(0.2e-12 * IN_BAND, rel=1e-9, abs=0)
+    assert total == pytest.approx(math.hypot(shares["bias"], 0.3e-12 * IN_BAND), rel=1e-9, abs=0)
+
+
+def test_random_jitter_of_kicks_in_another_band_fails():
+    p = params()
+    p["noise"]["points"] = [flat_point(v, 20e-6, 2e-12) for v in (0.4, 0.6, 0.8)]
+    loop = dll_model.Loop.from_params(p)
+    for tables in (kick_tables(3), kick_tables(2, fref=600e6)):
+        with pytest.raises(dll_model.ModelError):
+            dll_model.random_jitter_s(loop, tables)
+    p["isf"] = kick_tables(1)
+    with pytest.raises(dll_model.ModelError):
+        dll_model.figures(p)
+
+
+def test_random_jitter_without_bias_spectra_fails():
+    loop = dll_model.Loop.from_params(params())
+    with pytest.raises(dll_model.ModelError):
+        dll_model.random_jitter_s(loop, kick_tables(2))

@@ -73,7 +73,7 @@ The range, model, agree, pump and checker benches gave the figures below in the 
 | Loop bandwidth, least and greatest over bands and range (MHz, model) | 1.5 to 12 | 5.16 to 7.48 | 1.74 to 4.24 | 7.31 to 11.30 |
 | Relock from standby, worst of 400, 500, 600 MHz (ns, model) | 300 | 191 | 157 | 186 |
 | Cold lock (ns, model) | 2000, stretch | 685 | 645 | 680 |
-| Added random jitter (ps rms, model estimate) | 3 | 3.71 | 2.72 | 3.34 |
+| Added random jitter, band 0 (ps rms, model estimate) | 3 | 3.29 | 2.59 | 3.14 |
 | Model against transistors on a frequency step (%) | 20 | 10.9 | 9.5 | 12.7 |
 | Pump current error 20 ns after enable (%) | 10 | 1.2 | 3.0 | 0.7 |
 | Pump current error when dll_ctrl arms after a wake (%, 600 MHz) | 10 | 1.1 | 1.6 | 0.3 |
@@ -85,7 +85,7 @@ The range, model, agree, pump and checker benches gave the figures below in the 
 | Errors of 300 ps to half a period not flagged | 0 | 0 | 0 | 0 |
 | Detector and pump offset, one sigma over mismatch, far end against pad (ps) | 16.7 | 7.10 | 10.09 | 5.33 |
 
-The random jitter is an estimate from .noise of the line's bias and the thermal noise of the starving devices over their switching time, high-passed by the loop. It is over its limit at tt and ff, and it leaves out the receivers, the spine driver and the pump; three recorded attempts at the line (doc/notes/model-rj-bias-noise.md) gave at best 3.41 ps at tt and 3.02 ps at ff (model bench in copies of the project), at the cost of a third of the loop gain, and were not taken in. The detector-and-pump offset is within its limit at every corner since the pump's mirror units were shortened for its start after a wake. Their slow gates had left a start transient in vctrl that the fit read partly as offset, and the sigma at ss was 18.6 ps before (CI run of commit 9dcc029). The offset bench drives the feedback receiver through the spine driver and spine, as in the loop, and arms the detector after the start as dll_ctrl does. Its figures in the table above are from `signoff sim signoff/dll.toml pdcp` at commit 63179b8, 20 mismatch samples a corner (schematic): the mean is -8.6, -17.2 and +2.5 ps at tt, ss and ff. The far end's slower edge moves the mean at ss by -7.8 ps against the pad-fed bench and adds 7% to the sigma (doc/notes/pdcp-feedback-edge.md). The goal on the total static error, the loop's error plus three sigma of offset, is met with 35.9 ps against 50. The random jitter row stands in signoff/pending.
+The random jitter is an estimate from simulated sensitivities and device noise. Every node on the path from pad to far end is kicked with small charges in one transient, which gives its impulse sensitivity, and its noise is taken from .noise at seven bias points over its switching. The line's bias is taken from .noise of its leg. Each share passes the loop as it would in lock. The figures in the table are from hand runs of the model bench on the working copy of commit 684e208 with this code, whose tables are committed, and signoff's model bench makes them again in CI (schematic). Of the 3.29 ps at tt, the line's bias gives 2.88 ps, the eight stages 1.55 ps, and the receivers, line gate and spine driver 0.26 ps together (datasheet, section 4.3.1, with the phase noise by source). A transient with seeded noise sources on the stages checks the stage share (doc/notes/model-rj-isf.md). The row is over its limit at tt and ff. Three recorded attempts at the line on the older estimate (doc/notes/model-rj-bias-noise.md) gave at best 3.41 ps at tt and 3.02 ps at ff on that estimate, at the cost of a third of the loop gain, and were not taken in. The detector-and-pump offset is within its limit at every corner since the pump's mirror units were shortened for its start after a wake. Their slow gates had left a start transient in vctrl that the fit read partly as offset, and the sigma at ss was 18.6 ps before (CI run of commit 9dcc029). The offset bench drives the feedback receiver through the spine driver and spine, as in the loop, and arms the detector after the start as dll_ctrl does. Its figures in the table above are from `signoff sim signoff/dll.toml pdcp` at commit 63179b8, 20 mismatch samples a corner (schematic): the mean is -8.6, -17.2 and +2.5 ps at tt, ss and ff. The far end's slower edge moves the mean at ss by -7.8 ps against the pad-fed bench and adds 7% to the sigma (doc/notes/pdcp-feedback-edge.md). The goal on the total static error, the loop's error plus three sigma of offset, is met with 35.9 ps against 50. The random jitter row stands in signoff/pending.
 
 The logic bench (`python3 -m benches.logic`) runs dll_ctrl in Icarus around a behavioural loop built from the model's tt, ff and ss tables. It passes its 13 cases: cold lock at 400, 500 and 600 MHz, references above band 0 and below band 3 (both set cal_fail), ff at 400 MHz where band 3 is still early, ss at 600 MHz where band 0 is late at v_mid and the top test at 0.9 vdd must read early past a detector offset of 74 ps, loss of lock and relock, a reference pause of 25 periods, standby and wake with the held band, and wake after the reference moves from 400 to 600 MHz, in both of which clk_div stops in standby and comes back only through dll_ctrl's own rx_en, the register port and a forced band. No output is unknown after reset. Tests apply planted bugs to copies of the sources: a registered rx_en without the wake path makes both standby cases fail, and a top precharge back at 0.7 vdd makes exactly the ss case at 600 MHz fail.
 
@@ -116,7 +116,7 @@ make loop
 make test
 ```
 
-`make loop CORNER=ss FREF=600` runs another corner and frequency, and `make logic`, `make model`, `make range`, `make pump`, `make wake` and `make standby` run the other benches at CORNER. `make tables` runs the model bench at tt, ss and ff, saves its tables in model/params/ and writes the logic bench's tables from them. `make signoff` runs the sign-off.
+`make loop CORNER=ss FREF=600` runs another corner and frequency, and `make logic`, `make model`, `make range`, `make pump`, `make wake` and `make standby` run the other benches at CORNER. `make tables` runs the model bench at tt, ss and ff, saves its tables in model/params/ and writes the logic bench's tables from them. `make isf_check` runs the seeded-noise transient that checks the stages' share of the random jitter at tt against the committed tables, and `make plot` draws the lock and search transients from loop runs and the jitter by source from the committed tables. `make signoff` runs the sign-off.
 
 Each bench run by make shows the progress of its transients on stderr, as simulated time against the stop time with the minutes spent, about every 5% of the run. Each command bench ends with `cpu_minutes`, its own CPU time and that of the ngspice runs it waited for, and every ngspice log ends with the CPU time of that run.
 

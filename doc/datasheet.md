@@ -138,7 +138,7 @@ The open-loop table runs one transient a band, the four side by side (benches/op
 
 ### 4.3 Loop dynamics and jitter (model)
 
-The model bench characterises the band tables, the pump current against vctrl, the capacitance of the vctrl node, the wake-up times and the noise of the line's bias at its corner, then runs the model. Bandwidths are over every band whose lock point lies inside the window, from 400 to 600 MHz. Relock and cold lock are the worst of 400, 500 and 600 MHz and follow dll_ctrl's waits, read from its source. The pump's start is measured on a line leaving standby, with line_en and cp_en in dll_ctrl's order (benches/model_wake_pump.sp), so relock sees the pump's start after a wake. The figures are from the last CI run, bench model (schematic tables).
+The model bench characterises the band tables, the pump current against vctrl, the capacitance of the vctrl node, the wake-up times, the noise of the line's bias and the edge sensitivity and noise of every node on the path from pad to far end at its corner, then runs the model. Bandwidths are over every band whose lock point lies inside the window, from 400 to 600 MHz. Relock and cold lock are the worst of 400, 500 and 600 MHz and follow dll_ctrl's waits, read from its source. The pump's start is measured on a line leaving standby, with line_en and cp_en in dll_ctrl's order (benches/model_wake_pump.sp), so relock sees the pump's start after a wake. The figures are from the last CI run, bench model (schematic tables), except the random jitter, which is from hand runs of the model bench (section 4.3.1).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -147,16 +147,37 @@ The model bench characterises the band tables, the pump current against vctrl, t
 | Locks in every band over the range | yes | yes | yes | yes |
 | Relock from standby to the lock flag (ns) | 191 | 157 | 186 | 300 |
 | Cold lock from reset to the lock flag (ns) | 685 | 645 | 680 | 2000 (stretch) |
-| Added random jitter, estimate (ps rms) | 3.71 | 2.72 | 3.34 | 3 |
-| of which the line's bias (ps rms) | 2.88 | 2.14 | 2.66 | |
-| of which the stages' thermal noise (ps rms) | 2.34 | 1.68 | 2.01 | |
+| Added random jitter, estimate, band 0 (ps rms) | 3.29 | 2.59 | 3.14 | 3 |
 | Receiver start after enable (ns) | 6.2 | 8.7 | 6.1 | |
 | Line start from either rail (ns) | 27.3 | 35.1 | 19.5 | |
 | Precharge to v_mid within 10 mV (ns) | 24.3 | 33.3 | 17.4 | |
 | Pump start within 10%, from line_en with cp_en 30 ns later (ns) | 30.6 | 30.8 | 30.5 | |
 | Capacitance of the vctrl node (pF) | 1.62 | 1.78 | 1.47 | |
 
-The random jitter is an estimate from .noise of the line's bias at three vctrl points and from each starving device's thermal noise over its stage's switching time, high-passed by the loop, from 10 kHz to 250 MHz at 500 MHz. It does not include the receivers, the spine driver or the pump. It is over its limit at tt and ff, and the design note on the random jitter estimate gives the cause and three recorded attempts, of which none is in the design.
+#### 4.3.1 Random jitter and phase noise by source
+
+The random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. It is taken in band 0, whose lock point at 500 MHz has the least line current at every corner, from 10 kHz to 250 MHz.
+
+The model bench runs the open forward path (receiver, line gate, line, spine driver, spine and feedback receiver) at band 0's lock point and kicks each node with 20 small charges, in pairs of either sign at ten phases over the node's switching, in one transient at T/200 (benches/model_isf.sp). The far-end edge shift per coulomb at each phase is the node's impulse sensitivity. The noise into each node is its short-circuit noise current from .noise at seven bias points over the same switching, with the node and the net that drives it held at their levels at that instant (benches/model_isf_noise.sp, default solver). The white part of a node's noise moves each edge alone, and the part above it, mostly flicker, moves neighbouring edges alike. The line's bias is taken from .noise of its leg as a modulation of the whole line's delay. The loop removes the noise of the line, line gate, receiver buffer and spine driver below its bandwidth, passes the feedback receiver's only below it, and cannot see the reference receiver's input stage, which drives the detector as well as the line. The method and its checks are in the design note on the charge-kick jitter estimate.
+
+The table below gives the share of each source in rms jitter. The figures are from `python3 -m model.bench` at each corner on the working copy of commit 684e208 with the charge-kick code, whose tables are committed in model/params (schematic).
+
+| Source | tt | ss | ff |
+|---|---|---|---|
+| Line bias: V-to-I, degeneration, mirrors (ps) | 2.88 | 2.13 | 2.66 |
+| Line stages, eight (ps) | 1.55 | 1.41 | 1.65 |
+| Reference receiver (ps) | 0.24 | 0.43 | 0.17 |
+| Spine driver (ps) | 0.09 | 0.13 | 0.08 |
+| Feedback receiver, through the loop (ps) | 0.05 | 0.08 | 0.04 |
+| Line gate in the detector (ps) | 0.04 | 0.06 | 0.02 |
+| Total (ps) | 3.29 | 2.59 | 3.14 |
+| Limit (ps) | 3 | 3 | 3 |
+
+The estimate is over its limit at tt and ff. The line's bias is the largest share, and its flicker noise falls only with more gate area in the bias devices, which the design note on the random jitter estimate shows to cost the range and a third of the loop gain. The pump, whose current flows only in the short up and dn pulses of lock, and the spine's resistors are not in the estimate.
+
+![Phase noise at tt and rms jitter by source at every corner](jitter_by_source.png)
+
+The plot above is drawn by doc/jitter_by_source.py from the committed tables. The phase noise is that of the far end at 500 MHz, single sideband, at tt (model estimate).
 
 The agreement figure compares the loop's response to a reference frequency step from 500 to 520 MHz on transistors with the model's response at the same band and vctrl, both normalised to the step. step_error_pct is the largest difference between the two normalised responses, in percent of the step, over the cycles in which the model's response is above 5%. A frequency step is used because a phase step of the reference passes through the line and corrects itself after one cycle, leaving only a residue of the cycle gain. The transistor run lasts until the model's response is within 1% of its end, plus ten cycles for the settled error, between 40 and 100 cycles after the step (deck benches/loop_direct.sp). The last CI run gave 10.9% at tt, 9.5% at ss and 12.7% at ff against 20% (bench agree, schematic). At tt the step was 79 ps in band 3 with a cycle gain of 0.075, over 70 cycles.
 
@@ -234,7 +255,7 @@ The following are open in this revision.
 | dll_ctrl's OpenROAD flow and logic power | not run |
 | slip flag | dll_ctrl has the input, but no analog cell drives it, so a loss of lock through a paused reference relies on the checker |
 | Margin at the fast end in the loop | at ss and 600 MHz the loop settles 14 mV below the window top, against 65 mV in the range bench's 400 MHz table (section 4.1) |
-| Random jitter estimate | over 3 ps at tt and ff, see section 4.3 |
+| Random jitter estimate | over 3 ps at tt and ff, see section 4.3.1 |
 | Checker lead window at ff | mean less three sigma 57 ps; it holds the loop's errors at their limits (38 ps), but not with three sigma of offset added (about 75 ps) |
 | Detector power | 0.25 mW at tt, above its 0.15 mW share of the budget (pfd bench) |
 | Spine resistance | the static error holds with the modelled spine, 39 ohm end to end; the far end's edge, and with it the receivers' skew, grows with the spine's resistance: with 116 ohm (6 um segments) the skew was 24.3 ps at ss against 7.7 ps (spine bench, schematic) |
