@@ -206,7 +206,7 @@ def paired_delays(pad, far, first, count, nominal, period):
     """
     pad = np.asarray(pad, float)
     far = np.asarray(far, float)
-    if pad.ndim != 1 or far.ndim != 1 or not (np.all(np.isfinite(pad)) and np.all(np.isfinite(far))):
+    if pad.ndim != 1 or far.ndim != 1 or not np.all(np.isfinite(np.concatenate((pad, far)))):
         raise IsfCheckError("edge times must be finite")
     if not (period > 0 and nominal > 0):
         raise IsfCheckError("period and nominal delay must be positive")
@@ -254,7 +254,7 @@ def cpu_seconds(log):
 # ------------------------------------------------------------------------------
 
 def transient(setup, folder, name, tables, sigmas, seed, edges):
-    """One run of the forward path with the sources; far delays, run CPU seconds."""
+    """One run of the forward path with the sources: waveforms, pad and far edges, CPU s."""
     header, cells, vdd = setup
     folder = Path(folder)
     # a waveform left by an earlier run must never be read as this one's

@@ -85,7 +85,7 @@ The range, model, agree, pump and checker benches gave the figures below in the 
 | Errors of 300 ps to half a period not flagged | 0 | 0 | 0 | 0 |
 | Detector and pump offset, one sigma over mismatch, far end against pad (ps) | 16.7 | 7.10 | 10.09 | 5.33 |
 
-The random jitter is an estimate from simulated sensitivities and device noise. Every node on the path from pad to far end is kicked with small charges in one transient, which gives its impulse sensitivity, and its noise is taken from .noise at seven bias points over its switching. The line's bias is taken from .noise of its leg. Each share passes the loop as it would in lock. The figures in the table are from hand runs of the model bench on the working copy of commit 684e208 with this code, whose tables are committed, and signoff's model bench makes them again in CI (schematic). Of the 3.29 ps at tt, the line's bias gives 2.88 ps, the eight stages 1.55 ps, and the receivers, line gate and spine driver 0.26 ps together (datasheet, section 4.3.1, with the phase noise by source). A transient with seeded noise sources on the stages checks the stage share (doc/notes/model-rj-isf.md). The row is over its limit at tt and ff. Three recorded attempts at the line on the older estimate (doc/notes/model-rj-bias-noise.md) gave at best 3.41 ps at tt and 3.02 ps at ff on that estimate, at the cost of a third of the loop gain, and were not taken in. The detector-and-pump offset is within its limit at every corner since the pump's mirror units were shortened for its start after a wake. Their slow gates had left a start transient in vctrl that the fit read partly as offset, and the sigma at ss was 18.6 ps before (CI run of commit 9dcc029). The offset bench drives the feedback receiver through the spine driver and spine, as in the loop, and arms the detector after the start as dll_ctrl does. Its figures in the table above are from `signoff sim signoff/dll.toml pdcp` at commit 63179b8, 20 mismatch samples a corner (schematic): the mean is -8.6, -17.2 and +2.5 ps at tt, ss and ff. The far end's slower edge moves the mean at ss by -7.8 ps against the pad-fed bench and adds 7% to the sigma (doc/notes/pdcp-feedback-edge.md). The goal on the total static error, the loop's error plus three sigma of offset, is met with 35.9 ps against 50. The random jitter row stands in signoff/pending.
+The random jitter is an estimate from simulated sensitivities and device noise. Every node on the path from pad to far end is kicked with small charges in one transient, which gives its impulse sensitivity, and its noise is taken from .noise at seven bias points over its switching. The line's bias is taken from .noise of its leg. Each share passes the loop as it would in lock. The figures in the table are from hand runs of the model bench on the working copy of commit 684e208 with this code, whose tables are committed, and signoff's model bench makes them again in CI (schematic). Of the 3.29 ps at tt, the line's bias gives 2.88 ps, the eight stages 1.55 ps, and the receivers, line gate and spine driver 0.26 ps together (datasheet, section 4.3.1, with the phase noise by source). A transient with seeded noise sources on the eight stages at tt gave 1.64 ps against 1.57 ps from the kicks with the same densities, within the transient's standard error of 0.07 ps (hand run of `make isf_check` on the tables of commit 2688642, doc/notes/model-rj-isf.md). The row is over its limit at tt and ff. Three recorded attempts at the line on the older estimate (doc/notes/model-rj-bias-noise.md) gave at best 3.41 ps at tt and 3.02 ps at ff on that estimate, at the cost of a third of the loop gain, and were not taken in. The detector-and-pump offset is within its limit at every corner since the pump's mirror units were shortened for its start after a wake. Their slow gates had left a start transient in vctrl that the fit read partly as offset, and the sigma at ss was 18.6 ps before (CI run of commit 9dcc029). The offset bench drives the feedback receiver through the spine driver and spine, as in the loop, and arms the detector after the start as dll_ctrl does. Its figures in the table above are from `signoff sim signoff/dll.toml pdcp` at commit 63179b8, 20 mismatch samples a corner (schematic): the mean is -8.6, -17.2 and +2.5 ps at tt, ss and ff. The far end's slower edge moves the mean at ss by -7.8 ps against the pad-fed bench and adds 7% to the sigma (doc/notes/pdcp-feedback-edge.md). The goal on the total static error, the loop's error plus three sigma of offset, is met with 35.9 ps against 50. The random jitter row stands in signoff/pending.
 
 The logic bench (`python3 -m benches.logic`) runs dll_ctrl in Icarus around a behavioural loop built from the model's tt, ff and ss tables. It passes its 13 cases: cold lock at 400, 500 and 600 MHz, references above band 0 and below band 3 (both set cal_fail), ff at 400 MHz where band 3 is still early, ss at 600 MHz where band 0 is late at v_mid and the top test at 0.9 vdd must read early past a detector offset of 74 ps, loss of lock and relock, a reference pause of 25 periods, standby and wake with the held band, and wake after the reference moves from 400 to 600 MHz, in both of which clk_div stops in standby and comes back only through dll_ctrl's own rx_en, the register port and a forced band. No output is unknown after reset. Tests apply planted bugs to copies of the sources: a registered rx_en without the wake path makes both standby cases fail, and a top precharge back at 0.7 vdd makes exactly the ss case at 600 MHz fail.
 
@@ -137,22 +137,22 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## 5. Continuous integration
 
-.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending, the test log, the CPU minutes of every bench, and its wall and CPU time. It fails when its CPU time, the user and system time of every child, is not under 240 CPU-minutes. The last run, from a clean clone of commit ad0b335 beside ../shared with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0: 38 of 44 spec items passed, everything that failed stands in signoff/pending, the three planted faults each turned their row failing, and 717 tests passed. It took 1811 s (30 minutes) of wall time and 162.6 CPU-minutes. The table below gives the CPU of each bench in that run, as .ci/run printed it.
+.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending, the test log, the CPU minutes of every bench, and its wall and CPU time. It fails when its CPU time, the user and system time of every child, is not under 240 CPU-minutes. The last run, from a clean clone of commit 2688642 beside ../shared with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0: 38 of 44 spec items passed, everything that failed stands in signoff/pending, the three planted faults each turned their row failing, and 782 tests passed. It took 2685 s (45 minutes) of wall time and 188.2 CPU-minutes. The table below gives the CPU of each bench in that run, as .ci/run printed it.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| loop | 5 | 49.7 | 14.5 |
-| pdcp | 60 | 20.5 | 0.4 |
-| checker | 31 | 15.1 | 0.7 |
-| wake | 2 | 13.3 | 7.1 |
-| model | 3 | 12.9 | 4.7 |
-| agree | 3 | 12.4 | 4.5 |
-| planted fault on the model bench, every corner | 3 | 11.0 | 4.0 |
-| range | 3 | 9.6 | 3.4 |
-| pump_hold | 3 | 7.3 | 2.7 |
-| pump_wake and the pump fault | 6 | 3.2 | 0.6 |
-| pump_enable | 3 | 1.6 | 0.6 |
-| standby_analog | 1 | 1.5 | 1.5 |
+| loop | 5 | 46.9 | 13.5 |
+| model | 3 | 36.3 | 12.5 |
+| planted fault on the model bench, every corner | 3 | 31.4 | 11.8 |
+| wake | 2 | 12.5 | 6.7 |
+| agree | 3 | 12.5 | 4.7 |
+| checker | 31 | 12.3 | 0.5 |
+| range | 3 | 10.2 | 3.6 |
+| pdcp | 60 | 8.8 | 0.2 |
+| pump_hold | 3 | 6.9 | 2.5 |
+| pump_wake and the pump fault | 6 | 3.1 | 0.6 |
+| pump_enable | 3 | 1.4 | 0.5 |
+| standby_analog | 1 | 1.3 | 1.3 |
 | logic and the logic fault | 2 | 0.0 | 0.0 |
 
-make test and signoff's own work took the remaining 4.4 CPU-minutes. Wall time on these machines varies twofold or more from run to run, and CPU time with the machine: the same design as commit f979df2 took 1369 to 4499 s, and 168 CPU-minutes in its fastest run. Since that design the forced loop runs and the agreement bench choose their band on the committed model tables, the closed loop runs with trtol 3 and keeps only the vectors it writes, the checker searches each window edge in a paused transient, the offset bench's last step is shorter, and the arming test tables one band (doc/notes/ci-wall-time.md). The wake and standby benches added 15.4 CPU-minutes. The two range-end loop runs took 10.5 and 14.5 CPU-minutes in search mode, against 6.7 and 7.1 forced in the CI run of commit 95fe881. The benches that did not change, pdcp, checker, range and pump_hold, took 16 to 18% more CPU than in that run, so the search mode itself added about 9 CPU-minutes. The offset bench through the spine, with its shorter schedule, took 9.0 CPU-minutes for its three corners in `signoff sim` at commit 63179b8, against 20.5 in that run.
+make test and signoff's own work took the remaining 4.6 CPU-minutes. The charge kicks of the random-jitter estimate made the model bench and its planted fault 43.8 CPU-minutes longer than in the CI run of commit ad0b335 (1811 s, 162.6 CPU-minutes), and the offset bench through the spine, with its shorter schedule, 11.7 CPU-minutes shorter. The planted fault on the model bench runs after the spec benches, so its 11.8-minute corner adds to the wall time. Wall time on these machines varies twofold or more from run to run, and CPU time with the machine: the same design as commit f979df2 took 1369 to 4499 s, and 168 CPU-minutes in its fastest run. Since that design the forced loop runs and the agreement bench choose their band on the committed model tables, the closed loop runs with trtol 3 and keeps only the vectors it writes, the checker searches each window edge in a paused transient, the offset bench's last step is shorter, and the arming test tables one band (doc/notes/ci-wall-time.md). The wake and standby benches added 15.4 CPU-minutes. The two range-end loop runs took 10.5 and 14.5 CPU-minutes in search mode, against 6.7 and 7.1 forced in the CI run of commit 95fe881. The benches that did not change, pdcp, checker, range and pump_hold, took 16 to 18% more CPU than in that run, so the search mode itself added about 9 CPU-minutes. The offset bench through the spine, with its shorter schedule, took 9.0 CPU-minutes for its three corners in `signoff sim` at commit 63179b8, against 20.5 in that run.

@@ -47,4 +47,19 @@ The stage share is 1.55 ps at tt against 2.34 ps on the old estimate, which took
 
 ## 6. Check against a seeded-noise transient
 
-Not yet recorded.
+model/isf_check.py (`make isf_check`) checks the stage share once at tt against a transient with seeded noise sources. It runs the kick deck at band 0's lock point with a held Gaussian current (trrandom, held for T/200) into each of the eight stage outputs instead of the kicks, for 24 settling cycles and 301 judged pad edges at T/200, and takes the rms of the far-end delays about their mean. Each source has the white density of its stage's kind at the bias instant nearest the phase where the kind's squared sensitivity is centred, and sigma = sqrt(S / (2 T/200)). The same density goes into the prediction from the kicks, four stages of each kind times half the integral of the squared sensitivity times S. `.options seed=1` in the included source file seeds every source, and two short runs with the same seed gave identical waveforms. A run with every sigma at zero gives the numerical floor, which is removed in quadrature.
+
+The table below gives one hand run of `python3 -m model.isf_check` on the tables of commit 2688642 at tt (schematic).
+
+| Figure | Value |
+|---|---|
+| White density, falling stages (A^2/Hz) | 4.89e-24 |
+| White density, rising stages (A^2/Hz) | 7.34e-24 |
+| rms of the far-end delay, seeded noise (ps) | 1.635 |
+| Standard error of that rms, 301 edges (ps) | 0.067 |
+| Floor of the run without noise (fs) | 31.9 |
+| Stage share predicted from the kicks, same densities (ps) | 1.571 |
+| Ratio, transient to kicks | 1.041 |
+| CPU of the two runs (minutes) | 46.1 |
+
+The two agree within one standard error of the transient's figure. The delays of the noisy run are close to independent from edge to edge (lag-one correlation 0.077) and close to Gaussian (kurtosis 3.2). The check holds every stage's density at one instant, so it tests the sensitivities and the sum over stages, not the interpolation of the density over the switching, which the model bench uses. It also stands the middle stages (n4, n5) in for the first and last, which drive from the line gate and into the spine driver. Each trrandom source puts a breakpoint every T/200, so each run takes about 22 CPU-minutes, and the check is run by hand only.
