@@ -1,5 +1,5 @@
 # ==============================================================================
-# range_figures.py       Range, overlap and band margins from a delay table
+# range_figures.py       Range, overlap, margins and v_mid delay figures
 # ==============================================================================
 
 import numpy as np
@@ -8,6 +8,7 @@ WINDOW_V = 0.35
 POINTS   = 7
 FAST_MHZ = 600.0
 SLOW_MHZ = 400.0
+BANDS    = 4
 
 
 class RangeError(RuntimeError):
@@ -89,3 +90,55 @@ def figures(delays, vdd):
     out["margin_bottom_mv"] = 1e3 * (lock(3, SLOW_MHZ) - v[0])
     out["reach_ratio"] = max(delays[band + 1, high] / delays[band, mid] for band in range(3))
     return out
+
+
+# ------------------------------------------------------------------------------
+# v_mid delay against two periods
+# ------------------------------------------------------------------------------
+def vmid_edge_delays(rref, linein, rfb, window, period, edges, band):
+    """Delays of the first edges through the line inside one armed window.
+
+    window is (armed, end), with the line empty when it is armed and again
+    by the end, so arrivals pair with launches by count. Each launch is timed
+    from the reference edge that opened the gate for it.
+    """
+    rref, linein, rfb = (np.asarray(x, float) for x in (rref, linein, rfb))
+    start, end = window
+    launch = linein[(linein > start) & (linein < end)]
+    arrive = rfb[(rfb > start) & (rfb < end)]
+    if len(launch) < edges:
+        raise RangeError(f"band {band}: {len(launch)} line edges, {edges} needed")
+    if len(arrive) != len(launch):
+        raise RangeError(f"band {band}: {len(arrive)} arrivals for {len(launch)} line edges, "
+                         "so the line lost an edge or held one past the window")
+    pads = []
+    for edge in launch[:edges]:
+        before = rref[rref < edge]
+        if len(before) == 0 or edge - before[-1] > period / 2:
+            raise RangeError(f"band {band}: a line edge has no reference edge to launch it")
+        pads.append(before[-1])
+    delay = arrive[:edges] - np.asarray(pads)
+    if np.any(delay <= 0):
+        raise RangeError(f"band {band}: an arrival precedes its launch")
+    return delay
+
+
+def vmid_figures(delays, mhz=FAST_MHZ):
+    """Longest v_mid delay over the bands, its band, and its room to two periods.
+
+    delays holds one row a band, each the delays of the first edges after
+    arming, of which the longest counts.
+    """
+    delays = np.asarray(delays, float)
+    if delays.ndim != 2 or delays.shape[0] != BANDS or delays.shape[1] < 1:
+        raise RangeError(f"expected one row of edge delays for each of {BANDS} bands, "
+                         f"got shape {delays.shape}")
+    if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise RangeError("a v_mid delay is missing or not positive")
+    longest = delays.max(axis=1)
+    band = int(np.argmax(longest))
+    return {
+        "vmid_delay_max_ns": 1e9 * longest[band],
+        "vmid_delay_band": band,
+        "vmid_room_ps": 1e12 * (2e-6 / mhz - longest[band]),
+    }

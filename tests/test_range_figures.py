@@ -99,3 +99,107 @@ def test_rising_delay_fails():
     delays[2] = delays[2][::-1]
     with pytest.raises(range_figures.RangeError):
         range_figures.figures(delays, VDD)
+
+
+# ------------------------------------------------------------------------------
+# v_mid delay against two periods at 600 MHz
+# ------------------------------------------------------------------------------
+PERIOD = 1e-6 / 600.0
+
+
+def vmid_rows(longest=2.5e-9, band=3):
+    """Four first edges a band, 1.5 to 1.95 ns, with one longest edge placed."""
+    rows = np.array([[1.50e-9, 1.45e-9, 1.46e-9, 1.47e-9]]) + 0.15e-9 * np.arange(4)[:, None]
+    rows[band, 0] = longest
+    return rows
+
+
+def test_vmid_known():
+    f = range_figures.vmid_figures(vmid_rows())
+    assert f["vmid_delay_max_ns"] == pytest.approx(2.5, rel=1e-9)
+    assert f["vmid_delay_band"] == 3
+    # two periods at 600 MHz are 3333.3 ps
+    assert f["vmid_room_ps"] == pytest.approx(3333.333 - 2500.0, abs=1e-3)
+
+
+def test_vmid_picks_the_worst_band_in_either_order():
+    for band in (0, 3):
+        f = range_figures.vmid_figures(vmid_rows(2.2e-9, band))
+        assert f["vmid_delay_band"] == band
+        assert f["vmid_delay_max_ns"] == pytest.approx(2.2, rel=1e-9)
+
+
+def test_vmid_takes_the_longest_edge_of_a_band():
+    for edge in (0, 3):
+        rows = vmid_rows(1.0e-9, 0)
+        rows[2, edge] = 2.4e-9
+        f = range_figures.vmid_figures(rows)
+        assert f["vmid_delay_band"] == 2
+        assert f["vmid_room_ps"] == pytest.approx(3333.333 - 2400.0, abs=1e-3)
+
+
+def test_vmid_past_two_periods_reads_negative():
+    f = range_figures.vmid_figures(vmid_rows(3.5e-9, 1))
+    assert f["vmid_room_ps"] == pytest.approx(-166.667, abs=1e-3)
+
+
+@pytest.mark.parametrize("bad", [np.nan, -2.0e-9, 0.0])
+def test_vmid_garbled_delay_fails(bad):
+    rows = vmid_rows()
+    rows[1, 2] = bad
+    with pytest.raises(range_figures.RangeError):
+        range_figures.vmid_figures(rows)
+
+
+def test_vmid_missing_band_fails():
+    with pytest.raises(range_figures.RangeError):
+        range_figures.vmid_figures(vmid_rows()[:3])
+    with pytest.raises(range_figures.RangeError):
+        range_figures.vmid_figures(np.zeros((4, 0)))
+
+
+def edge_train(delay, launches=5, armed=7.6 * PERIOD, lost=()):
+    """Reference, line and feedback edges of one armed window, 200 ps gate delay."""
+    rref = 0.25 * PERIOD + PERIOD * np.arange(16)
+    opened = rref[rref > armed][:launches]
+    linein = opened + 0.2e-9
+    rfb = np.array([t + d for k, (t, d) in enumerate(zip(opened, delay)) if k not in lost])
+    return rref, linein, rfb
+
+
+def test_vmid_edges_known():
+    delay = [2.6e-9, 2.45e-9, 2.46e-9, 2.48e-9, 2.48e-9]
+    rref, linein, rfb = edge_train(delay)
+    d = range_figures.vmid_edge_delays(rref, linein, rfb, (7.6 * PERIOD, 16 * PERIOD),
+                                       PERIOD, 4, 3)
+    assert d == pytest.approx(delay[:4], abs=1e-15)
+
+
+def test_vmid_lost_edge_fails():
+    rref, linein, rfb = edge_train([2.6e-9] * 5, lost=(0,))
+    with pytest.raises(range_figures.RangeError, match="lost an edge"):
+        range_figures.vmid_edge_delays(rref, linein, rfb, (7.6 * PERIOD, 16 * PERIOD),
+                                       PERIOD, 4, 3)
+
+
+def test_vmid_arrival_past_the_window_fails():
+    rref, linein, rfb = edge_train([2.6e-9] * 4 + [7.0e-9])
+    with pytest.raises(range_figures.RangeError):
+        range_figures.vmid_edge_delays(rref, linein, rfb, (7.6 * PERIOD, 16 * PERIOD),
+                                       PERIOD, 4, 3)
+
+
+def test_vmid_too_few_edges_fails():
+    rref, linein, rfb = edge_train([2.6e-9] * 3, launches=3)
+    with pytest.raises(range_figures.RangeError):
+        range_figures.vmid_edge_delays(rref, linein, rfb, (7.6 * PERIOD, 16 * PERIOD),
+                                       PERIOD, 4, 3)
+
+
+def test_vmid_line_edge_without_reference_fails():
+    rref, linein, rfb = edge_train([2.6e-9] * 5)
+    linein = linein + 0.6 * PERIOD
+    rfb = rfb + 0.6 * PERIOD
+    with pytest.raises(range_figures.RangeError):
+        range_figures.vmid_edge_delays(rref, linein, rfb, (7.6 * PERIOD, 17 * PERIOD),
+                                       PERIOD, 4, 3)
