@@ -6,11 +6,14 @@ PYTHON  ?= python3
 CORNER  ?= tt
 FREF    ?= 500
 BUILD   := build
+PDK_ROOT ?= /opt/pdk
 
 # Benches run by hand show the progress of each transient; signoff's runs never do.
 BENCH   := BENCH_PROGRESS=1 $(PYTHON)
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: setup loop rearm test signoff blocks plot logic model range pump wake standby tables isf_check clean
+.PHONY: setup loop rearm test signoff blocks plot logic model range pump wake standby tables isf_check \
+        stage stage_range clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -80,6 +83,30 @@ tables: setup
 # line stage jitter from the kick tables against a seeded-noise transient, tt only
 isf_check: setup
 	$(BENCH) -m model.isf_check --folder $(BUILD)/isf_check/tt
+
+# ------------------------------------------------------------------------------
+# Drawn line stage
+# ------------------------------------------------------------------------------
+# One stage and a row of eight: drawn, DRC, LVS, extraction and node loads
+stage: setup
+	$(PYTHON) layout/stage_schematic.py
+	$(KLAYOUT) layout/dll_vcdl.py
+	signoff run layout/dll_vcdl_stage.toml
+	signoff extract layout/dll_vcdl_stage.toml dll_vcdl_stage dll_vcdl_row
+	$(PYTHON) -m benches.stage_loads
+
+# range bench on copies of the committed tree: "loads" has the extracted node
+# loads in place of the wire estimates, "extracted" the extracted stage itself
+STAGE_RANGE := $(BUILD)/stage_range/$(CORNER)
+stage_range: stage
+	for variant in loads extracted; do \
+	  rm -rf $(STAGE_RANGE)/$$variant && mkdir -p $(STAGE_RANGE)/$$variant/tree || exit 1; \
+	  git archive HEAD | tar -x -C $(STAGE_RANGE)/$$variant/tree || exit 1; \
+	  swap=$$([ $$variant = extracted ] && echo --swap $(BUILD)/extracted/dll_vcdl_stage.spice); \
+	  $(PYTHON) -m benches.stage_loads $$swap \
+	    --write $(STAGE_RANGE)/$$variant/tree/spice/dll_vcdl.spice > /dev/null || exit 1; \
+	  (cd $(STAGE_RANGE)/$$variant/tree && \
+	    $(BENCH) -m benches.range --corner $(CORNER) --folder ../run) || exit 1; done
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

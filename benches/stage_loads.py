@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import os
 import re
 import sys
 from collections import defaultdict
@@ -134,6 +135,19 @@ def loaded_schematic(text, loads):
     return replace_value(text, "cwire_nbias", loads["nbias"])
 
 
+def swapped_schematic(text, extracted):
+    """The line's schematic with the extracted stage in place of the drawn one."""
+    pattern = r"^\.subckt\s+dll_vcdl_stage\s.*?^\.ends\b[^\n]*\n"
+    found = re.findall(pattern, extracted, re.M | re.S | re.I)
+    if len(found) != 1:
+        raise LoadError("the extraction holds no single dll_vcdl_stage")
+    capacitors(found[0])
+    text, count = re.subn(pattern, lambda _: found[0], text, flags=re.M | re.S | re.I)
+    if count != 1:
+        raise LoadError("the schematic holds no single dll_vcdl_stage")
+    return text
+
+
 def estimates(text):
     """Wire estimates of the line's schematic, by name and node."""
     found = re.findall(r"^(cwire_\w+)\s+(\S+)\s+\S+\s+(\S+)", text, re.M)
@@ -147,25 +161,29 @@ def estimates(text):
 # ------------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description="node loads of the drawn stages")
-    parser.add_argument("--row", default="build/extracted/dll_vcdl_row.spice")
+    parser.add_argument("--row", default=os.environ.get("SIGNOFF_NETLIST",
+                                                        "build/extracted/dll_vcdl_row.spice"))
     parser.add_argument("--schematic", default="spice/dll_vcdl.spice")
     parser.add_argument("--write", help="schematic copy to write with the extracted loads")
+    parser.add_argument("--swap", help="extracted stage to put in the copy in place of the loads")
     args = parser.parse_args(argv)
 
     loads = row_loads(capacitors(Path(args.row).read_text()))
     schematic = Path(args.schematic).read_text()
     for name, node, value in estimates(schematic):
-        print(f"estimate {name} {node} = {value * 1e15:.3f} fF")
+        print(f"estimate_{node}_ff = {value * 1e15:.3f}")
     line = loads["line"]
-    print(f"extracted line node = {line.mean() * 1e15:.3f} fF "
-          f"(n1..n7 from {line.min() * 1e15:.3f} to {line.max() * 1e15:.3f})")
+    print(f"line_node_ff = {line.mean() * 1e15:.3f}")
+    print(f"line_node_max_ff = {line.max() * 1e15:.3f}")
     for name in INNER:
-        print(f"extracted {name} = {loads[name].mean() * 1e15:.3f} fF a stage")
+        print(f"{name}_ff = {loads[name].mean() * 1e15:.3f}")
     for name in ("pbias", "nbias", "band0", "band1"):
-        print(f"extracted {name} = {loads[name] * 1e15:.3f} fF for eight stages")
-    if args.write:
+        print(f"{name}_ff = {loads[name] * 1e15:.3f}")
+    if args.write and args.swap:
+        Path(args.write).write_text(swapped_schematic(schematic, Path(args.swap).read_text()))
+    elif args.write:
         Path(args.write).write_text(loaded_schematic(schematic, loads))
-        print(f"wrote {args.write}")
+        print(f"wrote {args.write}", file=sys.stderr)
     return 0
 
 
