@@ -13,14 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # Layers (GDS number, datatype)
 # ------------------------------------------------------------------------------
 LAYERS = {
-    "activ":    (1, 0),
     "poly":     (5, 0),
     "cont":     (6, 0),
     "metal1":   (8, 0),
-    "metal1_p": (8, 2),
     "metal1_t": (8, 25),
     "metal2":   (10, 0),
-    "metal2_p": (10, 2),
     "metal2_t": (10, 25),
     "via1":     (19, 0),
     "via2":     (29, 0),
@@ -142,6 +139,8 @@ def draw_stage(layout, library):
     d.box("metal1", 0, VSS_RAIL[0], PITCH, VSS_RAIL[1])
     d.box("metal1", 0, VDD_RAIL[0], PITCH, VDD_RAIL[1])
     d.pcell("ptap1", 0.3, VSS_RAIL[0] + 0.03, w="4.6u", l="0.5u")
+    # ntap1 draws nBuLay 0.24 um around its active and NBL.a asks for 1 um of
+    # it, so neither side of the tap may be under 0.52 um.
     d.pcell("ntap1", PITCH / 2 - 0.5, VDD_RAIL[0], w="1u", l="0.6u")
     d.box("nwell", 0, NWELL_Y, PITCH, HEIGHT)
 
@@ -243,16 +242,19 @@ def draw_stage(layout, library):
     d.box("topmetal1", CAP1_ISLAND[0] - 0.82, CAP1_ISLAND[1] - 0.82,
           CAP1_ISLAND[0] + 0.82, cap1_bottom)
 
-    # ports
+    label_ports(d, PITCH)
+    return cell
+
+
+def label_ports(d, width):
     d.label("in", "metal2", 0.1, IO_Y)
-    d.label("out", "metal2", PITCH - 0.1, IO_Y)
+    d.label("out", "metal2", width - 0.1, IO_Y)
     d.label("nbias", "metal2", 0.1, NBIAS_Y)
     d.label("pbias", "metal2", 0.1, PBIAS_Y)
     d.label("band0", "metal2", 0.1, BAND0_Y)
     d.label("band1", "metal2", 0.1, BAND1_Y)
     d.label("vss", "metal1", 0.1, sum(VSS_RAIL) / 2)
     d.label("vdd", "metal1", 0.1, sum(VDD_RAIL) / 2)
-    return cell
 
 
 # ------------------------------------------------------------------------------
@@ -262,15 +264,7 @@ def draw_row(layout, stage):
     cell = layout.create_cell("dll_vcdl_row")
     for k in range(STAGES):
         cell.insert(pya.DCellInstArray(stage.cell_index(), pya.DTrans(k * PITCH, 0)))
-    d = Drawing(layout, cell, None)
-    d.label("in", "metal2", 0.1, IO_Y)
-    d.label("out", "metal2", STAGES * PITCH - 0.1, IO_Y)
-    d.label("nbias", "metal2", 0.1, NBIAS_Y)
-    d.label("pbias", "metal2", 0.1, PBIAS_Y)
-    d.label("band0", "metal2", 0.1, BAND0_Y)
-    d.label("band1", "metal2", 0.1, BAND1_Y)
-    d.label("vss", "metal1", 0.1, sum(VSS_RAIL) / 2)
-    d.label("vdd", "metal1", 0.1, sum(VDD_RAIL) / 2)
+    label_ports(Drawing(layout, cell, None), STAGES * PITCH)
     return cell
 
 
