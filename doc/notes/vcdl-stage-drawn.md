@@ -59,7 +59,7 @@ The range bench was run at ss three times. The first run is the schematic with i
 | fmin_mhz (limit 400 or less) | 294.4 | 296.5 | 309.1 |
 | overlap_pct (limit 10 or more) | 84.2 | 81.0 | 79.7 |
 
-With the extracted loads on the schematic's devices, band 0's top is 61.3 ps (3.81%) slower, and the fast end misses both range_fast_margin and range_high. With the extracted stage itself, which is what signoff simulates once the line's layout is listed, band 0's top is 143.6 ps (8.93%) faster. The speed-up comes from the devices' pre_layout allowance, which the extracted wiring does not give back. Hand runs of the eight stages alone (dll_vcdl driven by a step, band 0, vctrl 0.79 V, ss) gave 887 ps through the schematic, 755 ps through the schematic without cwire_out, 591 ps through the extracted devices without their wiring and 754 ps through the extracted stage.
+With the extracted loads on the schematic's devices, band 0's top is 61.3 ps (3.81%) slower, and the fast end misses both range_fast_margin and range_high. With the extracted stage itself, which is what signoff simulates once the line's layout is listed, band 0's top is 143.6 ps (8.93%) faster. The speed-up comes from the devices' pre_layout allowance, which the extracted wiring does not give back. Hand runs of the eight stages alone (dll_vcdl of commit b1c6ffd driven by a step, band 0, vctrl 0.79 V, ss, input rising) gave 887 ps through the schematic, 755 ps through the schematic without cwire_out, 591 ps through the extracted devices without their wiring and 754 ps through the extracted stage.
 
 ## 5. Range at ff
 
