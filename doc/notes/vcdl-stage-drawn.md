@@ -23,7 +23,7 @@ The ports are listed in the table below.
 
 `make stage` draws both cells, runs `signoff run layout/dll_vcdl_stage.toml` and `signoff extract` on them and prints the node loads. The configuration is of kind analog on ihp-sg13g2 and is kept in layout/ because it is run by hand until the whole line is drawn. LVS compares against layout/dll_vcdl_stage.spice, which layout/stage_schematic.py writes from spice/dll_vcdl.spice without the stage's wire estimate (cwire_out), because LVS refuses ideal capacitors. The same file holds the row as the line's own eight stage instances.
 
-At commit b1c6ffd signoff gave SIGNOFF PASS for both cells. DRC found no error in the kit's deck, LVS matched every device, net and size, and the one row of the configuration, line_node_load (the largest extracted load on a line node between two stages, at most 2.5 fF), read 2.250 fF.
+At commit b1c6ffd signoff gave SIGNOFF PASS for both cells. DRC found no error in the kit's deck, LVS matched every device, net and size, and the one row of the configuration, line_node_load (the largest extracted load on a line node between two stages, at most 2.5 fF), read 2.250 fF. The bound lies a tenth above the load measured here, so that a redraw which loads the line node more than the runs below assume fails the row.
 
 ## 3. Extracted loads
 
