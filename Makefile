@@ -84,8 +84,9 @@ isf_check: setup
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
+# CI reads the work counts of the tests' ngspice runs from their folders
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q --basetemp=$(BUILD)/test tests
 
 signoff: setup
 	signoff run signoff/dll.toml

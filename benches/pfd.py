@@ -167,8 +167,8 @@ def transfer_deck(corner):
     currents = " ".join(f"i(vdd{k})" for k in range(len(PHASES_PS)))
     deck.append(
         ".options method=trap\n"
-        f".tran 1p {STOP:.4e} 0 {STEP:.3e}\n"
-        ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+        ".control\nset wr_singlescale\nset wr_vecnames\n"
+        f"tran 1p {STOP:.4e} 0 {STEP:.3e}\n"
         f"wrdata transfer.dat {probes} {currents}\n"
         ".endc\n.end\n"
     )
@@ -207,8 +207,8 @@ def arming_deck(corner):
     probes = " ".join(f"v({n})" for n in names)
     deck.append(
         ".options method=trap\n"
-        f".tran 1p {ARM2_STOP:.4e} 0 {STEP:.3e}\n"
-        ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+        ".control\nset wr_singlescale\nset wr_vecnames\n"
+        f"tran 1p {ARM2_STOP:.4e} 0 {STEP:.3e}\n"
         f"wrdata arming.dat {probes}\n"
         ".endc\n.end\n"
     )

@@ -61,6 +61,9 @@ xft    ht lo lo lo vdd 0  dll_lf
 
 .options method=trap reltol=1e-3 rshunt=1e12
 
+* counts of iterations and equations, printed after the run for CI's budget
+.options acct
+
 * ------------------------------------------------------------------------------
 * Measures
 * ------------------------------------------------------------------------------

@@ -69,6 +69,9 @@ xtd    vtd line cp lo hi hi lo vdd 0  pump_leg
 
 .options method=trap reltol=1e-3 rshunt=1e12
 
+* counts of iterations and equations, printed after the run for CI's budget
+.options acct
+
 * ------------------------------------------------------------------------------
 * Measures
 * ------------------------------------------------------------------------------

@@ -114,6 +114,64 @@ def spiceinit():
 
 
 # ------------------------------------------------------------------------------
+# Work counts
+# ------------------------------------------------------------------------------
+ANALYSIS_CARD = re.compile(r"^\s*\.(tran|op|dc|ac|noise|pz|sens|tf|disto)\b", re.I)
+ANALYSIS_COMMAND = re.compile(r"^\s*(run|tran|op|dc|ac|noise|pz|sens|tf|disto)\b", re.I)
+COUNT_BREAK = re.compile(r"^\s*(reset|source|remcirc|quit|exit)\b", re.I)
+_logs_written = set()
+
+
+def claim_log(folder, name):
+    """Refuse a second run into the same log in one process.
+
+    A run's counts are read from its own log, so a log written over by a
+    later run would drop the earlier run's work from CI's count.
+    """
+    path = (Path(folder) / f"{name}.log").resolve()
+    if path in _logs_written:
+        raise ValueError(f"{path} already holds the log of a run of this process")
+    _logs_written.add(path)
+
+
+def counted(deck):
+    """The deck with ngspice's iteration and equation counts printed at its end.
+
+    A control block that runs the analyses gets 'rusage all' as its last line.
+    A deck run from its analysis cards gets '.options acct', which batch mode
+    prints after the cards have run. The counts are cumulative for the circuit,
+    so the deck must not reset it, load another or quit before the end.
+    """
+    lines = deck.split("\n")
+    starts = [i for i, line in enumerate(lines) if line.strip().lower().startswith(".control")]
+    ends = [i for i, line in enumerate(lines) if line.strip().lower().startswith(".endc")]
+    if len(starts) > 1 or len(starts) != len(ends) or (starts and ends[0] < starts[0]):
+        raise ValueError("the deck needs exactly one .control block, or none")
+    control = lines[starts[0] + 1:ends[0]] if starts else []
+    cards = [line for i, line in enumerate(lines)
+             if ANALYSIS_CARD.match(line) and not (starts and starts[0] < i < ends[0])]
+    commands = [line for line in control if ANALYSIS_COMMAND.match(line)]
+    breaks = [line.strip() for line in control if COUNT_BREAK.match(line)]
+    if breaks:
+        raise ValueError(f"'{breaks[0]}' in the control block would lose the run's counts")
+    # with .meas lines, batch mode runs the cards again after the control block
+    if cards and commands:
+        raise ValueError("the deck has analysis cards and analyses in its control block, "
+                         "so batch mode can run the cards twice")
+    if commands:
+        last = [line.strip().lower() for line in control if line.strip() and not line.startswith("*")]
+        if last[-1].split() == ["rusage", "all"]:
+            return deck
+        return "\n".join(lines[:ends[0]] + ["rusage all"] + lines[ends[0]:])
+    if not cards:
+        raise ValueError("the deck runs no analysis")
+    if any(re.match(r"^\s*\.options?\b.*\bacct\b", line, re.I) for line in lines):
+        return deck
+    at = next((i for i, line in enumerate(lines) if line.strip().lower() == ".end"), len(lines))
+    return "\n".join(lines[:at] + [".options acct"] + lines[at:])
+
+
+# ------------------------------------------------------------------------------
 # CPU time
 # ------------------------------------------------------------------------------
 def cpu_minutes():
@@ -364,12 +422,14 @@ def _drain(stream, chunks, progress, complaints):
 def run(deck, folder, name="bench", timeout=1800):
     """Run one deck in its own folder and return the text it printed.
 
-    The log in the folder ends with the run's own CPU time. With
-    BENCH_PROGRESS=1 in the environment, as the Makefile's targets set it,
-    the run's progress is shown on stderr.
+    The log in the folder holds ngspice's counts and ends with the run's own
+    CPU time. With BENCH_PROGRESS=1 in the environment, as the Makefile's
+    targets set it, the run's progress is shown on stderr.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    deck = counted(deck)
+    claim_log(folder, name)
     progress = None
     if os.environ.get(PROGRESS_SWITCH) == "1":
         deck, stop = progress_deck(deck)
@@ -444,13 +504,15 @@ class Session:
 
     Each command is followed by an echo of a marker, and its output is what
     ngspice prints before the marker. A transient paused by 'stop when' can be
-    read, altered and resumed this way. close() ends the process and writes
-    the transcript with the run's CPU time, as run() does.
+    read, altered and resumed this way. close() prints ngspice's counts, ends
+    the process and writes the transcript with the run's CPU time, as run()
+    does. The session keeps its one circuit, so that the counts cover it all.
     """
 
     def __init__(self, deck, folder, name="bench", timeout=1800, stop=None):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
+        claim_log(self.folder, name)
         self.name = name
         self.deadline = time.monotonic() + timeout
         self.timeout = timeout
@@ -500,6 +562,8 @@ class Session:
         """Send one command and return what it printed; a fault in it raises."""
         if "\n" in line:
             raise ValueError("one command a line")
+        if self.count and COUNT_BREAK.match(line):
+            raise ValueError(f"'{line.strip()}' would lose the session's counts")
         self.count += 1
         marker = f"@@done {self.count}"
         self.transcript.append(f"-> {line}")
@@ -547,7 +611,7 @@ class Session:
             return self.cpu_s
         self.closed = True
         try:
-            self.proc.stdin.write(b"quit\n")
+            self.proc.stdin.write(b"rusage all\nquit\n")
             self.proc.stdin.close()
         except (BrokenPipeError, ValueError):
             pass

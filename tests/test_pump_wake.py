@@ -40,7 +40,9 @@ def stand_in_deck(tr_up, tr_dn, fref_mhz=600.0, t_stop=None):
 
 
 def run(tmp_path, *args, **kwargs):
-    log = spicekit.run(stand_in_deck(*args, **kwargs), tmp_path, "pump_wake")
+    # one folder a run, so that each run keeps its own log
+    folder = tmp_path / f"run{len(list(tmp_path.glob('run*')))}"
+    log = spicekit.run(stand_in_deck(*args, **kwargs), folder, "pump_wake")
     return spicekit.measures(log)
 
 

@@ -283,53 +283,53 @@ def fake_ngspice(tmp_path, monkeypatch, burn=0.5, code=0, sleep=0.0, extra=0):
 DECK = "t\n.control\ntran 1p 100n\n.endc\n.end\n"
 
 
-def test_run_logs_its_own_cpu_time(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, burn=0.5)
+def test_run_logs_its_own_cpu_time(uncounted_path, monkeypatch):
+    fake_ngspice(uncounted_path, monkeypatch, burn=0.5)
     monkeypatch.delenv(spicekit.PROGRESS_SWITCH, raising=False)
-    log = spicekit.run(DECK, tmp_path / "run", "fake")
+    log = spicekit.run(DECK, uncounted_path / "run", "fake")
     assert spicekit.measures(log)["value"] == 4.5
     assert "\r" not in log
-    written = (tmp_path / "run" / "fake.log").read_text().splitlines()[-1]
+    written = (uncounted_path / "run" / "fake.log").read_text().splitlines()[-1]
     assert written.startswith("ngspice cpu time ")
     assert 0.45 < float(written.split()[3]) < 0.8
-    # no progress switch, so the deck runs as written
-    assert (tmp_path / "run" / "fake.sp").read_text() == DECK
+    # no progress switch, so the deck runs as written with its counts
+    assert (uncounted_path / "run" / "fake.sp").read_text() == spicekit.counted(DECK)
 
 
-def test_run_shows_progress_when_switched_on(tmp_path, monkeypatch, capsys):
-    fake_ngspice(tmp_path, monkeypatch, burn=0.5)
+def test_run_shows_progress_when_switched_on(uncounted_path, monkeypatch, capsys):
+    fake_ngspice(uncounted_path, monkeypatch, burn=0.5)
     monkeypatch.setenv(spicekit.PROGRESS_SWITCH, "1")
-    spicekit.run(DECK, tmp_path / "run", "fake")
+    spicekit.run(DECK, uncounted_path / "run", "fake")
     shown = [line for line in capsys.readouterr().err.splitlines() if " of 100.0 ns " in line]
     assert 1 <= len(shown) <= 21
-    assert "echo tran_stop 100n" in (tmp_path / "run" / "fake.sp").read_text()
+    assert "echo tran_stop 100n" in (uncounted_path / "run" / "fake.sp").read_text()
 
 
-def test_run_reads_on_when_the_display_fails(tmp_path, monkeypatch, capsys):
+def test_run_reads_on_when_the_display_fails(uncounted_path, monkeypatch, capsys):
     # far more output than a pipe holds, after the display has failed
-    fake_ngspice(tmp_path, monkeypatch, burn=0.3, extra=1 << 20)
+    fake_ngspice(uncounted_path, monkeypatch, burn=0.3, extra=1 << 20)
     monkeypatch.setenv(spicekit.PROGRESS_SWITCH, "1")
 
     def broken(self, text):
         raise RuntimeError("display broken")
 
     monkeypatch.setattr(spicekit.Progress, "feed", broken)
-    log = spicekit.run(DECK, tmp_path / "run", "fake", timeout=60)
+    log = spicekit.run(DECK, uncounted_path / "run", "fake", timeout=60)
     assert spicekit.measures(log)["value"] == 4.5
     assert "progress not shown, display broken" in capsys.readouterr().err
 
 
-def test_run_failure_and_hang_guard(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, burn=0.1, code=1)
+def test_run_failure_and_hang_guard(uncounted_path, monkeypatch):
+    fake_ngspice(uncounted_path, monkeypatch, burn=0.1, code=1)
     with pytest.raises(spicekit.SimulationError, match="exited 1"):
-        spicekit.run(DECK, tmp_path / "fail", "fake")
+        spicekit.run(DECK, uncounted_path / "fail", "fake")
 
 
-def test_run_hang_guard_is_a_failure(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, burn=0.1, sleep=30)
+def test_run_hang_guard_is_a_failure(uncounted_path, monkeypatch):
+    fake_ngspice(uncounted_path, monkeypatch, burn=0.1, sleep=30)
     started = time.monotonic()
     with pytest.raises(spicekit.SimulationError, match="ran past 1 s"):
-        spicekit.run(DECK, tmp_path / "hang", "fake", timeout=1)
+        spicekit.run(DECK, uncounted_path / "hang", "fake", timeout=1)
     assert time.monotonic() - started < 10
 
 
@@ -338,11 +338,13 @@ def test_ngspice_batch_prints_reference_values(tmp_path):
     # times a second of CPU; the parser must read what it writes
     text = ("rc\nv1 in 0 pulse(0 1 0 10p 10p 0.5n 1n)\nr1 in out 1k\nc1 out 0 1p\n"
             ".csparam t_end = 80n\n.control\ntran 0.1p $&t_end\n.endc\n.end\n")
-    out, stop = spicekit.progress_deck(text)
+    out, stop = spicekit.progress_deck(spicekit.counted(text))
     (tmp_path / "rc.sp").write_text(out)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     proc = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=tmp_path, capture_output=True,
                           timeout=300)
+    # kept as spicekit keeps a log, so that CI counts this run too
+    (tmp_path / "rc.log").write_bytes(proc.stdout + proc.stderr)
     assert proc.returncode == 0
     p, shown = progress()
     times = p.feed(proc.stdout.decode())

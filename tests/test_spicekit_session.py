@@ -59,15 +59,16 @@ def test_session_values_garbled_fails(tmp_path):
             session.values("time[length(time)-1]", "nosuchvector")
 
 
-def test_session_time_out_kills_the_run(tmp_path):
+def test_session_time_out_kills_the_run(uncounted_path):
     deck = RC.replace("c1 b 0 10f", "c1 b 0 10f\nr2 b 0 1meg")
-    session = spicekit.Session(deck, tmp_path, "rc", timeout=2)
+    session = spicekit.Session(deck, uncounted_path, "rc", timeout=2)
     with pytest.raises(spicekit.SimulationError):
         session.command("tran 0.01f 100u")
     assert session.closed
 
 
-def test_session_command_with_a_newline_refused(tmp_path):
-    with spicekit.Session(RC, tmp_path, "rc") as session:
+def test_session_command_with_a_newline_refused(uncounted_path):
+    # the session runs no analysis, so its counts are zero
+    with spicekit.Session(RC, uncounted_path, "rc") as session:
         with pytest.raises(ValueError):
             session.command("print 1\nquit")
