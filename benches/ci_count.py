@@ -120,7 +120,7 @@ def signoff_runs(root):
     return {folder: tuple(entry) for folder, entry in runs.items()}, errors
 
 
-def test_work(root):
+def tests_work(root):
     """Work of the ngspice runs of make test, and the errors."""
     root = Path(root)
     if not root.is_dir():
@@ -259,7 +259,7 @@ def main(argv=None):
     if not args.tests:
         raise CountError("make test's run folder is needed (--tests)")
     budget = load_budget(args.budget)
-    tests, _, test_errors = test_work(args.tests)
+    tests, _, test_errors = tests_work(args.tests)
     by_bench, tally_errors = tally(runs, tests, budget, [Path(root).name for root in args.roots])
     text, total, limit = table(by_bench, cpu, budget)
     print(text)

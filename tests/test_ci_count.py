@@ -199,7 +199,7 @@ def test_runs_known_answer(tree):
                      ("dll", "pump_hold"): (3000, 1),
                      ("dll/faults/fault_circuit_bench/run", "pump_wake"): (400, 1),
                      ("dll", "logic"): (0, 0)}
-    assert ci_count.test_work(tests) == (1000, 1, [])
+    assert ci_count.tests_work(tests) == (1000, 1, [])
 
 
 def test_tally_adds_allowances(tree):
