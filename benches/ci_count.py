@@ -196,12 +196,13 @@ def tally(runs, tests, budget, configs):
 def table(by_bench, cpu, budget):
     limit = limit_of(budget)
     total = sum(work for _, work in by_bench.values())
-    lines = [f"{'part':<34} {'bench':<15} {'runs':>5} {'work (M)':>10} {'of limit':>9} {'CPU-min':>8}"]
+    lines = [f"{'part':<34} {'bench':<15} {'runs':>5} {'work (M)':>10} {'of limit':>9} "
+             f"{'CPU-min':>8} {'longest':>8}"]
     for (part, bench), (runs, count) in sorted(by_bench.items(), key=lambda item: -item[1][1]):
         minutes = cpu.get((part, bench))
-        shown = f"{sum(minutes):.1f}" if minutes else ""
+        shown = f"{sum(minutes):>8.1f} {max(minutes):>8.1f}" if minutes else ""
         lines.append(f"{part:<34} {bench:<15} {runs:>5} {count / MILLION:>10.0f} "
-                     f"{100 * count / limit:>8.1f}% {shown:>8}")
+                     f"{100 * count / limit:>8.1f}% {shown}".rstrip())
     lines.append(f"{'all':<50} {sum(r for r, _ in by_bench.values()):>5} {total / MILLION:>10.0f} "
                  f"{100 * total / limit:>8.1f}% {sum(sum(m) for m in cpu.values()):>8.1f}")
     lines.append(f"CI work: {total / MILLION:.0f} M of a limit of {limit / MILLION:.0f} M "

@@ -2,6 +2,7 @@
 # test_ci_count.py       Work counts of ngspice runs against known answers
 # ==============================================================================
 
+import re
 import shutil
 
 import pytest
@@ -229,6 +230,8 @@ def test_main_passes_under_the_limit_and_prints_the_share(tree, capsys):
     total = 1.1e6 + 3000 + 400 + 2.0e6 + 1000 + 5.0e6 + 1.0e6
     assert f"CI work: {total / 1e6:.0f} M of a limit of 14400 M" in out
     assert f"{100 * total / 1.44e10:.1f}% used, aim 60%" in out
+    # CPU by bench, printed beside the work
+    assert re.search(r"^dll +loop +1 +1 +0\.0% +2\.0 +2\.0$", out, re.M)
 
 
 def test_main_fails_over_the_limit(tree, capsys):
