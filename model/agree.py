@@ -130,7 +130,8 @@ def step_model(committed, band, curve, vdd, pump, c_vctrl, t1, t2):
     bands = {str(b): {"vctrl": v.tolist(), "delay": d.tolist()}
              for b, (v, d) in committed.bands.items()}
     bands[str(band)] = curve
-    params = {"vdd": vdd, "bands": bands, "pump": pump, "c_vctrl": c_vctrl, "wake": {}}
+    params = {"vdd": vdd, "bands": bands, "pump": pump, "c_vctrl": c_vctrl, "wake": {},
+              "checker": committed.checker}
     model = dll_model.Loop.from_params(params)
     v1 = model.lock_point(band, t1)
     if v1 is None or model.lock_point(band, t2) is None:

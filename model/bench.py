@@ -30,6 +30,10 @@ def main(argv=None):
 
     for name, value in dll_model.figures(params).items():
         print(f"{name} = {value:.6g}")
+    windows = dll_model.checker_table(params.get("checker"))
+    for index, mhz in enumerate(windows["mhz"]):
+        for side in ("lead", "lag"):
+            print(f"checker_{side}_{mhz:.0f}_ps = {windows[side + '_s'][index] * 1e12:.4g}")
     wake = params["wake"]
     for name in ("rx_s", "line_s", "prechg_s", "pump_s"):
         print(f"wake_{name[:-2]}_ns = {wake[name] * 1e9:.4g}")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import deck, loop, measure, spicekit
+from benches import checker, deck, loop, measure, spicekit
 from model import dll_model, isf, noise
 
 TABLE_FREF_MHZ = 400.0      # longest period, so the slowest band still pairs edges
@@ -190,6 +190,29 @@ def last_delay(launch, arrive):
     return float(arrive[-1] - before[-1])
 
 
+def checker_windows(corner, folder):
+    """Lead and lag windows of the checker's nominal sample at 400, 500 and 600 MHz."""
+    found = checker.run(corner, Path(folder) / "checker")
+    return windows_from_figures(found)
+
+
+def windows_from_figures(found):
+    """The model's window table from the checker bench's figures, in seconds."""
+    table = {"mhz": [], "lead_s": [], "lag_s": []}
+    for mhz in sorted(checker.FREQS_MHZ):
+        table["mhz"].append(float(mhz))
+        for side in ("lead", "lag"):
+            name = f"{side}_{mhz:.0f}_ps"
+            if name not in found:
+                raise CharacteriseError(f"the checker bench gave no {name}")
+            value = float(found[name])
+            # a window under the ladder's first error reads as zero
+            if not np.isfinite(value) or value < checker.FINE_START:
+                raise CharacteriseError(f"{name} of {value:g} is below the checker's ladder")
+            table[f"{side}_s"].append(value * 1e-12)
+    return table
+
+
 def characterise(corner, folder):
     """Every table of the model at one corner, saved as params.json in folder."""
     folder = Path(folder)
@@ -200,6 +223,7 @@ def characterise(corner, folder):
         pump, c_vctrl = pump_table(corner, folder)
         wake = wake_times(corner, folder)
         bias_noise = noise.characterise(corner, folder)
+        windows = checker_windows(corner, folder)
         vdd, bands = tables.result()
     params = {
         "generated_by": f"python3 -m model.bench --corner {corner}, schematic run",
@@ -211,6 +235,7 @@ def characterise(corner, folder):
         "c_vctrl": c_vctrl,
         "wake": wake,
         "noise": bias_noise,
+        "checker": windows,
     }
     params["isf"] = kick_tables(corner, folder, params)
     (folder / "params.json").write_text(json.dumps(params, indent=1))

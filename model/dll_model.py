@@ -14,7 +14,6 @@ from model import isf, noise
 ROOT = Path(__file__).resolve().parent.parent
 WINDOW_V      = 0.35        # vctrl window, this far inside each rail
 TOP_LEVEL     = 0.9         # top precharge of dll_lf, fraction of vdd
-LOCK_WINDOW_S = 60e-12      # narrowest checker window the specification allows
 LOCKED_S      = 5e-12       # phase error that counts as settled
 FREQS_MHZ     = (400.0, 500.0, 600.0)
 SYNC_STAGES   = 2
@@ -60,6 +59,7 @@ class Loop:
     c_vctrl: float
     wake: dict
     noise_points: list
+    checker: dict        # lead and lag windows against frequency
 
     @classmethod
     def from_params(cls, p):
@@ -80,7 +80,8 @@ class Loop:
             raise ModelError("the vctrl capacitance must be positive")
         return cls(float(p["vdd"]), bands, np.asarray(pump["vctrl"], float),
                    np.asarray(pump["i_up"], float), np.asarray(pump["i_dn"], float),
-                   c, dict(p["wake"]), list(p.get("noise", {}).get("points", [])))
+                   c, dict(p["wake"]), list(p.get("noise", {}).get("points", [])),
+                   checker_table(p.get("checker")))
 
     @property
     def window(self):
@@ -103,6 +104,13 @@ class Loop:
     def pump(self, v):
         return float(np.interp(v, self.pump_v, self.i_up)), float(np.interp(v, self.pump_v, self.i_dn))
 
+    def checker_window(self, period):
+        """Lead and lag window of the checker at this period, in s."""
+        mhz = 1e-6 / period
+        table = self.checker
+        return (float(np.interp(mhz, table["mhz"], table["lead_s"])),
+                float(np.interp(mhz, table["mhz"], table["lag_s"])))
+
     def lock_point(self, band, period):
         """vctrl at which the band's delay is one period, None outside the window."""
         low, high = self.window
@@ -111,6 +119,27 @@ class Loop:
         if not dd[-1] <= period <= dd[0]:
             return None
         return float(np.interp(period, dd[::-1], vv[::-1]))
+
+
+def checker_table(table):
+    """The checker's windows from the tables, checked, as lists in MHz and s."""
+    if not table:
+        raise ModelError("no checker windows in the tables")
+    try:
+        mhz = np.asarray(table["mhz"], float)
+        lead = np.asarray(table["lead_s"], float)
+        lag = np.asarray(table["lag_s"], float)
+    except (KeyError, TypeError, ValueError) as err:
+        raise ModelError(f"garbled checker windows: {err}") from None
+    if mhz.ndim != 1 or mhz.size < 1 or lead.shape != mhz.shape or lag.shape != mhz.shape:
+        raise ModelError("the checker windows need one lead and one lag at every frequency")
+    if np.any(np.diff(mhz) <= 0) or not np.all(mhz > 0):
+        raise ModelError("the checker's frequencies must rise")
+    # a window in ps or in ns would still pass a sign check
+    for name, values in (("lead", lead), ("lag", lag)):
+        if not np.all(np.isfinite(values)) or np.any(values <= 0) or np.any(values > 1e-9):
+            raise ModelError(f"{name} window outside 0 to 1 ns")
+    return {"mhz": mhz.tolist(), "lead_s": lead.tolist(), "lag_s": lag.tolist()}
 
 
 # ------------------------------------------------------------------------------
@@ -167,13 +196,35 @@ def settle(loop, band, v0, period, cycles):
     return errors, v, False
 
 
-def cycles_to_pass(errors):
-    """First cycle from which the error stays inside the lock window."""
-    errors = np.asarray(errors)
-    outside = np.abs(errors) > LOCK_WINDOW_S
-    if outside.size == 0 or outside[-1]:
-        return None
-    return int(np.nonzero(outside)[0][-1] + 1) if outside.any() else 0
+def passes(error, lead, lag):
+    """The checker passes an error inside its lead window (early) and lag window (late)."""
+    if not lead > 0 or not lag > 0:
+        raise ModelError("a checker window must be positive")
+    return -lead <= error <= lag
+
+
+def lock_cycles(errors, lead, lag):
+    """Reference cycles from the arming clk_div edge to dll_ctrl's lock, or None.
+
+    errors[i] is the comparison on the (i + 2)th reference edge after that
+    clk_div edge, since the detector ignores the edge that takes arm. clk_div
+    edge m falls on reference edge DIV * m and samples pass, the registered
+    result of the edge before, with lead_ok and lag_ok of its own edge.
+    Whether lag_ok has settled by then is a race on transistors, so both
+    comparisons must pass. dll_ctrl sets lock SYNC_STAGES edges after the
+    second of two passing samples in a row.
+    """
+    errors = np.asarray(errors, float)
+    previous = False
+    m = 1
+    while DIV * m - 2 < errors.size:
+        sample = (passes(errors[DIV * m - 3], lead, lag)
+                  and passes(errors[DIV * m - 2], lead, lag))
+        if sample and previous:
+            return DIV * (m + SYNC_STAGES)
+        previous = sample
+        m += 1
+    return None
 
 
 def search(loop, period):
@@ -198,16 +249,13 @@ def search(loop, period):
 
 def acquire(loop, band, v0, period, waits):
     """Cycles from arming to the lock flag, or None if the timeout passes first."""
-    limit = waits["TIMEOUT"] * DIV
+    # dll_ctrl gives up on the clk_div edge where its count reaches the limit less one
+    limit = (waits["TIMEOUT"] - 1) * DIV
     errors, _, slipped = settle(loop, band, v0, period, limit)
     if slipped:
         return None
-    n = cycles_to_pass(errors)
-    if n is None:
-        return None
-    # two clk_div samples through the synchroniser
-    n += (SYNC_STAGES + 2) * DIV
-    return n if n <= limit else None
+    n = lock_cycles(errors, *loop.checker_window(period))
+    return n if n is not None and n <= limit else None
 
 
 def cold_lock_s(loop, fref, waits):

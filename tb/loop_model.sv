@@ -1,8 +1,9 @@
 // =============================================================================
 // loop_model.sv          Behavioural analog loop around dll_ctrl
 // =============================================================================
-// Delay, pump and filter tables come from the phase-domain model's tables of a
-// corner (loop_tables.svh). The loop is advanced once per reference edge.
+// Delay, pump, filter and checker tables come from the phase-domain model's
+// tables of a corner (loop_tables.svh). The loop is advanced once per
+// reference edge.
 
 `timescale 1ns / 1ps
 
@@ -35,8 +36,6 @@ module loop_model (
     int  corner    = 0;       // index into the tables
     real period_ns = 2.0;
     int  pause     = 0;       // reference edges still to be skipped
-    real lead_ns   = 0.070;   // checker windows
-    real lag_ns    = 0.110;
     real offset_ns = 0.0;     // detector offset against an early far end
 
     localparam real TOP_LEVEL = 0.9;   // top precharge tap of dll_lf, fraction of vdd
@@ -75,6 +74,23 @@ module loop_model (
             end
         end
         return TAB_D(base + NV - 1);
+    endfunction
+
+    // checker window at a reference frequency, held at the table's ends
+    function automatic real table_window(int c, real mhz, bit lag);
+        real x0, x1, y0, y1;
+        if (mhz <= CHK_MHZ(c * NW))
+            return lag ? CHK_LAG(c * NW) : CHK_LEAD(c * NW);
+        for (int i = 0; i < NW - 1; i++) begin
+            x0 = CHK_MHZ(c * NW + i);
+            x1 = CHK_MHZ(c * NW + i + 1);
+            if (mhz <= x1) begin
+                y0 = lag ? CHK_LAG(c * NW + i)     : CHK_LEAD(c * NW + i);
+                y1 = lag ? CHK_LAG(c * NW + i + 1) : CHK_LEAD(c * NW + i + 1);
+                return y0 + (y1 - y0) * (mhz - x0) / (x1 - x0);
+            end
+        end
+        return lag ? CHK_LAG(c * NW + NW - 1) : CHK_LEAD(c * NW + NW - 1);
     endfunction
 
     function automatic real table_pump(int c, real v, bit up);
@@ -176,8 +192,8 @@ module loop_model (
         if (chk_en && armed && !first) begin
             real e;
             e = delay_ns - period_ns * $floor(delay_ns / period_ns + 0.5);
-            lead_ok = e >= -lead_ns;
-            lag_ok  = e <= lag_ns;
+            lead_ok = e >= -table_window(corner, 1000.0 / period_ns, 1'b0);
+            lag_ok  = e <= table_window(corner, 1000.0 / period_ns, 1'b1);
             pass    = lead_ok && lag_ok;
         end else begin
             lead_ok = 1'b0;

@@ -4,6 +4,7 @@
 localparam int NC = 3;
 localparam int NV = 8;
 localparam int NP = 25;
+localparam int NW = 3;
 
 function automatic string CORNER_NAME(input int i);
     case (i)
@@ -403,6 +404,51 @@ function automatic real PUMP_DN(input int i);
         72: return 5.71223e-05;
         73: return 5.79247e-05;
         74: return 5.85797e-05;
+        default: return 0.0;
+    endcase
+endfunction
+
+function automatic real CHK_MHZ(input int i);
+    case (i)
+        0: return 400;
+        1: return 500;
+        2: return 600;
+        3: return 400;
+        4: return 500;
+        5: return 600;
+        6: return 400;
+        7: return 500;
+        8: return 600;
+        default: return 0.0;
+    endcase
+endfunction
+
+function automatic real CHK_LEAD(input int i);
+    case (i)
+        0: return 0.11;
+        1: return 0.11;
+        2: return 0.11;
+        3: return 0.08;
+        4: return 0.08;
+        5: return 0.08;
+        6: return 0.15;
+        7: return 0.15;
+        8: return 0.15;
+        default: return 0.0;
+    endcase
+endfunction
+
+function automatic real CHK_LAG(input int i);
+    case (i)
+        0: return 0.14;
+        1: return 0.14;
+        2: return 0.14;
+        3: return 0.1;
+        4: return 0.1;
+        5: return 0.1;
+        6: return 0.19;
+        7: return 0.19;
+        8: return 0.19;
         default: return 0.0;
     endcase
 endfunction

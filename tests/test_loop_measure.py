@@ -983,7 +983,7 @@ def line_model(i_pump=50e-6, c_vctrl=1e-12):
     band = {"vctrl": [0.3, 0.6, 0.9], "delay": [2.4e-9, 1 / (0.5 / 2.4e-9 + 0.5 / 1.6e-9), 1.6e-9]}
     params = {"vdd": 1.2, "bands": {str(b): band for b in range(4)}, "c_vctrl": c_vctrl,
               "pump": {"vctrl": [0.0, 1.2], "i_up": [i_pump, i_pump], "i_dn": [i_pump, i_pump]},
-              "wake": {}}
+              "wake": {}, "checker": {"mhz": [500.0], "lead_s": [100e-12], "lag_s": [130e-12]}}
     return loop.dll_model.Loop.from_params(params)
 
 

@@ -27,6 +27,7 @@ def params(offset=0.3e9, pump_up=ICP, pump_dn=ICP):
         "c_vctrl": C,
         "wake": {"rx_s": 10e-9, "line_s": 25e-9, "prechg_s": 25e-9, "pump_s": 1e-9},
         "noise": {"points": []},
+        "checker": {"mhz": [400.0, 500.0, 600.0], "lead_s": [100e-12] * 3, "lag_s": [130e-12] * 3},
     }
 
 

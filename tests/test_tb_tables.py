@@ -18,7 +18,9 @@ def made_up(corner, vdd):
              for b in range(4)}
     pump_v = np.linspace(0.2, vdd - 0.2, 30)
     return {"corner": corner, "vdd": vdd, "bands": bands, "c_vctrl": 1.6e-12,
-            "pump": {"vctrl": pump_v.tolist(), "i_up": [40e-6] * 30, "i_dn": [40e-6] * 30}}
+            "pump": {"vctrl": pump_v.tolist(), "i_up": [40e-6] * 30, "i_dn": [40e-6] * 30},
+            "checker": {"mhz": [400.0, 500.0, 600.0], "lead_s": [120e-12, 100e-12, 80e-12],
+                        "lag_s": [160e-12, 140e-12, 120e-12]}}
 
 
 def render(*params):

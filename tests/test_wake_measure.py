@@ -397,9 +397,11 @@ def test_run_fails_without_tables(tmp_path, monkeypatch):
     [
         (lambda text: json.dumps(dict(json.loads(text), bands={
             k: v for k, v in json.loads(text)["bands"].items() if k != "2"})), dll_model.ModelError),
+        (lambda text: json.dumps({k: v for k, v in json.loads(text).items() if k != "checker"}),
+         dll_model.ModelError),
         (lambda text: text[: len(text) // 2], ValueError),
     ],
-    ids=["band-missing", "cut-short"],
+    ids=["band-missing", "windows-missing", "cut-short"],
 )
 def test_run_fails_on_garbled_tables(tmp_path, monkeypatch, garble, error):
     params = tmp_path / "model" / "params"

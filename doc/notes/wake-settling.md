@@ -12,7 +12,7 @@ The start error on transistors is 40 and 43 ps above the model's at tt and ss. P
 
 ## 3. Relock against the model
 
-Both arm at about the same time after standby falls: 79.2 ns on transistors against 78.2 ns in the model at tt, and 79.4 ns against 80.7 ns at ss (receiver start, synchroniser, bias wait and one clk_div cycle). dll_ctrl then sets lock 16 reference cycles after arming at both corners, two passes and the synchroniser, because the start error lies inside the checker's windows from the first comparison. At ss lock rose with 80 ps of error. The model counts a pass only under 60 ps, the narrowest window that the specification allows. At tt its start of 44 ps passes at once and the two agree within 1%. At ss it needs 13 cycles to come from 105 ps to under 60 ps, so the model is slower by 19.7%, against the 20% bound of the row wake_model_gap. That margin is thin, and a larger start error at ss on a later design would cross it. A model whose pass test uses the checker's own windows would close the gap, and it is not in the model.
+Both arm at about the same time after standby falls: 79.2 ns on transistors against 78.2 ns in the model at tt, and 79.4 ns against 80.7 ns at ss (receiver start, synchroniser, bias wait and one clk_div cycle). dll_ctrl then sets lock 16 reference cycles after arming at both corners, two passes and the synchroniser, because the start error lies inside the checker's windows from the first comparison. At ss lock rose with 80 ps of error. The model counts a pass only under 60 ps, the narrowest window that the specification allows. At tt its start of 44 ps passes at once and the two agree within 1%. At ss it needs 13 cycles to come from 105 ps to under 60 ps, so the model is slower by 19.7%, against the 20% bound of the row wake_model_gap. That margin is thin, and a larger start error at ss on a later design would cross it. The model has since taken the checker's own windows for its pass test, which closes the gap (design note on the model's lock test on the checker's windows).
 
 ## 4. Time step
 
