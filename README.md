@@ -49,9 +49,9 @@ The band search in the same CI run gave the figures below, beside the model's co
 | Band kept (model) | 0 (0) | 3 (3) |
 | cal_fail | 0 | 0 |
 | Reset release to the logic's lock (ns) | 269.6 | 663.6 |
-| Cold lock of the model, same corner and frequency (ns, model) | 396.7 | 680.0 |
+| Cold lock of the model, same corner and frequency (ns, model) | 273.3 | 680.0 |
 
-The model's cold lock at ss is the slower because it counts a pass only under 60 ps, while the checker at ss passes the loop with the far end 63 ps early, and because its tables put band 0 at 0.9 vdd 123 ps early against 87.5 ps on transistors. At ss and 600 MHz the loop settles at vctrl 0.776 V, 14 mV below the window top, while the range bench reads 65 mV from its 400 MHz table, so the margin at the fast end stands in signoff/pending.
+The model passes a comparison inside the checker's lead and lag windows and sets lock from dll_ctrl's clk_div samples. The model bench measures the windows at its corner on the checker's nominal sample: 110 and 140 ps at tt, 150 and 190 ps at ss, 80 and 100 ps at ff. On the tables regenerated with the windows (`make tables`, working copy of commit f08fe0e, schematic) its cold lock is 273.3 ns at ss and 600 MHz and 680.0 ns at ff and 400 MHz, given in the table above. It was 396.7 and 680.0 ns while it counted a pass only under 60 ps (doc/notes/model-lock-checker-windows.md). The transistor runs above are not affected, because only the model changed. The model's tables still put band 0 at 0.9 vdd 123 ps early, against 87.5 ps on transistors. At ss and 600 MHz the loop settles at vctrl 0.776 V, 14 mV below the window top, while the range bench reads 65 mV from its 400 MHz table, so the margin at the fast end stands in signoff/pending.
 
 ![Lock transient at tt under dll_ctrl](doc/lock_transient.png)
 
@@ -61,7 +61,7 @@ The lock transient above is drawn by doc/lock_transient.py from the tt run of th
 
 The search transient above is drawn by the same script from the ss run at 600 MHz. Band 0 is tested at v_mid (about 100 ns) and again at 0.9 vdd (about 175 ns), and the acquisition then starts from 0.9 vdd. The phase error is shown from the last arming.
 
-The range, model, agree, pump and checker benches gave the figures below in the same CI run, and the pdcp bench in the runs named below the table. Model figures are from the phase-domain model on tables that the model bench measured on transistors at the same corner. Checker and pdcp figures are over ten and twenty mismatch samples.
+The range, model, agree, pump and checker benches gave the figures below in the same CI run, and the pdcp bench in the runs named below the table. Model figures are from the phase-domain model on tables that the model bench measured on transistors at the same corner. Checker and pdcp figures are over ten and twenty mismatch samples. The model's relock and cold-lock rows are from `signoff sim signoff/dll.toml model` at tt and ss at commit aeaef74 and from the model bench run of `make tables` at ff on the same working copy, with the model's lock on the checker's windows.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -71,8 +71,8 @@ The range, model, agree, pump and checker benches gave the figures below in the 
 | Band 0 lock point at 600 MHz below the window top (mV) | 50 or more | 325 | 65 | 487 |
 | Band 3 lock point at 400 MHz above the window bottom (mV) | 50 or more | 135 | 248 | 59 |
 | Loop bandwidth, least and greatest over bands and range (MHz, model) | 1.5 to 12 | 5.16 to 7.48 | 1.74 to 4.24 | 7.31 to 11.30 |
-| Relock from standby, worst of 400, 500, 600 MHz (ns, model) | 300 | 191 | 157 | 186 |
-| Cold lock (ns, model) | 2000, stretch | 685 | 645 | 680 |
+| Relock from standby, worst of 400, 500, 600 MHz (ns, model) | 300 | 176 | 139 | 186 |
+| Cold lock (ns, model) | 2000, stretch | 670 | 630 | 680 |
 | Added random jitter, band 0 (ps rms, model estimate) | 3 | 3.29 | 2.59 | 3.14 |
 | Model against transistors on a frequency step (%) | 20 | 10.9 | 9.5 | 12.7 |
 | Pump current error 20 ns after enable (%) | 10 | 1.2 | 3.0 | 0.7 |
@@ -84,6 +84,10 @@ The range, model, agree, pump and checker benches gave the figures below in the 
 | Lag window, mean less three sigma (ps) | 38 or more | 119 | 141 | 89 |
 | Errors of 300 ps to half a period not flagged | 0 | 0 | 0 | 0 |
 | Detector and pump offset, one sigma over mismatch, far end against pad (ps) | 16.7 | 7.10 | 10.09 | 5.33 |
+
+The range bench also arms the loop's forward path once in each band at v_mid with the reference at 600 MHz, from the operating point, where the first edge after the long empty spell is the slowest, and times the first four edges. Band 3 is the longest at every corner, at 2.069, 2.670 and 1.558 ns at tt, ss and ff. The row two_period_bound holds two periods less that delay at 510 ps or more, so that a wake after the reference moved from 400 to 600 MHz cannot lock at two periods. The margin covers the checker's lead window at its limit, three sigma of the line's mismatch and a 10 mV precharge error (doc/notes/two-period-bound.md). The row reads 1264.7, 662.9 and 1775.1 ps in `signoff sim signoff/dll.toml range` at commit 0a74523 (schematic). At ss and -40 C band 3 loses its first pulse, so the row must also run at that crossing, and the line's first pulse after a long empty spell stands in signoff/pending (doc/notes/vcdl-first-pulse.md).
+
+One stage of the delay line is drawn from the kit's PCells (layout/dll_vcdl.py, 5.2 by 11.4 um) together with a row of eight at the stage pitch. Both pass DRC and LVS in `make stage`, which runs the configuration layout/dll_vcdl_stage.toml by hand, outside CI. A line node between two drawn stages carries 2.25 fF of extracted wiring against the schematic's 1.5 fF estimate. With these loads on the schematic's devices, band 0 at the window top at ss is 61 ps (3.8%) slower. The extracted stage itself, whose devices drop the kit's pre-layout overlap allowance, is 144 ps (8.9%) faster there, and at ff band 3's lock point at 400 MHz falls to 28.7 mV above the window bottom (range bench on copies of commit b1c6ffd, doc/notes/vcdl-stage-drawn.md). The line will be re-centred on the extracted stage before it is drawn whole.
 
 The random jitter is an estimate from simulated sensitivities and device noise. Every node on the path from pad to far end is kicked with small charges in one transient, which gives its impulse sensitivity, and its noise is taken from .noise at seven bias points over its switching. The line's bias is taken from .noise of its leg. Each share passes the loop as it would in lock. The figures in the table are from hand runs of the model bench on the working copy of commit 684e208 with this code, whose tables are committed, and signoff's model bench makes them again in CI (schematic). Of the 3.29 ps at tt, the line's bias gives 2.88 ps, the eight stages 1.55 ps, and the receivers, line gate and spine driver 0.26 ps together (datasheet, section 4.3.1, with the phase noise by source). A transient with seeded noise sources on the eight stages at tt gave 1.64 ps against 1.57 ps from the kicks with the same densities, within the transient's standard error of 0.07 ps (hand run of `make isf_check` on the tables of commit 2688642, doc/notes/model-rj-isf.md). The row is over its limit at tt and ff. Three recorded attempts at the line on the older estimate (doc/notes/model-rj-bias-noise.md) gave at best 3.41 ps at tt and 3.02 ps at ff on that estimate, at the cost of a third of the loop gain, and were not taken in. The detector-and-pump offset is within its limit at every corner since the pump's mirror units were shortened for its start after a wake. Their slow gates had left a start transient in vctrl that the fit read partly as offset, and the sigma at ss was 18.6 ps before (CI run of commit 9dcc029). The offset bench drives the feedback receiver through the spine driver and spine, as in the loop, and arms the detector after the start as dll_ctrl does. Its figures in the table above are from `signoff sim signoff/dll.toml pdcp` at commit 63179b8, 20 mismatch samples a corner (schematic): the mean is -8.6, -17.2 and +2.5 ps at tt, ss and ff. The far end's slower edge moves the mean at ss by -7.8 ps against the pad-fed bench and adds 7% to the sigma (doc/notes/pdcp-feedback-edge.md). The goal on the total static error, the loop's error plus three sigma of offset, is met with 35.9 ps against 50. The random jitter row stands in signoff/pending.
 
@@ -97,13 +101,13 @@ The wake bench (`python3 -m benches.wake`) runs the whole analog loop on transis
 | clk_div edges in standby | 0 | 0 | 0 |
 | Band on the line's pins before and after standby | same | 3, 3 | 1, 1 |
 | Relock, standby falling to the lock flag (ns) | 300 | 111.2 | 111.4 |
-| Relock in the model, same band and start (ns) | | 110.2 | 138.7 |
-| Gap to the model (%) | 20 | 0.9 | 19.7 |
-| Phase error when lock rose, and settled (ps) | | +13.8, -12.0 | +81.0, -22.2 |
+| Relock in the model, same band and start (ns) | | 110.2 | 112.7 |
+| Gap to the model (%) | 20 | 0.9 | 1.2 |
+| Phase error when lock rose, and settled (ps) | | +13.8, -12.0 | +82.2, -22.2 |
 | Analog cells alone in standby, settled, both supplies (uA) | 20 | 0.036 | |
 | Largest 10 us mean in the first 500 us of standby (uA) | 20 | 0.027 | |
 
-On transistors lock follows the wake's arming after two passes and the synchroniser, because the start error lies inside the checker's windows. The model counts a pass only under 60 ps, so at ss it is slower by 19.7%, close to the 20% bound (doc/notes/wake-settling.md). The divider is parked while the receiver is off, because its dynamic stage otherwise floated and drew 29 uA about 175 us into standby (doc/notes/standby-analog-current.md). Standby current with the gate-level logic waits for the standby bench.
+On transistors lock follows the wake's arming after two passes and the synchroniser, because the start error lies inside the checker's windows. The model passes a comparison inside the checker's windows at its corner, and is within 0.9% at tt and 1.2% at ss. It was 19.7% slower at ss, close to the 20% bound, while it counted a pass only under 60 ps (doc/notes/wake-settling.md, doc/notes/model-lock-checker-windows.md). The model's relock and the wake figures in the table are from `signoff sim signoff/dll.toml wake` at tt and ss at commit aeaef74 (schematic), with the transistor relock unchanged from the CI run. The divider is parked while the receiver is off, because its dynamic stage otherwise floated and drew 29 uA about 175 us into standby (doc/notes/standby-analog-current.md). Standby current with the gate-level logic waits for the standby bench.
 
 The arming test (tests/test_arming.py, tt, 600 MHz, T/50, schematic, run by make test in the same CI run, deck benches/loop_direct.sp) lets the line run unlocked 1.3 periods late, empties it and arms again. The first comparison asks for a shorter line, the first correction shortens it, and the loop locks at one period.
 
@@ -118,7 +122,7 @@ make test
 
 `make loop CORNER=ss FREF=600` runs another corner and frequency, and `make logic`, `make model`, `make range`, `make pump`, `make wake` and `make standby` run the other benches at CORNER. `make tables` runs the model bench at tt, ss and ff, saves its tables in model/params/ and writes the logic bench's tables from them. `make isf_check` runs the seeded-noise transient that checks the stages' share of the random jitter at tt against the committed tables, and `make plot` draws the lock and search transients from loop runs and the jitter by source from the committed tables. `make signoff` runs the sign-off.
 
-Each bench run by make shows the progress of its transients on stderr, as simulated time against the stop time with the minutes spent, about every 5% of the run. Each command bench ends with `cpu_minutes`, its own CPU time and that of the ngspice runs it waited for, and every ngspice log ends with the CPU time of that run.
+Each bench run by make shows the progress of its transients on stderr, as simulated time against the stop time with the minutes spent, about every 5% of the run. Each command bench ends with `cpu_minutes`, its own CPU time and that of the ngspice runs it waited for, and every ngspice log holds ngspice's counts of iterations and equations and ends with the CPU time of that run. `make stage` draws one stage of the delay line and a row of eight, checks and extracts them with the configuration layout/dll_vcdl_stage.toml and prints the node loads, and `make stage_range CORNER=ss` runs the range bench on copies of the line with those loads and with the extracted stage.
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, Icarus Verilog and the IHP SG13G2 kit in $PDK_ROOT. `signoff run signoff/dll.toml` runs every bench of the specification at the typical, slow and fast corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -132,27 +136,34 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | benches/ | bench decks and their Python drivers, measurement code, stand-ins |
 | model/ | the phase-domain model, its characterisation, the agreement bench and its tables |
 | signoff/ | configuration, locked limits, pending list |
+| layout/ | the drawn stage of the delay line, its LVS schematic and its configuration, run by hand |
 | doc/ | datasheet, design review table, design notes, plots |
 | tests/ | tests of the measurement code, the arming test, planted faults |
 
 ## 5. Continuous integration
 
-.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending, the test log, the CPU minutes of every bench, and its wall and CPU time. It fails when its CPU time, the user and system time of every child, is not under 240 CPU-minutes. The last run, from a clean clone of commit 2688642 beside ../shared with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0: 38 of 44 spec items passed, everything that failed stands in signoff/pending, the three planted faults each turned their row failing, and 782 tests passed. It took 2685 s (45 minutes) of wall time and 188.2 CPU-minutes. The table below gives the CPU of each bench in that run, as .ci/run printed it.
+.ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending, the test log, the simulation work and CPU minutes of every bench, and its wall and CPU time. CI's budget is a count of simulation work, which does not move with the machine. The work of a run is ngspice's Newton iterations times the circuit's equations, which every ngspice run of CI prints at its end and keeps in its own log, and benches/ci_count.py sums it by bench. A log without its counts fails CI. Steps that write no ngspice log (Icarus in the logic bench, the Python of make test, signoff's own work) carry allowances measured once, in benches/ci_budget.toml. The limit is the work that fits CI's hard limit of 120 minutes on a machine of 2 cores at 0.71 M (10^6 iterations times equations) a CPU-second, 10224 M. That rate is the work of every bench at tt (`signoff sim` on the working copy of commit f08fe0e with the count lines) over the CPU of the same runs in the CI run of commit 2688642, the slower of the two runs below; the per-bench rates lie between 0.64 and 0.75 (doc/notes/ci-count-budget.md). CI fails over the limit and aims at 60% of it, so that a machine 1.4 times slower still fits. CPU time is printed for information and gates nothing.
 
-| Bench | Runs | CPU minutes | Longest run |
-|---|---|---|---|
-| loop | 5 | 46.9 | 13.5 |
-| model | 3 | 36.3 | 12.5 |
-| planted fault on the model bench, every corner | 3 | 31.4 | 11.8 |
-| wake | 2 | 12.5 | 6.7 |
-| agree | 3 | 12.5 | 4.7 |
-| checker | 31 | 12.3 | 0.5 |
-| range | 3 | 10.2 | 3.6 |
-| pdcp | 60 | 8.8 | 0.2 |
-| pump_hold | 3 | 6.9 | 2.5 |
-| pump_wake and the pump fault | 6 | 3.1 | 0.6 |
-| pump_enable | 3 | 1.4 | 0.5 |
-| standby_analog | 1 | 1.3 | 1.3 |
-| logic and the logic fault | 2 | 0.0 | 0.0 |
+The last run, from a clean clone of commit f08fe0e beside ../shared with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0: 38 of 44 spec items passed, everything that failed stands in signoff/pending, the three planted faults each turned their row failing, and 782 tests passed. It took 3086 s (51 minutes) of wall time and 161.6 CPU-minutes, against 2685 s and 188.2 CPU-minutes for the same design at commit 2688642. Neither run printed counts. The table below gives the CPU of each bench as .ci/run printed it in the run of commit f08fe0e, and its work estimated from the counts of the same decks at tt, scaled to all of the bench's runs by their CPU in the CI run of commit 2688642.
 
-make test and signoff's own work took the remaining 4.6 CPU-minutes. The charge kicks of the random-jitter estimate made the model bench and its planted fault 43.8 CPU-minutes longer than in the CI run of commit ad0b335 (1811 s, 162.6 CPU-minutes), and the offset bench through the spine, with its shorter schedule, 11.7 CPU-minutes shorter. The planted fault on the model bench runs after the spec benches, so its 11.8-minute corner adds to the wall time. Wall time on these machines varies twofold or more from run to run, and CPU time with the machine: the same design as commit f979df2 took 1369 to 4499 s, and 168 CPU-minutes in its fastest run. Since that design the forced loop runs and the agreement bench choose their band on the committed model tables, the closed loop runs with trtol 3 and keeps only the vectors it writes, the checker searches each window edge in a paused transient, the offset bench's last step is shorter, and the arming test tables one band (doc/notes/ci-wall-time.md). The wake and standby benches added 15.4 CPU-minutes. The two range-end loop runs took 10.5 and 14.5 CPU-minutes in search mode, against 6.7 and 7.1 forced in the CI run of commit 95fe881. The benches that did not change, pdcp, checker, range and pump_hold, took 16 to 18% more CPU than in that run, so the search mode itself added about 9 CPU-minutes. The offset bench through the spine, with its shorter schedule, took 9.0 CPU-minutes for its three corners in `signoff sim` at commit 63179b8, against 20.5 in that run.
+| Bench | Runs | CPU minutes | Longest run | Work (M) | Share of the limit |
+|---|---|---|---|---|---|
+| loop | 5 | 38.1 | 11.1 | 1972 | 19.3% |
+| model | 3 | 31.7 | 10.9 | 1627 | 15.9% |
+| planted fault on the model bench, every corner | 3 | 29.5 | 10.2 | 1407 | 13.8% |
+| wake | 2 | 11.2 | 6.0 | 559 | 5.5% |
+| agree | 3 | 10.5 | 4.0 | 510 | 5.0% |
+| checker | 31 | 10.5 | 0.4 | 494 | 4.8% |
+| range | 3 | 7.8 | 2.8 | 438 | 4.3% |
+| pdcp | 60 | 7.5 | 0.1 | 350 | 3.4% |
+| pump_hold | 3 | 15.9 | 5.5 | 271 | 2.7% |
+| pump_wake and the pump fault | 6 | 6.1 | 1.8 | 119 | 1.2% |
+| pump_enable | 3 | 3.3 | 1.2 | 55 | 0.5% |
+| standby_analog | 1 | 1.3 | 1.3 | 54 | 0.5% |
+| logic and the logic fault | 2 | 0.0 | 0.0 | 2 | 0.0% |
+| make test and signoff's own work | | | | 205 | 2.0% |
+| All | | 161.6 | | 8062 | 78.9% |
+
+CI is under its limit and over its aim, which stands in signoff/pending. The model bench and its planted fault take 29.7% of the limit, since every row of the model comes from the one model bench and the fault reruns it at every corner. The later parts are expected to add little work for the extracted line in the benches that hold dll_vcdl (more capacitance, the same equations), 40 to 130 M for the line's own DRC, LVS and extraction, 130 to 210 M for the OpenROAD flow of dll_ctrl, and about 2000 M for the standby bench with the gate-level dll_ctrl, so about 1930 M must be cut before that bench lands (doc/notes/ci-count-budget.md). The plain decks' CPU (pump_hold, pump_wake, pump_enable) is read from ngspice's analysis time and moved by a factor of two between the two runs, while their work did not.
+
+The charge kicks of the random-jitter estimate made the model bench and its planted fault 43.8 CPU-minutes longer than in the CI run of commit ad0b335 (1811 s, 162.6 CPU-minutes), and the offset bench through the spine, with its shorter schedule, 11.7 CPU-minutes shorter. The planted fault on the model bench runs after the spec benches, so its 11.8-minute corner adds to the wall time. Wall time on these machines varies twofold or more from run to run, and CPU time with the machine: the same design as commit f979df2 took 1369 to 4499 s, and 168 CPU-minutes in its fastest run. Since that design the forced loop runs and the agreement bench choose their band on the committed model tables, the closed loop runs with trtol 3 and keeps only the vectors it writes, the checker searches each window edge in a paused transient, the offset bench's last step is shorter, and the arming test tables one band (doc/notes/ci-wall-time.md). The wake and standby benches added 15.4 CPU-minutes. The two range-end loop runs took 10.5 and 14.5 CPU-minutes in search mode, against 6.7 and 7.1 forced in the CI run of commit 95fe881. The benches that did not change, pdcp, checker, range and pump_hold, took 16 to 18% more CPU than in that run, so the search mode itself added about 9 CPU-minutes. The offset bench through the spine, with its shorter schedule, took 9.0 CPU-minutes for its three corners in `signoff sim` at commit 63179b8, against 20.5 in that run.

@@ -117,9 +117,9 @@ The band search of the two range-end runs is given in the table below, beside th
 | Band kept (model) | 0 (0) | 3 (3) | none (none) |
 | cal_fail | 0 | 0 | 1 |
 | Reset release to the logic's lock (ns) | 269.6 | 663.6 | no lock |
-| Cold lock of the model, same corner and frequency (ns, model) | 396.7 | 680.0 | no lock |
+| Cold lock of the model, same corner and frequency (ns, model) | 273.3 | 680.0 | no lock |
 
-At ss and 600 MHz the top test's lead of 87.5 ps exceeds the detector's offset and three sigma of its mismatch, 47.5 ps on the offset bench through the spine (section 4.5). The model's cold lock there is the slower, because it counts a pass only under 60 ps while the checker at ss passes the loop with the far end 63 ps early, and because its tables put band 0 at 0.9 vdd 123 ps early. The loop settles at vctrl 0.776 V, 14 mV below the window top, while the range bench puts band 0's lock point 65 mV below it. The range bench and the model's tables measure the line at 400 MHz, and at 600 MHz the loop's forward delay at the same vctrl is longer: the top test read the far end 87.5 ps early against 123 ps on the tables. The margin at the fast end is therefore thinner in the loop than the row range_fast_margin shows, and it stands in signoff/pending.
+At ss and 600 MHz the top test's lead of 87.5 ps exceeds the detector's offset and three sigma of its mismatch, 47.5 ps on the offset bench through the spine (section 4.5). The model's cold lock there is 273.3 ns against 269.6 ns on transistors, because both pass inside the checker's windows from the first comparison after the top test (tables of commit aeaef74). Its tables put band 0 at 0.9 vdd 123 ps early. The loop settles at vctrl 0.776 V, 14 mV below the window top, while the range bench puts band 0's lock point 65 mV below it. The range bench and the model's tables measure the line at 400 MHz, and at 600 MHz the loop's forward delay at the same vctrl is longer: the top test read the far end 87.5 ps early against 123 ps on the tables. The margin at the fast end is therefore thinner in the loop than the row range_fast_margin shows, and it stands in signoff/pending.
 
 ### 4.2 Range
 
@@ -136,17 +136,24 @@ The range bench measures the forward delay, reference receiver to feedback recei
 
 The open-loop table runs one transient a band, the four side by side (benches/open_loop.sp).
 
+The bench also arms each band once at v_mid with the reference at 600 MHz, from the operating point, where the first edge is the slowest, and takes the longest of the first four delays. The table below gives two periods less the longest of them, band 3 at every corner, from `signoff sim signoff/dll.toml range` at commit 0a74523 (schematic).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Longest first-edge delay at v_mid, 600 MHz (ns) | 2.069 | 2.670 | 1.558 | |
+| Two periods at 600 MHz less that delay (ps) | 1265 | 663 | 1775 | 510 or more |
+
 ### 4.3 Loop dynamics and jitter (model)
 
-The model bench characterises the band tables, the pump current against vctrl, the capacitance of the vctrl node, the wake-up times, the noise of the line's bias and the edge sensitivity and noise of every node on the path from pad to far end at its corner, then runs the model. Bandwidths are over every band whose lock point lies inside the window, from 400 to 600 MHz. Relock and cold lock are the worst of 400, 500 and 600 MHz and follow dll_ctrl's waits, read from its source. The pump's start is measured on a line leaving standby, with line_en and cp_en in dll_ctrl's order (benches/model_wake_pump.sp), so relock sees the pump's start after a wake. The figures are from the last CI run, bench model (schematic tables), except the random jitter, which is from hand runs of the model bench (section 4.3.1).
+The model bench characterises the band tables, the pump current against vctrl, the capacitance of the vctrl node, the wake-up times, the noise of the line's bias and the edge sensitivity and noise of every node on the path from pad to far end at its corner, then runs the model. Bandwidths are over every band whose lock point lies inside the window, from 400 to 600 MHz. Relock and cold lock are the worst of 400, 500 and 600 MHz, follow dll_ctrl's waits, read from its source, and pass a comparison inside the checker's lead and lag windows, which the model bench measures at its corner on the nominal sample (110 and 140 ps at tt, 150 and 190 ps at ss, 80 and 100 ps at ff). The pump's start is measured on a line leaving standby, with line_en and cp_en in dll_ctrl's order (benches/model_wake_pump.sp), so relock sees the pump's start after a wake. The figures are from the last CI run, bench model (schematic tables), except the random jitter, which is from hand runs of the model bench (section 4.3.1), and relock and cold lock, which are from `signoff sim` of the model bench at tt and ss at commit aeaef74 and from `make tables` at ff on the same working copy.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Least loop bandwidth (MHz) | 5.16 | 1.74 | 7.31 | 1.5 or more |
 | Greatest loop bandwidth (MHz) | 7.48 | 4.24 | 11.30 | 12 or less |
 | Locks in every band over the range | yes | yes | yes | yes |
-| Relock from standby to the lock flag (ns) | 191 | 157 | 186 | 300 |
-| Cold lock from reset to the lock flag (ns) | 685 | 645 | 680 | 2000 (stretch) |
+| Relock from standby to the lock flag (ns) | 176 | 139 | 186 | 300 |
+| Cold lock from reset to the lock flag (ns) | 670 | 630 | 680 | 2000 (stretch) |
 | Added random jitter, estimate, band 0 (ps rms) | 3.29 | 2.59 | 3.14 | 3 |
 | Receiver start after enable (ns) | 6.2 | 8.7 | 6.1 | |
 | Line start from either rail (ns) | 27.3 | 35.1 | 19.5 | |
@@ -223,14 +230,14 @@ The wake bench runs the whole analog loop on transistors with dll_ctrl cosimulat
 | Band on the line's pins before and after standby | 3, 3 | 1, 1 | same |
 | Standby falling to arming (ns) | 79.2 | 79.4 | |
 | Relock on transistors (ns) | 111.2 | 111.4 | 300 |
-| Relock in the model, same band and start (ns) | 110.2 | 138.7 | |
-| Gap to the model (%) | 0.9 | 19.7 | 20 |
-| Phase error when lock rose (ps) | +13.8 | +81.0 | |
+| Relock in the model, same band and start (ns) | 110.2 | 112.7 | |
+| Gap to the model (%) | 0.9 | 1.2 | 20 |
+| Phase error when lock rose (ps) | +13.8 | +82.2 | |
 | Phase error settled (ps) | -12.0 | -22.2 | |
 | Locked at one period after the wake, no cal_fail | 1 | 1 | 1 |
 | CPU time of the run (minutes of one core) | 6.2 | 7.1 | |
 
-On transistors lock follows the arming after two passes and the synchroniser, because the start error lies inside the checker's windows. The model counts a pass only under 60 ps, so at ss it is the slower by 19.7%. The model bench's own relock, the worst of 400, 500 and 600 MHz, is 191 ns at tt and 157 ns at ss (section 4.3).
+On transistors lock follows the arming after two passes and the synchroniser, because the start error lies inside the checker's windows. The model passes inside the same windows, measured at its corner, and agrees within 0.9% at tt and 1.2% at ss (`signoff sim` of bench wake at commit aeaef74, schematic). The model bench's own relock, the worst of 400, 500 and 600 MHz, is 176 ns at tt and 139 ns at ss (section 4.3).
 
 The standby bench holds the analog cells alone at the pin levels that dll_ctrl drives in standby, through the kit's buffers on vddd, band 0, with the reference running at the pad at 500 MHz and the receivers disabled. Its settled run starts from the standby operating point. Its hold run starts awake, drops the pump and then the enables in dll_ctrl's order, and holds standby for 500 us. The figures are from the last CI run, bench standby_analog (tt, 27 C, schematic).
 
@@ -249,9 +256,9 @@ The following are open in this revision.
 
 | Item | State |
 |---|---|
-| Drawn delay line | not drawn |
+| Drawn delay line | one stage and a row of eight stages are drawn and pass DRC and LVS by hand; on the extracted stage band 3 at ff locks 28.7 mV above the window bottom at 400 MHz, and the line is re-centred on it before it is drawn whole |
+| First pulse after a long empty spell | can be lost in the line at ss in band 3 (one of ten mismatch samples, and at -40 C), because the band capacitors of high outputs charge towards vdd through the nmos band switches |
 | Standby current with the logic | no standby bench with the gate-level dll_ctrl yet; the analog cells alone are measured (section 4.6) |
-| Model's relock against the wake run at ss | 19.7% slower than the transistors against a 20% bound, because the model counts a pass only under 60 ps (section 4.6) |
 | dll_ctrl's OpenROAD flow and logic power | not run |
 | slip flag | dll_ctrl has the input, but no analog cell drives it, so a loss of lock through a paused reference relies on the checker |
 | Margin at the fast end in the loop | at ss and 600 MHz the loop settles 14 mV below the window top, against 65 mV in the range bench's 400 MHz table (section 4.1) |
