@@ -12,8 +12,8 @@ PDK_ROOT ?= /opt/pdk
 BENCH   := BENCH_PROGRESS=1 $(PYTHON)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: setup loop rearm test signoff blocks plot logic model range pump wake standby tables isf_check \
-        stage stage_range clean
+.PHONY: setup loop rearm test signoff blocks plot logic model range crossings pump wake standby \
+        tables isf_check stage stage_range clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -56,6 +56,13 @@ model: setup
 
 range: setup
 	$(BENCH) -m benches.range --corner $(CORNER) --folder $(BUILD)/range/$(CORNER)
+
+# range bench at the four crossings of the corners, CROSSING_JOBS side by side with
+# one ngspice run at a time in each, and the table doc/crossings.md with any failures
+CROSSING_JOBS ?= 2
+crossings: setup
+	$(BENCH) -m benches.crossings --jobs $(CROSSING_JOBS) --folder $(BUILD)/crossings \
+	  --table doc/crossings.md
 
 pump: setup
 	$(BENCH) -m benches.deck pump_enable --corner $(CORNER)
