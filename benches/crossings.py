@@ -146,11 +146,13 @@ def run_crossing(name, folder, made_by, timeout=TIMEOUT_S):
     (folder / "cells.spice").write_text(f"* The cells of bench {BENCH}\n"
                                         + spicekit.cells(*bench_cells()))
 
-    settings = environment(name, crossing, folder)
-    command = [sys.executable, "-m", f"benches.{BENCH}", "--folder", str(folder)]
+    # paths inside the project are handed over relative to its root, where the bench starts
+    place = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+    settings = dict(environment(name, crossing, place), BENCH_JOBS="1")
+    command = [sys.executable, "-m", f"benches.{BENCH}", "--folder", str(place)]
     shown = " ".join([*(f"{k}={shlex.quote(v)}" for k, v in settings.items()),
                       "python3", *command[1:]])
-    env = dict(os.environ, **settings, BENCH_JOBS="1")
+    env = dict(os.environ, **settings)
     env.pop("SIGNOFF_DIR", None)
 
     started = time.monotonic()
@@ -263,15 +265,19 @@ def rows(config=CONFIG):
 
 
 def judge(row, figures):
-    """(met, shortfall) of one row; a figure not read is never met."""
+    """(met, shortfall) of one row, the shortfall negative when met.
+
+    A figure not read is never met.
+    """
     value = figures.get(row["figure"])
     if value is None:
         return False, None
-    short = 0.0
+    shorts = []
     if row["min"] is not None:
-        short = max(short, row["min"] - value)
+        shorts.append(row["min"] - value)
     if row["max"] is not None:
-        short = max(short, value - row["max"])
+        shorts.append(value - row["max"])
+    short = max(shorts)
     return short <= 0, short
 
 
@@ -318,8 +324,12 @@ def outcome(folder, table_rows):
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
+def unit_text(row):
+    return "%" if row["unit"] == "%" else f" {row['unit']}" if row["unit"] else ""
+
+
 def limit_text(row):
-    unit = f" {row['unit']}" if row["unit"] else ""
+    unit = unit_text(row)
     if row["min"] is not None and row["max"] is not None:
         return f"{row['min']:g} to {row['max']:g}{unit}"
     if row["min"] is not None:
@@ -331,9 +341,9 @@ def verdict_text(row, verdict, fmt):
     met, short = verdict
     if short is None:
         return "failed, not measured"
+    unit = unit_text(row)
     if met:
-        return "met"
-    unit = f" {row['unit']}" if row["unit"] else ""
+        return f"met by {fmt.format(-short)}{unit}"
     return f"missed by {fmt.format(short)}{unit}"
 
 
