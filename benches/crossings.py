@@ -8,6 +8,7 @@ import math
 import os
 import re
 import shlex
+import shutil
 import subprocess
 import sys
 import threading
@@ -138,10 +139,11 @@ def run_crossing(name, folder, made_by, timeout=TIMEOUT_S):
     SIGNOFF_DIR stays unset, so the bench prints its CPU time with its figures.
     """
     crossing = CROSSINGS[name]
+    # the folder is emptied first, so that no file of an earlier run is read as this one's
     folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in ("status.json", "stdout.txt", "stderr.txt"):
-        (folder / old).unlink(missing_ok=True)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
     (folder / "header.spice").write_text(header(name, **crossing))
     (folder / "cells.spice").write_text(f"* The cells of bench {BENCH}\n"
                                         + spicekit.cells(*bench_cells()))
@@ -172,17 +174,17 @@ def run_crossing(name, folder, made_by, timeout=TIMEOUT_S):
         guard.start()
         try:
             # wait4 gives the CPU of the bench and of every ngspice run it waited for
-            _, status, usage = os.wait4(proc.pid, 0)
+            _, code, usage = os.wait4(proc.pid, 0)
         finally:
             guard.cancel()
-        proc.returncode = os.waitstatus_to_exitcode(status)
+        proc.returncode = os.waitstatus_to_exitcode(code)
     status = {
-        "crossing":    name,
-        "command":     shown,
-        "made_by":     made_by,
-        "returncode":  proc.returncode,
-        "timed_out":   expired.is_set(),
-        "cpu_minutes": (usage.ru_utime + usage.ru_stime) / 60,
+        "crossing":     name,
+        "command":      shown,
+        "made_by":      made_by,
+        "returncode":   proc.returncode,
+        "timed_out":    expired.is_set(),
+        "cpu_minutes":  (usage.ru_utime + usage.ru_stime) / 60,
         "wall_minutes": (time.monotonic() - started) / 60,
     }
     (folder / "status.json").write_text(json.dumps(status, indent=1) + "\n")
