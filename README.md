@@ -89,6 +89,8 @@ The range bench also arms the loop's forward path once in each band at v_mid wit
 
 One stage of the delay line is drawn from the kit's PCells (layout/dll_vcdl.py, 5.2 by 11.4 um) together with a row of eight at the stage pitch. Both pass DRC and LVS in `make stage`, which runs the configuration layout/dll_vcdl_stage.toml by hand, outside CI. A line node between two drawn stages carries 2.25 fF of extracted wiring against the schematic's 1.5 fF estimate. With these loads on the schematic's devices, band 0 at the window top at ss is 61 ps (3.8%) slower. The extracted stage itself, whose devices drop the kit's pre-layout overlap allowance, is 144 ps (8.9%) faster there, and at ff band 3's lock point at 400 MHz falls to 28.7 mV above the window bottom (range bench on copies of commit b1c6ffd, doc/notes/vcdl-stage-drawn.md). The line will be re-centred on the extracted stage before it is drawn whole.
 
+The range bench at the four crossings of the corners (`make crossings` at commit 4a0a1fe, schematic, doc/crossings.md) meets every row with ss transistors and bcs passives and with ff transistors and wcs passives. At ss, -40 C and 1.14 V it fails, because band 3 loses its first edge at v_mid and 600 MHz, and its 400 MHz table, read again from the same run, gives 573.4 MHz at the top. At ff, 125 C and 1.14 V the bottom is 435.7 MHz and band 3's lock point lies 41.3 mV below the window bottom. The line is slower cold than hot at both transistor corners, so the range's ends lie at the crossings, and the bands need a wider range (doc/notes/range-crossings.md). Both stand in signoff/pending until the line is re-centred.
+
 The random jitter is an estimate from simulated sensitivities and device noise. Every node on the path from pad to far end is kicked with small charges in one transient, which gives its impulse sensitivity, and its noise is taken from .noise at seven bias points over its switching. The line's bias is taken from .noise of its leg. Each share passes the loop as it would in lock. The figures in the table are from hand runs of the model bench on the working copy of commit 684e208 with this code, whose tables are committed, and signoff's model bench makes them again in CI (schematic). Of the 3.29 ps at tt, the line's bias gives 2.88 ps, the eight stages 1.55 ps, and the receivers, line gate and spine driver 0.26 ps together (datasheet, section 4.3.1, with the phase noise by source). A transient with seeded noise sources on the eight stages at tt gave 1.64 ps against 1.57 ps from the kicks with the same densities, within the transient's standard error of 0.07 ps (hand run of `make isf_check` on the tables of commit 2688642, doc/notes/model-rj-isf.md). The row is over its limit at tt and ff. Three recorded attempts at the line on the older estimate (doc/notes/model-rj-bias-noise.md) gave at best 3.41 ps at tt and 3.02 ps at ff on that estimate, at the cost of a third of the loop gain, and were not taken in. The detector-and-pump offset is within its limit at every corner since the pump's mirror units were shortened for its start after a wake. Their slow gates had left a start transient in vctrl that the fit read partly as offset, and the sigma at ss was 18.6 ps before (CI run of commit 9dcc029). The offset bench drives the feedback receiver through the spine driver and spine, as in the loop, and arms the detector after the start as dll_ctrl does. Its figures in the table above are from `signoff sim signoff/dll.toml pdcp` at commit 63179b8, 20 mismatch samples a corner (schematic): the mean is -8.6, -17.2 and +2.5 ps at tt, ss and ff. The far end's slower edge moves the mean at ss by -7.8 ps against the pad-fed bench and adds 7% to the sigma (doc/notes/pdcp-feedback-edge.md). The goal on the total static error, the loop's error plus three sigma of offset, is met with 35.9 ps against 50. The random jitter row stands in signoff/pending.
 
 The logic bench (`python3 -m benches.logic`) runs dll_ctrl in Icarus around a behavioural loop built from the model's tt, ff and ss tables. It passes its 13 cases: cold lock at 400, 500 and 600 MHz, references above band 0 and below band 3 (both set cal_fail), ff at 400 MHz where band 3 is still early, ss at 600 MHz where band 0 is late at v_mid and the top test at 0.9 vdd must read early past a detector offset of 74 ps, loss of lock and relock, a reference pause of 25 periods, standby and wake with the held band, and wake after the reference moves from 400 to 600 MHz, in both of which clk_div stops in standby and comes back only through dll_ctrl's own rx_en, the register port and a forced band. No output is unknown after reset. Tests apply planted bugs to copies of the sources: a registered rx_en without the wake path makes both standby cases fail, and a top precharge back at 0.7 vdd makes exactly the ss case at 600 MHz fail.
@@ -122,7 +124,7 @@ make test
 
 `make loop CORNER=ss FREF=600` runs another corner and frequency, and `make logic`, `make model`, `make range`, `make pump`, `make wake` and `make standby` run the other benches at CORNER. `make tables` runs the model bench at tt, ss and ff, saves its tables in model/params/ and writes the logic bench's tables from them. `make isf_check` runs the seeded-noise transient that checks the stages' share of the random jitter at tt against the committed tables, and `make plot` draws the lock and search transients from loop runs and the jitter by source from the committed tables. `make signoff` runs the sign-off.
 
-Each bench run by make shows the progress of its transients on stderr, as simulated time against the stop time with the minutes spent, about every 5% of the run. Each command bench ends with `cpu_minutes`, its own CPU time and that of the ngspice runs it waited for, and every ngspice log holds ngspice's counts of iterations and equations and ends with the CPU time of that run. `make stage` draws one stage of the delay line and a row of eight, checks and extracts them with the configuration layout/dll_vcdl_stage.toml and prints the node loads, and `make stage_range CORNER=ss` runs the range bench on copies of the line with those loads and with the extracted stage.
+Each bench run by make shows the progress of its transients on stderr, as simulated time against the stop time with the minutes spent, about every 5% of the run. Each command bench ends with `cpu_minutes`, its own CPU time and that of the ngspice runs it waited for, and every ngspice log holds ngspice's counts of iterations and equations and ends with the CPU time of that run. `make stage` draws one stage of the delay line and a row of eight, checks and extracts them with the configuration layout/dll_vcdl_stage.toml and prints the node loads, and `make stage_range CORNER=ss` runs the range bench on copies of the line with those loads and with the extracted stage. `make crossings` runs the range bench at four crossings of the corners: ss transistors at -40 C (slow_cold), ff transistors at 125 C and 1.14 V (fast_hot_low), and each transistor corner with the other corner's passives (ss_bcs, ff_wcs). Two run side by side, one ngspice run at a time in each, in build/crossings/NAME, and take about 12 CPU-minutes in all. benches/crossings.py writes doc/crossings.md with every figure, each row of the range bench judged at each crossing and the reason of every failed run, and the target fails while any crossing fails.
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, Icarus Verilog and the IHP SG13G2 kit in $PDK_ROOT. `signoff run signoff/dll.toml` runs every bench of the specification at the typical, slow and fast corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -144,26 +146,27 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 .ci/run installs what it uses, runs `make test` beside `signoff run` on every configuration in signoff/, and prints signoff/pending, the test log, the simulation work and CPU minutes of every bench, and its wall and CPU time. CI's budget is a count of simulation work, which does not move with the machine. The work of a run is ngspice's Newton iterations times the circuit's equations, which every ngspice run of CI prints at its end and keeps in its own log, and benches/ci_count.py sums it by bench. A log without its counts fails CI. Steps that write no ngspice log (Icarus in the logic bench, the Python of make test, signoff's own work) carry allowances measured once, in benches/ci_budget.toml. The limit is the work that fits CI's hard limit of 120 minutes on a machine of 2 cores at 0.71 M (10^6 iterations times equations) a CPU-second, 10224 M. That rate is the work of every bench at tt (`signoff sim` on the working copy of commit f08fe0e with the count lines) over the CPU of the same runs in the CI run of commit 2688642, the slower of the two runs below; the per-bench rates lie between 0.64 and 0.75 (doc/notes/ci-count-budget.md). CI fails over the limit and aims at 60% of it, so that a machine 1.4 times slower still fits. CPU time is printed for information and gates nothing.
 
-The last run, from a clean clone of commit f08fe0e beside ../shared with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0: 38 of 44 spec items passed, everything that failed stands in signoff/pending, the three planted faults each turned their row failing, and 782 tests passed. It took 3086 s (51 minutes) of wall time and 161.6 CPU-minutes, against 2685 s and 188.2 CPU-minutes for the same design at commit 2688642. Neither run printed counts. The table below gives the CPU of each bench as .ci/run printed it in the run of commit f08fe0e, and its work estimated from the counts of the same decks at tt, scaled to all of the bench's runs by their CPU in the CI run of commit 2688642.
+The last run, from a clean clone of commit 0f11159 beside ../shared with an empty HOME on 8 cores, ended SIGNOFF OPEN with exit 0: 39 of 45 spec items passed, everything that failed stands in signoff/pending, the three planted faults each turned their row failing, and 884 tests passed. It took 2583 s (43 minutes) of wall time and 165.5 CPU-minutes, and its work was 8426 M, 82.4% of the limit. The table below gives the work and CPU of each bench in that run, as .ci/run printed them.
 
-| Bench | Runs | CPU minutes | Longest run | Work (M) | Share of the limit |
+| Bench | Runs | Work (M) | Share of the limit | CPU minutes | Longest run |
 |---|---|---|---|---|---|
-| loop | 5 | 38.1 | 11.1 | 1972 | 19.3% |
-| model | 3 | 31.7 | 10.9 | 1627 | 15.9% |
-| planted fault on the model bench, every corner | 3 | 29.5 | 10.2 | 1407 | 13.8% |
-| wake | 2 | 11.2 | 6.0 | 559 | 5.5% |
-| agree | 3 | 10.5 | 4.0 | 510 | 5.0% |
-| checker | 31 | 10.5 | 0.4 | 494 | 4.8% |
-| range | 3 | 7.8 | 2.8 | 438 | 4.3% |
-| pdcp | 60 | 7.5 | 0.1 | 350 | 3.4% |
-| pump_hold | 3 | 15.9 | 5.5 | 271 | 2.7% |
-| pump_wake and the pump fault | 6 | 6.1 | 1.8 | 119 | 1.2% |
-| pump_enable | 3 | 3.3 | 1.2 | 55 | 0.5% |
-| standby_analog | 1 | 1.3 | 1.3 | 54 | 0.5% |
-| logic and the logic fault | 2 | 0.0 | 0.0 | 2 | 0.0% |
-| make test and signoff's own work | | | | 205 | 2.0% |
-| All | | 161.6 | | 8062 | 78.9% |
+| loop | 5 | 1922 | 18.8% | 39.9 | 11.6 |
+| model | 3 | 1670 | 16.3% | 31.6 | 10.9 |
+| planted fault on the model bench, every corner | 3 | 1669 | 16.3% | 30.9 | 10.8 |
+| wake | 2 | 542 | 5.3% | 10.3 | 5.4 |
+| checker | 31 | 510 | 5.0% | 10.6 | 0.4 |
+| agree | 3 | 505 | 4.9% | 10.7 | 4.1 |
+| range | 3 | 502 | 4.9% | 9.9 | 3.7 |
+| pdcp | 60 | 366 | 3.6% | 7.6 | 0.2 |
+| pump_hold | 3 | 288 | 2.8% | 7.1 | 2.6 |
+| make test | 1 | 165 | 1.6% | | |
+| pump_wake and the pump fault | 6 | 137 | 1.3% | 2.9 | 0.6 |
+| pump_enable | 3 | 55 | 0.5% | 1.4 | 0.5 |
+| standby_analog | 1 | 53 | 0.5% | 1.1 | 1.1 |
+| signoff's own work (allowance) | 1 | 40 | 0.4% | | |
+| logic and the logic fault (allowance) | 2 | 2 | 0.0% | 0.0 | 0.0 |
+| All | 127 | 8426 | 82.4% | 164.1 | |
 
-CI is under its limit and over its aim, which stands in signoff/pending. The model bench and its planted fault take 29.7% of the limit, since every row of the model comes from the one model bench and the fault reruns it at every corner. The later parts are expected to add little work for the extracted line in the benches that hold dll_vcdl (more capacitance, the same equations), 40 to 130 M for the line's own DRC, LVS and extraction, 130 to 210 M for the OpenROAD flow of dll_ctrl, and about 2000 M for the standby bench with the gate-level dll_ctrl, so about 1930 M must be cut before that bench lands (doc/notes/ci-count-budget.md). The plain decks' CPU (pump_hold, pump_wake, pump_enable) is read from ngspice's analysis time and moved by a factor of two between the two runs, while their work did not.
+CI is under its limit and over its aim, which stands in signoff/pending. The model bench and its planted fault take 32.6% of the limit, since every row of the model comes from the one model bench and the fault reruns it at every corner. Against the estimate for commit 2688642 (8062 M), the model bench gained the checker's window walk that its lock test now uses (about 17 M a run at tt), the range bench its v_mid runs at 600 MHz (about 35 M a corner), and the estimate had put the planted fault's runs 262 M low. The later parts are expected to add little work for the extracted line in the benches that hold dll_vcdl (more capacitance, the same equations), 40 to 130 M for the line's own DRC, LVS and extraction, 130 to 210 M for the OpenROAD flow of dll_ctrl, and about 2000 M for the standby bench with the gate-level dll_ctrl. Reaching the aim needs 2292 M cut now, and with those parts CI would reach about 104 to 105% of its limit, so the work must be cut before the standby bench lands (doc/notes/ci-count-budget.md). The CPU of the plain decks (pump_hold, pump_wake, pump_enable) is read from ngspice's analysis time and moved by a factor of two between the CI runs of commits 2688642 and f08fe0e, while their work did not.
 
 The charge kicks of the random-jitter estimate made the model bench and its planted fault 43.8 CPU-minutes longer than in the CI run of commit ad0b335 (1811 s, 162.6 CPU-minutes), and the offset bench through the spine, with its shorter schedule, 11.7 CPU-minutes shorter. The planted fault on the model bench runs after the spec benches, so its 11.8-minute corner adds to the wall time. Wall time on these machines varies twofold or more from run to run, and CPU time with the machine: the same design as commit f979df2 took 1369 to 4499 s, and 168 CPU-minutes in its fastest run. Since that design the forced loop runs and the agreement bench choose their band on the committed model tables, the closed loop runs with trtol 3 and keeps only the vectors it writes, the checker searches each window edge in a paused transient, the offset bench's last step is shorter, and the arming test tables one band (doc/notes/ci-wall-time.md). The wake and standby benches added 15.4 CPU-minutes. The two range-end loop runs took 10.5 and 14.5 CPU-minutes in search mode, against 6.7 and 7.1 forced in the CI run of commit 95fe881. The benches that did not change, pdcp, checker, range and pump_hold, took 16 to 18% more CPU than in that run, so the search mode itself added about 9 CPU-minutes. The offset bench through the spine, with its shorter schedule, took 9.0 CPU-minutes for its three corners in `signoff sim` at commit 63179b8, against 20.5 in that run.

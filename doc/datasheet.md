@@ -143,6 +143,16 @@ The bench also arms each band once at v_mid with the reference at 600 MHz, from 
 | Longest first-edge delay at v_mid, 600 MHz (ns) | 2.069 | 2.670 | 1.558 | |
 | Two periods at 600 MHz less that delay (ps) | 1265 | 663 | 1775 | 510 or more |
 
+The range bench was also run at four crossings of the corners, by `make crossings` at commit 4a0a1fe (schematic, doc/crossings.md, doc/notes/range-crossings.md). The table below gives the figures that miss a row.
+
+| Crossing | Transistors, passives, vdd, temperature | Figure | Limit |
+|---|---|---|---|
+| slow_cold | ss, wcs, 1.14 V, -40 C | bench fails, band 3 loses its first edge at v_mid and 600 MHz | |
+| slow_cold | same run, waveforms read again | highest frequency 573.4 MHz, band 0 lock point 49.5 mV above the window top | 600 MHz, 50 mV below |
+| fast_hot_low | ff, bcs, 1.14 V, 125 C | lowest frequency 435.7 MHz, band 3 lock point 41.3 mV below the window bottom | 400 MHz, 50 mV above |
+
+ss with bcs passives and ff with wcs passives meet every row. Their tightest figures are 655.1 MHz at the top and 940.1 ps of v_mid room at ss_bcs, and a bottom margin of 119.1 mV at ff_wcs. The line is slower cold than hot at both transistor corners, so the range's ends lie at the crossings.
+
 ### 4.3 Loop dynamics and jitter (model)
 
 The model bench characterises the band tables, the pump current against vctrl, the capacitance of the vctrl node, the wake-up times, the noise of the line's bias and the edge sensitivity and noise of every node on the path from pad to far end at its corner, then runs the model. Bandwidths are over every band whose lock point lies inside the window, from 400 to 600 MHz. Relock and cold lock are the worst of 400, 500 and 600 MHz, follow dll_ctrl's waits, read from its source, and pass a comparison inside the checker's lead and lag windows, which the model bench measures at its corner on the nominal sample (110 and 140 ps at tt, 150 and 190 ps at ss, 80 and 100 ps at ff). The pump's start is measured on a line leaving standby, with line_en and cp_en in dll_ctrl's order (benches/model_wake_pump.sp), so relock sees the pump's start after a wake. The figures are from the last CI run, bench model (schematic tables), except the random jitter, which is from hand runs of the model bench (section 4.3.1), and relock and cold lock, which are from `signoff sim` of the model bench at tt and ss at commit aeaef74 and from `make tables` at ff on the same working copy.
@@ -256,6 +266,7 @@ The following are open in this revision.
 
 | Item | State |
 |---|---|
+| Range at the crossings | missed at ss -40 C 1.14 V (top, and a lost first edge in band 3) and at ff 125 C 1.14 V (bottom), section 4.2 |
 | Drawn delay line | one stage and a row of eight stages are drawn and pass DRC and LVS by hand; on the extracted stage band 3 at ff locks 28.7 mV above the window bottom at 400 MHz, and the line is re-centred on it before it is drawn whole |
 | First pulse after a long empty spell | can be lost in the line at ss in band 3 (one of ten mismatch samples, and at -40 C), because the band capacitors of high outputs charge towards vdd through the nmos band switches |
 | Standby current with the logic | no standby bench with the gate-level dll_ctrl yet; the analog cells alone are measured (section 4.6) |

@@ -56,4 +56,4 @@ The slow-cold crossing and the drawn line were run by hand with the same vmid_ba
 
 The crossing used the corner's header at -40 C. The wire case used a copy of dll_vcdl with cwire_out at 10 fF, the design review's estimate for the drawn stage. At -40 C band 2 keeps 521 ps of room and band 3 loses its first pulse. With 10 fF band 1 keeps 268 ps, and bands 2 and 3 no longer carry 600 MHz at v_mid. The lowest supply, 1.14 V, is already that of ss and of the slow-cold crossing.
 
-The row must therefore also run at the slow-cold crossing and on the extracted line, after the line is re-centred for the crossings and the drawing (design review R25 and M3). Until then these cases stand in signoff/pending.
+One stage drawn since then carries 2.25 fF on a line node, and its extracted devices, without the kit's pre-layout overlap allowance, make band 0's top at ss 8.9% faster (doc/notes/vcdl-stage-drawn.md), so the 10 fF case overstates the drawn line. The row must therefore also run at the slow-cold crossing and on the extracted line, after the line is re-centred for the crossings and the drawing (design review R25 and M3). Until then these cases stand in signoff/pending.
