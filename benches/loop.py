@@ -42,6 +42,7 @@ OPEN_STEPS     = 50         # maximum time step of the open-loop table, T/50
 OPEN_EMPTY     = 4          # open loop: cycles disarmed before each point
 OPEN_SETTLE    = 5          # open loop: cycles armed at each point
 OPEN_EDGE      = 4          # open loop: the edge after arming that is kept
+OPEN_MHZ       = (600.0, 600.0, 400.0, 400.0)  # band tables: each range end at its own reference
 WINDOW_V       = 0.35       # vctrl window, this far inside each rail
 RUN_LIMIT_S    = 4800       # hang guard only, over twice the slowest CI loop run so far (35.6 min) with every core busy
 SETTLE_NS      = 250        # settling time allowed after arming, 6 time constants at 4 MHz
@@ -157,14 +158,31 @@ def open_order(points, band):
     return list(points if band % 2 else points[::-1])
 
 
+def table_periods():
+    """The reference period of each band's table, as OPEN_MHZ sets it."""
+    return [1e-6 / mhz for mhz in OPEN_MHZ]
+
+
+def band_periods(period):
+    """One period for each of the four bands, from one period or four."""
+    periods = np.asarray(period, dtype=float)
+    if periods.ndim == 0:
+        periods = np.full(4, float(periods))
+    if periods.shape != (4,) or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise ValueError("the open-loop table needs one positive period, or one for each band")
+    return [float(p) for p in periods]
+
+
 def open_loop(header, cells, vdd, period, folder, points):
     """Forward delay against vctrl in every band, one transient a band.
 
+    period is one reference period for all four bands, or one for each.
     The four bands run side by side, one ngspice process each, in folders
     band0 to band3 under folder.
     """
+    periods = band_periods(period)
     with ThreadPoolExecutor(max_workers=4) as pool:
-        runs = {band: pool.submit(open_band, header, cells, vdd, period,
+        runs = {band: pool.submit(open_band, header, cells, vdd, periods[band],
                                   Path(folder) / f"band{band}", points, band)
                 for band in range(4)}
         return {band: run.result() for band, run in runs.items()}

@@ -9,7 +9,7 @@ Forward delay against vctrl in one band, open loop
 * once so the bias settles while the line empties, then arms.
 
 .param band   = 0                   ; set by the driver
-.param period = 2.5n                ; set by the driver, 400 MHz for the tables
+.param period = 2.5n                ; set by the driver, the band's table reference
 .param t_stop = 200n                ; set by the driver from the points
 .param steps  = 50                  ; time steps a cycle
 .param edge   = 80p                 ; reference rise and fall at the pad

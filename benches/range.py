@@ -12,7 +12,6 @@ import numpy as np
 
 from benches import loop, measure, range_figures, spicekit
 
-TABLE_FREF_MHZ = 400.0                   # longest period, so the slowest band still pairs edges
 VMID_FREF_MHZ  = range_figures.FAST_MHZ  # shortest period, where v_mid comes nearest two periods
 VMID_EMPTY     = loop.OPEN_EMPTY         # periods before arming, and after it for the last arrivals
 VMID_ARMED     = loop.OPEN_SETTLE
@@ -62,19 +61,25 @@ def vmid_delays(header, cells, vdd, folder):
 
 
 def run(corner, folder):
-    """Forward delay of every band at the seven range points and at v_mid, then the figures."""
+    """Forward delay of every band at the seven range points and at v_mid, then the figures.
+
+    Each band's table is clocked at the reference that loop.OPEN_MHZ gives it,
+    band 0 at 600 MHz and band 3 at 400 MHz, where their margins are read.
+    """
     header, cells, vdd = loop.corner_setup(corner)
     points = range_figures.vctrl_points(vdd)
     with ThreadPoolExecutor(max_workers=1) as pool:
         vmid = pool.submit(vmid_delays, header, cells, vdd, Path(folder) / "vmid")
-        delays = loop.open_loop(header, cells, vdd, 1e-6 / TABLE_FREF_MHZ, Path(folder), points)
+        delays = loop.open_loop(header, cells, vdd, loop.table_periods(), Path(folder), points)
         edges = vmid.result()
     table = np.array([delays[band] for band in range(4)])
     for band in range(4):
-        print(f"d{band} = " + " ".join(f"{d * 1e9:.4f}" for d in table[band]), file=sys.stderr)
+        print(f"d{band} = " + " ".join(f"{d * 1e9:.4f}" for d in table[band])
+              + f" ns at {loop.OPEN_MHZ[band]:.0f} MHz", file=sys.stderr)
     for band in range(4):
         print(f"vmid{band} = " + " ".join(f"{d * 1e9:.4f}" for d in edges[band]), file=sys.stderr)
-    return {**range_figures.figures(table, vdd), **range_figures.vmid_figures(edges)}
+    return {**range_figures.figures(table, vdd, loop.OPEN_MHZ),
+            **range_figures.vmid_figures(edges)}
 
 
 def main(argv=None):

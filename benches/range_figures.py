@@ -55,13 +55,34 @@ def lock_vctrl(v, delay, period):
     return float(v[k] + (target - inverse[k]) / slope)
 
 
-def figures(delays, vdd):
+def check_clocks(clocks_mhz):
+    """The reference of each band's table, band 0 at FAST_MHZ and band 3 at SLOW_MHZ.
+
+    The line's delay at one vctrl moves with the reference that clocks it, so
+    a margin is read only from a table clocked at the frequency it names.
+    """
+    try:
+        clocks = np.asarray(clocks_mhz, float)
+    except (TypeError, ValueError):
+        clocks = np.full(0, np.nan)
+    if clocks.shape != (BANDS,) or not np.all(np.isfinite(clocks)) or np.any(clocks <= 0):
+        raise RangeError(f"expected one positive reference for each of {BANDS} bands, "
+                         f"got {clocks_mhz!r}")
+    if clocks[0] != FAST_MHZ or clocks[-1] != SLOW_MHZ:
+        raise RangeError(f"band 0 must be clocked at {FAST_MHZ:g} MHz and band 3 at "
+                         f"{SLOW_MHZ:g} MHz, got {clocks[0]:g} and {clocks[-1]:g}")
+    return clocks
+
+
+def figures(delays, vdd, clocks_mhz):
     """Range, least overlap, R13 margins and the reach ratio of a delay table.
 
-    Where a band's bottom point is missing, its lowest clean point stands in,
-    which understates the slow end, so fmin reads high and the overlap low.
+    clocks_mhz gives the reference of each band's table. Where a band's
+    bottom point is missing, its lowest clean point stands in, which
+    understates the slow end, so fmin reads high and the overlap low.
     """
     delays = check_table(delays)
+    check_clocks(clocks_mhz)
     v = vctrl_points(vdd)
     mid, high = POINTS // 2, POINTS - 1
 

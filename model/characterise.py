@@ -12,7 +12,6 @@ import numpy as np
 from benches import checker, deck, loop, measure, spicekit
 from model import dll_model, isf, noise
 
-TABLE_FREF_MHZ = 400.0      # longest period, so the slowest band still pairs edges
 WAKE_FREF_MHZ  = 400.0
 T_EN           = 20e-9      # line enable of the wake decks, the pump's enable follows
 PRECHARGE_V    = 0.010      # precharge done within 10 mV
@@ -118,22 +117,26 @@ def clean_curve(band, points, delays):
 
 
 def band_tables(corner, folder):
-    """Forward delay, receiver to receiver, against vctrl in every band."""
+    """Forward delay, receiver to receiver, against vctrl in every band.
+
+    Each band is clocked at its reference in loop.OPEN_MHZ, as in the range
+    bench, so the model's range ends sit where the range rows read them.
+    """
     header, cells, vdd = loop.corner_setup(corner)
-    period = 1e-6 / TABLE_FREF_MHZ
     points = table_points(vdd)
-    delays = loop.open_loop(header, cells, vdd, period, Path(folder) / "bands", points)
-    return vdd, {str(band): clean_curve(band, points, values) for band, values in delays.items()}
+    delays = loop.open_loop(header, cells, vdd, loop.table_periods(), Path(folder) / "bands",
+                            points)
+    return vdd, {str(band): {**clean_curve(band, points, values), "fref_mhz": loop.OPEN_MHZ[band]}
+                 for band, values in delays.items()}
 
 
 def band_table(corner, folder, band):
     """One band of band_tables, in the same deck and folder."""
     header, cells, vdd = loop.corner_setup(corner)
-    period = 1e-6 / TABLE_FREF_MHZ
     points = table_points(vdd)
-    delays = loop.open_band(header, cells, vdd, period, Path(folder) / "bands" / f"band{band}",
-                            points, band)
-    return vdd, clean_curve(band, points, delays)
+    delays = loop.open_band(header, cells, vdd, loop.table_periods()[band],
+                            Path(folder) / "bands" / f"band{band}", points, band)
+    return vdd, {**clean_curve(band, points, delays), "fref_mhz": loop.OPEN_MHZ[band]}
 
 
 def pump_table(corner, folder):

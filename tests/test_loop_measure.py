@@ -418,18 +418,18 @@ def open_delay(band, vctrl):
     return (1.0 + 0.4 * band + (0.9 - vctrl)) * NS
 
 
-def open_waves(band, delay=open_delay, point=None, thin=None, stop=None):
+def open_waves(band, delay=open_delay, point=None, thin=None, stop=None, period=PERIOD):
     """Receiver and line edges of one band's open-loop schedule, thinned at one point."""
     empty, settle = loop.OPEN_EMPTY, loop.OPEN_SETTLE
     order = loop.open_order(POINTS, band)
-    stop = stop or PERIOD * (0.6 + (empty + settle) * len(order))
+    stop = stop or period * (0.6 + (empty + settle) * len(order))
     time = np.arange(0, stop + OPEN_DT / 2, OPEN_DT)
-    rref = PERIOD / 4 + PERIOD * np.arange(int(stop / PERIOD)) + RX_DELAY
+    rref = period / 4 + period * np.arange(int(stop / period)) + RX_DELAY
 
     launches, arrivals = [], []
     for i, v in enumerate(order):
-        t_on = PERIOD * (0.6 + (empty + settle) * i + empty)
-        edges = rref[(rref > t_on) & (rref < t_on + settle * PERIOD)]
+        t_on = period * (0.6 + (empty + settle) * i + empty)
+        edges = rref[(rref > t_on) & (rref < t_on + settle * period)]
         launches += list(edges + LAUNCH)
         arrive = edges + delay(band, v)
         if (band, v) == point:
@@ -439,12 +439,15 @@ def open_waves(band, delay=open_delay, point=None, thin=None, stop=None):
     return time, columns
 
 
-def fake_run(columns_written=3, **options):
+def fake_run(columns_written=3, seen=None, **options):
     def run(deck, folder, name):
         assert "wrdata open.txt" in deck
         band = int(re.search(r"^\.param band = (\d)", deck, re.M).group(1))
         stop = float(re.search(r"^\.param t_stop = (\S+)", deck, re.M).group(1))
-        time, columns = open_waves(band, stop=stop, **options)
+        period = float(re.search(r"^\.param period = (\S+)", deck, re.M).group(1))
+        if seen is not None:
+            seen[band] = period
+        time, columns = open_waves(band, stop=stop, period=period, **options)
         folder.mkdir(parents=True, exist_ok=True)
         data = np.column_stack([time] + columns[:columns_written])
         names = ["time", "rref", "linein", "rfb"][:columns_written + 1]
@@ -465,6 +468,31 @@ def test_open_loop_table(tmp_path, monkeypatch):
     for band in range(4):
         want = [open_delay(band, v) for v in POINTS]
         np.testing.assert_allclose(table[band], want, rtol=0, atol=FS)
+
+
+def test_open_loop_clocks_each_band_at_its_own_period(tmp_path, monkeypatch):
+    seen = {}
+    monkeypatch.setattr(spicekit, "run", fake_run(seen=seen))
+    periods = [NS / 0.6, NS / 0.6, 2.5 * NS, 2.5 * NS]
+    table = loop.open_loop("", "", VDD, periods, tmp_path / "open", POINTS)
+    assert [seen[band] for band in range(4)] == pytest.approx(periods, rel=1e-6)
+    for band in range(4):
+        np.testing.assert_allclose(table[band], [open_delay(band, v) for v in POINTS],
+                                   rtol=0, atol=FS)
+
+
+def test_table_periods_put_each_range_end_at_its_frequency():
+    periods = loop.table_periods()
+    assert periods[0] == pytest.approx(1e-6 / 600.0)
+    assert periods[3] == pytest.approx(1e-6 / 400.0)
+
+
+@pytest.mark.parametrize("period", [[2 * NS] * 3, [2 * NS, 2 * NS, -2 * NS, 2 * NS],
+                                    [2 * NS, math.nan, 2 * NS, 2 * NS], 0.0])
+def test_open_loop_garbled_periods_fail(tmp_path, monkeypatch, period):
+    monkeypatch.setattr(spicekit, "run", fake_run())
+    with pytest.raises(ValueError):
+        loop.open_loop("", "", VDD, period, tmp_path / "open", POINTS)
 
 
 def test_open_loop_marks_swallowed_pulses(tmp_path, monkeypatch):

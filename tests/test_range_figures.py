@@ -7,7 +7,8 @@ import pytest
 
 from benches import range_figures
 
-VDD = 1.2
+VDD    = 1.2
+CLOCKS = (600.0, 600.0, 400.0, 400.0)
 
 
 def table(scale=1.0):
@@ -22,7 +23,7 @@ def table(scale=1.0):
 
 def test_known_table():
     delays = table()
-    f = range_figures.figures(delays, VDD)
+    f = range_figures.figures(delays, VDD, CLOCKS)
     # band 0 at the window top 0.85 V: 1/D = 1.15 GHz
     assert f["fmax_mhz"] == pytest.approx(1150.0, rel=1e-6)
     # band 3 at the window bottom 0.35 V: 1/D = 0.65 GHz / 1.728
@@ -37,7 +38,7 @@ def test_known_table():
 
 def test_overlap_known():
     delays = table()
-    f = range_figures.figures(delays, VDD)
+    f = range_figures.figures(delays, VDD, CLOCKS)
     # band n spans 1/0.65 to 1/1.15 ns, band n+1 the same times 1.2
     d_slow, d_fast = 1 / 0.65, 1 / 1.15
     shared = d_slow - 1.2 * d_fast
@@ -48,18 +49,18 @@ def test_overlap_picks_the_worst_pair_in_either_order():
     for worst in (0, 2):
         delays = table()
         delays[worst + 1] *= 1.1
-        f = range_figures.figures(delays, VDD)
+        f = range_figures.figures(delays, VDD, CLOCKS)
         low, high = 0, 6
         span = min(delays[worst, low] - delays[worst, high],
                    delays[worst + 1, low] - delays[worst + 1, high])
         expected = 100 * (delays[worst, low] - delays[worst + 1, high]) / span
         assert f["overlap_pct"] == pytest.approx(expected, rel=1e-9)
-        assert f["overlap_pct"] < range_figures.figures(table(), VDD)["overlap_pct"]
+        assert f["overlap_pct"] < range_figures.figures(table(), VDD, CLOCKS)["overlap_pct"]
 
 
 def test_slower_line_moves_margins_the_right_way():
-    slow = range_figures.figures(table(1.1), VDD)
-    fast = range_figures.figures(table(1.0), VDD)
+    slow = range_figures.figures(table(1.1), VDD, CLOCKS)
+    fast = range_figures.figures(table(1.0), VDD, CLOCKS)
     assert slow["margin_top_mv"] < fast["margin_top_mv"]
     assert slow["margin_bottom_mv"] > fast["margin_bottom_mv"]
     assert slow["fmax_mhz"] == pytest.approx(fast["fmax_mhz"] / 1.1)
@@ -69,36 +70,50 @@ def test_missing_top_fails():
     delays = table()
     delays[2, 6] = np.nan
     with pytest.raises(range_figures.RangeError):
-        range_figures.figures(delays, VDD)
+        range_figures.figures(delays, VDD, CLOCKS)
 
 
 def test_missing_bottom_uses_the_next_point():
     delays = table()
-    full = range_figures.figures(delays, VDD)
+    full = range_figures.figures(delays, VDD, CLOCKS)
     delays[3, 0] = np.nan
-    f = range_figures.figures(delays, VDD)
+    f = range_figures.figures(delays, VDD, CLOCKS)
     assert f["fmin_mhz"] == pytest.approx(1e-6 / table()[3, 1], rel=1e-9)
     assert f["fmin_mhz"] > full["fmin_mhz"]
     assert f["overlap_pct"] <= full["overlap_pct"]
 
 
+@pytest.mark.parametrize("clocks", [(400.0, 600.0, 400.0, 400.0), (600.0, 600.0, 400.0, 600.0),
+                                    (400.0, 600.0, 400.0, 600.0)])
+def test_margin_read_off_its_frequency_fails(clocks):
+    with pytest.raises(range_figures.RangeError, match="must be clocked"):
+        range_figures.figures(table(), VDD, clocks)
+
+
+@pytest.mark.parametrize("clocks", [(600.0, 600.0, 400.0), (600.0, np.nan, 400.0, 400.0),
+                                    (600.0, -500.0, 400.0, 400.0), "600 MHz"])
+def test_garbled_clocks_fail(clocks):
+    with pytest.raises(range_figures.RangeError):
+        range_figures.figures(table(), VDD, clocks)
+
+
 def test_short_table_fails():
     with pytest.raises(range_figures.RangeError):
-        range_figures.figures(table()[:3], VDD)
+        range_figures.figures(table()[:3], VDD, CLOCKS)
 
 
 def test_garbled_delay_fails():
     delays = table()
     delays[1, 3] = -delays[1, 3]
     with pytest.raises(range_figures.RangeError):
-        range_figures.figures(delays, VDD)
+        range_figures.figures(delays, VDD, CLOCKS)
 
 
 def test_rising_delay_fails():
     delays = table()
     delays[2] = delays[2][::-1]
     with pytest.raises(range_figures.RangeError):
-        range_figures.figures(delays, VDD)
+        range_figures.figures(delays, VDD, CLOCKS)
 
 
 # ------------------------------------------------------------------------------
