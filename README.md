@@ -51,7 +51,7 @@ The band search in the same CI run gave the figures below, beside the model's co
 | Reset release to the logic's lock (ns) | 269.6 | 663.6 |
 | Cold lock of the model, same corner and frequency (ns, model) | 273.3 | 680.0 |
 
-The model passes a comparison inside the checker's lead and lag windows and sets lock from dll_ctrl's clk_div samples. The model bench measures the windows at its corner on the checker's nominal sample: 110 and 140 ps at tt, 150 and 190 ps at ss, 80 and 100 ps at ff. On the tables regenerated with the windows (`make tables`, working copy of commit f08fe0e, schematic) its cold lock is 273.3 ns at ss and 600 MHz and 680.0 ns at ff and 400 MHz, given in the table above. It was 396.7 and 680.0 ns while it counted a pass only under 60 ps (doc/notes/model-lock-checker-windows.md). The transistor runs above are not affected, because only the model changed. The model's tables still put band 0 at 0.9 vdd 123 ps early, against 87.5 ps on transistors. At ss and 600 MHz the loop settles at vctrl 0.776 V, 14 mV below the window top, while the range bench reads 65 mV from its 400 MHz table, so the margin at the fast end stands in signoff/pending.
+The model passes a comparison inside the checker's lead and lag windows and sets lock from dll_ctrl's clk_div samples. The model bench measures the windows at its corner on the checker's nominal sample: 110 and 140 ps at tt, 150 and 190 ps at ss, 80 and 100 ps at ff. On the tables regenerated with the windows (`make tables`, working copy of commit f08fe0e, schematic) its cold lock is 273.3 ns at ss and 600 MHz and 680.0 ns at ff and 400 MHz, given in the table above. It was 396.7 and 680.0 ns while it counted a pass only under 60 ps (doc/notes/model-lock-checker-windows.md). The transistor runs above are not affected, because only the model changed. The model's committed tables still put band 0 at 0.9 vdd 123 ps early, against 87.5 ps on transistors. The range bench now clocks bands 0 and 1 at 600 MHz and bands 2 and 3 at 400 MHz, so each margin is read at the frequency its row names, and the model bench's characterisation does the same. At ss its top margin reads 78.5 mV (`signoff sim signoff/dll.toml range` at commit 959404c, schematic), while the loop at ss and 600 MHz settles at vctrl 0.776 V, 14 mV below the window top. The pump, enabled and switching in lock, raises the line's pbias by 21 mV and slows the line by 55 to 70 ps at the same vctrl, and the open-loop tables park it, so the margin at the fast end stays in signoff/pending (doc/notes/range-margins-at-frequency.md). The range table below is from the CI run, with its 400 MHz tables.
 
 ![Lock transient at tt under dll_ctrl](doc/lock_transient.png)
 

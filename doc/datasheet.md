@@ -123,7 +123,7 @@ At ss and 600 MHz the top test's lead of 87.5 ps exceeds the detector's offset a
 
 ### 4.2 Range
 
-The range bench measures the forward delay, reference receiver to feedback receiver, of every band at seven vctrl points across the window, 0.35 V to vdd - 0.35 V, at 400 MHz. The overlap is the delay range shared by two adjacent bands over the narrower of their two ranges. The margins are the distances of the lock point from the window's ends where the range is tightest. The reach ratio is the window-top delay of band n+1 over the v_mid delay of band n, and must stay below 1 so that the search never keeps a band that cannot reach the period. The figures are from the last CI run, bench range (schematic).
+The range bench measures the forward delay, reference receiver to feedback receiver, of every band at seven vctrl points across the window, 0.35 V to vdd - 0.35 V. Bands 0 and 1 are clocked at 600 MHz and bands 2 and 3 at 400 MHz, so the fast end and the lock point of band 0 are read at 600 MHz and those of band 3 at 400 MHz. The table below is from the last CI run, whose tables were all clocked at 400 MHz. Read at their own frequency (`signoff sim signoff/dll.toml range` at commit 959404c, schematic), the top margin is 335, 78 and 491 mV at tt, ss and ff, the highest frequency 833, 625 and 1119 MHz, the least overlap 87.6, 78.4 and 91.8%, and the other figures are unchanged. The margins are read from open-loop tables with the pump parked. In the loop the enabled pump slows the line by 55 to 70 ps at the same vctrl, so the loop settles at ss and 600 MHz 14 mV below the window top and at ff and 400 MHz 66 mV above the window bottom (doc/notes/range-margins-at-frequency.md). The overlap is the delay range shared by two adjacent bands over the narrower of their two ranges. The margins are the distances of the lock point from the window's ends where the range is tightest. The reach ratio is the window-top delay of band n+1 over the v_mid delay of band n, and must stay below 1 so that the search never keeps a band that cannot reach the period. The figures are from the last CI run, bench range (schematic).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
