@@ -28,7 +28,7 @@ Each analog block is one hand-written SPICE subcircuit in spice/, on sg13_lv dev
 
 The figures below are on the schematic of every cell, with estimated wire loads, because no block is drawn yet. Each table names the run that made it. The datasheet (doc/datasheet.md) gives every figure with its limit and its definition.
 
-The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd. At 500 MHz the bench forces a band through the register port, chosen on the committed model tables so that the line starts at least 300 ps from lock, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms on an empty line and sets lock. At the two range ends, ss at 600 MHz and ff at 400 MHz, nothing is written to the register port. dll_ctrl comes out of reset, searches the band, precharges, arms and locks by itself, and the bench reads the band on the line's pins. The figures come from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit ad0b335 (bench loop, maximum time step T/100, trtol 3). Hand runs of the design before the pump's mirror units were shortened, with the bench of commit f979df2, at the other four points of the three corners and three frequencies gave -2.4 ps at tt and 400 MHz, -4.7 ps at tt and 600 MHz, +0.5 ps at ff and 600 MHz and, in a run of 300 reference cycles so that band 0 near the window bottom settles, -8.4 ps at ss and 400 MHz, all locked. The systematic error is therefore within 15 ps at every corner and frequency (R14). It came down from -29.7 ps at ss and 400 MHz when the spine driver and spine were made stronger, so that both receivers see like edges (doc/notes/loop-ss400-static-error.md).
+The closed loop runs on transistors with dll_ctrl cosimulated by d_cosim on vddd. At 500 MHz the bench forces a band through the register port, chosen on the committed model tables so that the line starts at least 300 ps from lock, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms on an empty line and sets lock. At the two range ends, ss at 600 MHz and ff at 400 MHz, nothing is written to the register port. dll_ctrl comes out of reset, searches the band, precharges, arms and locks by itself, and the bench reads the band on the line's pins. The figures come from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit ad0b335 (bench loop, maximum time step T/100, trtol 3). Every static error in this README is for a reference at ref_in with 80 ps edges (0 to 100%) from 50 ohm with 50 fF of pad capacitance. A faster edge moves the far end earlier, and at ss the static-error row is then missed. Hand runs of the design before the pump's mirror units were shortened, with the bench of commit f979df2, at the other four points of the three corners and three frequencies gave -2.4 ps at tt and 400 MHz, -4.7 ps at tt and 600 MHz, +0.5 ps at ff and 600 MHz and, in a run of 300 reference cycles so that band 0 near the window bottom settles, -8.4 ps at ss and 400 MHz, all locked. The systematic error is therefore within 15 ps at every corner and frequency (R14). It came down from -29.7 ps at ss and 400 MHz when the spine driver and spine were made stronger, so that both receivers see like edges (doc/notes/loop-ss400-static-error.md).
 
 | Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ The range bench also arms the loop's forward path once in each band at v_mid wit
 
 One stage of the delay line is drawn from the kit's PCells (layout/dll_vcdl.py, 5.2 by 11.4 um) together with a row of eight at the stage pitch. Both pass DRC and LVS in `make stage`, which runs the configuration layout/dll_vcdl_stage.toml by hand, outside CI. A line node between two drawn stages carries 2.25 fF of extracted wiring against the schematic's 1.5 fF estimate. With these loads on the schematic's devices, band 0 at the window top at ss is 61 ps (3.8%) slower. The extracted stage itself, whose devices drop the kit's pre-layout overlap allowance, is 144 ps (8.9%) faster there, and at ff band 3's lock point at 400 MHz falls to 28.7 mV above the window bottom (range bench on copies of commit b1c6ffd, doc/notes/vcdl-stage-drawn.md). The line will be re-centred on the extracted stage before it is drawn whole.
 
-The range bench at the four crossings of the corners (`make crossings` at commit 4a0a1fe, schematic, doc/crossings.md) meets every row with ss transistors and bcs passives and with ff transistors and wcs passives. At ss, -40 C and 1.14 V it fails, because band 3 loses its first edge at v_mid and 600 MHz, and its 400 MHz table, read again from the same run, gives 573.4 MHz at the top. At ff, 125 C and 1.14 V the bottom is 435.7 MHz and band 3's lock point lies 41.3 mV below the window bottom. The line is slower cold than hot at both transistor corners, so the range's ends lie at the crossings, and the bands need a wider range (doc/notes/range-crossings.md). Both stand in signoff/pending until the line is re-centred.
+The range bench at the four crossings of the corners (`make crossings` at commit 4a0a1fe, schematic, doc/crossings.md) meets every row with ss transistors and bcs passives and with ff transistors and wcs passives. At ss, -40 C and 1.14 V it fails, because band 3 loses its first edge at v_mid and 600 MHz, and its 400 MHz table, read again from the same run, gives 573.4 MHz at the top. At ff, 125 C and 1.14 V the bottom is 435.7 MHz and band 3's lock point lies 41.3 mV below the window bottom. The line is slower cold than hot at both transistor corners and faster at the higher supply, so the bottom of the range is also missed at ff, 125 C and 1.26 V, which `make crossings` does not run. The bands need a wider range (doc/notes/range-crossings.md). Both stand in signoff/pending until the line is re-centred.
 
 The random jitter is an estimate from simulated sensitivities and device noise. Every node on the path from pad to far end is kicked with small charges in one transient, which gives its impulse sensitivity, and its noise is taken from .noise at seven bias points over its switching. The line's bias is taken from .noise of its leg. Each share passes the loop as it would in lock. The figures in the table are from hand runs of the model bench on the working copy of commit 684e208 with this code, whose tables are committed, and signoff's model bench makes them again in CI (schematic). Of the 3.29 ps at tt, the line's bias gives 2.88 ps, the eight stages 1.55 ps, and the receivers, line gate and spine driver 0.26 ps together (datasheet, section 4.3.1, with the phase noise by source). A transient with seeded noise sources on the eight stages at tt gave 1.64 ps against 1.57 ps from the kicks with the same densities, within the transient's standard error of 0.07 ps (hand run of `make isf_check` on the tables of commit 2688642, doc/notes/model-rj-isf.md). The row is over its limit at tt and ff. Three recorded attempts at the line on the older estimate (doc/notes/model-rj-bias-noise.md) gave at best 3.41 ps at tt and 3.02 ps at ff on that estimate, at the cost of a third of the loop gain, and were not taken in. The detector-and-pump offset is within its limit at every corner since the pump's mirror units were shortened for its start after a wake. Their slow gates had left a start transient in vctrl that the fit read partly as offset, and the sigma at ss was 18.6 ps before (CI run of commit 9dcc029). The offset bench drives the feedback receiver through the spine driver and spine, as in the loop, and arms the detector after the start as dll_ctrl does. Its figures in the table above are from `signoff sim signoff/dll.toml pdcp` at commit 63179b8, 20 mismatch samples a corner (schematic): the mean is -8.6, -17.2 and +2.5 ps at tt, ss and ff. The far end's slower edge moves the mean at ss by -7.8 ps against the pad-fed bench and adds 7% to the sigma (doc/notes/pdcp-feedback-edge.md). The goal on the total static error, the loop's error plus three sigma of offset, is met with 35.9 ps against 50. The random jitter row stands in signoff/pending.
 

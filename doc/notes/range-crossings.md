@@ -30,6 +30,6 @@ The open-loop table and the v_mid runs of bands 0 to 2 at slow_cold were complet
 
 ## 3. Reading
 
-The line is slower cold than hot at both transistor corners at these supplies. Band 0 at the window top gives 573.4 MHz at slow_cold against 621.8 MHz at ss, and band 3 at the window bottom gives 435.7 MHz at fast_hot_low against 334.0 MHz at ff (ss and ff from the datasheet's range section). The line's extremes therefore lie at the crossings and not at the specification's corners. The passives move the figures far less. bcs passives at ss raise the top to 655.1 MHz, and wcs passives at ff lower the bottom to 325.9 MHz.
+The line is slower cold than hot at both transistor corners and faster at the higher supply, so the bottom of the range is also missed at ff, 125 C and 1.26 V, which `make crossings` does not run. Band 0 at the window top gives 573.4 MHz at slow_cold against 621.8 MHz at ss, and band 3 at the window bottom gives 435.7 MHz at fast_hot_low against 334.0 MHz at ff (ss and ff from the datasheet's range section). The line's extremes therefore lie at the crossings and not at the specification's corners. The passives move the figures far less. bcs passives at ss raise the top to 655.1 MHz, and wcs passives at ff lower the bottom to 325.9 MHz.
 
 To meet both lock-point margins of 50 mV with the present window, band 0 at slow_cold must be 8.9% faster at 50 mV below the window top (1.830 ns against the period of 1.667 ns), and band 3 at fast_hot_low must be 19.7% slower at 50 mV above the window bottom (2.088 ns against 2.500 ns). Both delays are interpolated in 1/D between the bench's points, as the bench takes its lock points. One end needs a faster line and the other a slower one, so a shift of the whole line cannot meet both, and the re-centred line needs a wider range in its bands. The drawn line will be slower still (design review, R25), and the first-pulse loss at slow_cold must be mended before two_period_bound can be read there.
