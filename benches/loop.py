@@ -53,6 +53,8 @@ SETTLE_MARGIN  = 1.2        # search run: the model's settling time with this ma
 NOMINAL_MHZ    = 500.0      # every corner's own reference; the forced band runs here
 SEARCH_SPARE   = 1          # search run: tests allowed beyond the model's
 RESET_CYCLES   = 2          # reference cycles before rst_n rises, t_rst in loop.sp
+BAND_TAU       = 5          # band runs: settling allowed, in the model's loop time constants
+BAND_SETTLE_MIN = 60        # band runs: fewest settling cycles, for the pump's slow pull on the line's bias
 FORWARD_PATH   = f".include {spicekit.ROOT / 'benches' / 'loop_forward.spice'}\n"
 STDCELLS       = spicekit.KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
@@ -357,8 +359,7 @@ def loop_figures(w, vdd, period, arm_at):
 
     window = error[-WINDOW_CYCLES:]
     one_period = bool(np.all(periods[-WINDOW_CYCLES:] == 1))
-    half = WINDOW_CYCLES // 2
-    settled = abs(np.mean(window[:half]) - np.mean(window[half:])) < SETTLE_S
+    settled = window_drift(error) < SETTLE_S
 
     # checker state in the middle of each reference cycle of the window
     t_judge = ref_in[-WINDOW_CYCLES - 1:-1] + period / 2
@@ -369,6 +370,7 @@ def loop_figures(w, vdd, period, arm_at):
     t1 = ref_in[-1]
     t0 = ref_in[-WINDOW_CYCLES - 1]
     power = measure.average_power(t, w["isup"], vdd, t0, t1)
+    in_window = (t >= t0) & (t <= t1)
 
     return {
         "locked": int(one_period and settled and bool(np.all(passes))),
@@ -382,7 +384,18 @@ def loop_figures(w, vdd, period, arm_at):
         "checker_failed_first": int(failed_first),
         "start_error_ps": error[0] * 1e12,
         "periods_final": int(periods[-1]),
+        "vctrl_settled": float(np.mean(w["vctrl"][in_window])),
     }, error
+
+
+def window_drift(error):
+    """Change of the mean error between the halves of the final window, in s."""
+    error = np.asarray(error, float)
+    if error.ndim != 1 or error.size < WINDOW_CYCLES or not np.all(np.isfinite(error)):
+        raise ValueError(f"the error record needs {WINDOW_CYCLES} finite cycles or more")
+    window = error[-WINDOW_CYCLES:]
+    half = WINDOW_CYCLES // 2
+    return float(abs(np.mean(window[:half]) - np.mean(window[half:])))
 
 
 def first_correction(w, vdd, period, arm_at):
@@ -697,6 +710,100 @@ def search_cycles(tests, settle, waits):
 
 
 # ------------------------------------------------------------------------------
+# Static error in every band that covers the reference
+# ------------------------------------------------------------------------------
+def covering_bands(curves, period, vdd):
+    """Lock point of every band whose delay spans the period inside the vctrl window."""
+    low, high = WINDOW_V, vdd - WINDOW_V
+    found = {}
+    for band, (points, delays) in sorted(curves.items()):
+        points, delays = checked_table(points, delays)
+        inside = (points >= low - 1e-9) & (points <= high + 1e-9)
+        v, d = points[inside], delays[inside]
+        if v.size < 2 or not d.min() <= period <= d.max():
+            continue
+        if np.any(np.diff(d) >= 0):
+            raise ValueError(f"band {band}'s delay does not fall as vctrl rises")
+        # 1/D is close to linear in vctrl, as in refine
+        found[int(band)] = float(np.interp(1 / period, 1 / d, v))
+    return found
+
+
+def band_cycles(model, band, v, period):
+    """Reference cycles of a band run: empty line, settling, window.
+
+    Settling is BAND_TAU of the model's time constants at v, never under
+    BAND_SETTLE_MIN cycles.
+    """
+    gain = dll_model.cycle_gain(model, band, v)
+    if not 0 < gain < 1:
+        raise ValueError(f"band {band}: cycle gain {gain:.3g} at {v:.3f} V is outside 0 to 1")
+    settle = max(BAND_SETTLE_MIN, int(np.ceil(-BAND_TAU / np.log(1 - gain))))
+    return EMPTY_CYCLES + settle + WINDOW_CYCLES + 2
+
+
+def band_run(header, cells, vdd, period, band, vpreset, cycles, folder, steps=None):
+    """The loop in one band from vpreset, pump enabled, armed on an empty line.
+
+    Returns the waves and the arming time.
+    """
+    enable_at = 0.6 * period
+    arm_at = enable_at + EMPTY_CYCLES * period
+    pins = (pulse_reference(period, vdd)
+            + pin_source("arm", "arm", vdd, 0, [(arm_at, 1)])
+            + pin_source("cp", "cp_en", vdd, 0, [(enable_at, 1)]))
+    w = direct_run(header, cells, vdd, folder, "loop", pins, band, vpreset, period,
+                   steps or STEPS_PER_CYCLE, period * cycles)
+    return w, arm_at
+
+
+def band_sweep(corner, header, cells, vdd, period, held, folder, steps=None, log=print):
+    """Static error at the lock point of every other band that covers the period.
+
+    held is the band of the bench's own run, which is not run again. Each
+    band starts at its lock point on the committed tables.
+    """
+    model = model_tables(corner)
+    points = covering_bands(committed_curves(corner), period, vdd)
+    if held not in points:
+        log(f"band {held} of the run does not cover the period on the committed tables")
+    figures = {"bands_covering": len(points)}
+    settled, worst = 1, None
+    for band, vpreset in points.items():
+        if band == held:
+            continue
+        cycles = band_cycles(model, band, vpreset, period)
+        w, arm_at = band_run(header, cells, vdd, period, band, vpreset, cycles,
+                             Path(folder) / f"band{band}", steps)
+        judged, error = loop_figures(w, vdd, period, arm_at)
+        drift = window_drift(error)
+        log(f"band {band}: from {vpreset:.3f} V, {cycles} cycles, settled at "
+            f"{judged['vctrl_settled']:.3f} V, far end {judged['spe_signed_ps']:+.2f} ps, "
+            f"drift {drift * 1e12:.2f} ps")
+        figures[f"spe_band{band}_ps"] = judged["spe_signed_ps"]
+        figures[f"vctrl_band{band}"] = judged["vctrl_settled"]
+        figures[f"drift_band{band}_ps"] = drift * 1e12
+        settled &= int(judged["one_period"] and drift < SETTLE_S)
+        if worst is None or judged["spe_ps"] > worst:
+            worst = judged["spe_ps"]
+    figures["bands_run"] = sum(1 for band in points if band != held)
+    figures["bands_settled"] = settled
+    if worst is not None:
+        figures["spe_bands_ps"] = worst
+    return figures
+
+
+def worst_error(figures):
+    """The largest static error of the run and its band runs, magnitude in ps."""
+    values = [figures["spe_ps"]] + [abs(value) for name, value in figures.items()
+                                    if name.startswith("spe_band") and name.endswith("_ps")
+                                    and name != "spe_bands_ps"]
+    if not all(np.isfinite(values)):
+        raise ValueError("a static error is not finite")
+    return float(max(values))
+
+
+# ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
 def cycles_needed(fref_mhz, rearm=False):
@@ -715,7 +822,7 @@ def corner_vddd(vdd):
 
 
 def run(corner, fref_mhz, folder, cycles=None, stand_ins=(), band=None, vpreset=None,
-        rearm=False, steps=None, mode=None, log=print):
+        rearm=False, steps=None, mode=None, log=print, bands=True):
     """Band choice, closed-loop run and figures at one corner and frequency.
 
     A forced run picks its band on the committed tables and forces it through
@@ -778,6 +885,11 @@ def run(corner, fref_mhz, folder, cycles=None, stand_ins=(), band=None, vpreset=
     figures["first_comparison"] = first_comparison(w, vdd, arm_at)
     if band is not None:
         figures["band"] = int(band)
+    if not rearm and bands:
+        figures.update(band_sweep(corner, header, cells, vdd, period, figures["band_pins"],
+                                  folder, steps, log))
+        figures["spe_run_ps"] = figures["spe_ps"]
+        figures["spe_ps"] = worst_error(figures)
     return finish(figures, folder, corner, fref_mhz, period, mode, started, error)
 
 
@@ -882,6 +994,8 @@ def main(argv=None):
     parser.add_argument("--steps", type=int, default=None, help="time steps a cycle")
     parser.add_argument("--rearm", action="store_true",
                         help="run the line unlocked near 1.4 periods, then disarm and arm")
+    parser.add_argument("--no-bands", action="store_true",
+                        help="skip the runs of the other bands that cover the reference")
     parser.add_argument("--mode", choices=["forced", "search"], default=None,
                         help="forced band or dll_ctrl's own search; by default forced at "
                              f"{NOMINAL_MHZ:g} MHz and search elsewhere")
@@ -889,7 +1003,8 @@ def main(argv=None):
 
     stand_ins = tuple(s for s in args.stand_in.split(",") if s)
     figures = run(args.corner, args.fref_mhz, args.folder, args.cycles, stand_ins,
-                  args.band, args.vpreset, args.rearm, args.steps, args.mode)
+                  args.band, args.vpreset, args.rearm, args.steps, args.mode,
+                  bands=not args.no_bands)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     spicekit.print_cpu_minutes()

@@ -724,6 +724,81 @@ def test_committed_curves_without_tables():
         loop.committed_curves("nokit")
 
 
+# ------------------------------------------------------------------------------
+# Band runs
+# ------------------------------------------------------------------------------
+
+def test_covering_bands_lock_points():
+    # 1.6 ns: 1/D = (0.3 + v) GHz / 1.2^b gives v = 1.2^b / 1.6 - 0.3
+    found = loop.covering_bands(forced_curves(), 1.6e-9, 1.2)
+    assert sorted(found) == [1, 2, 3]
+    for band, v in found.items():
+        assert v == pytest.approx(1.2 ** band / 1.6 - 0.3, abs=1e-9)
+
+
+def test_covering_bands_stop_at_the_window():
+    # band 0 would lock at 0.325 V, below the window's 0.35 V
+    found = loop.covering_bands(forced_curves(), 1.6129e-9, 1.2)
+    assert 0 not in found and sorted(found) == [1, 2, 3]
+    assert loop.covering_bands(forced_curves(), 5e-9, 1.2) == {}
+
+
+def test_covering_bands_rejects_a_rising_delay():
+    v = np.array([0.4, 0.6, 0.8])
+    with pytest.raises(ValueError):
+        loop.covering_bands({0: (v, np.array([1.5, 1.7, 1.9]) * NS)}, 1.6e-9, 1.2)
+    with pytest.raises(ValueError):
+        loop.covering_bands({0: (v, np.array([1.9, math.nan, 1.5]) * NS)}, 1.6e-9, 1.2)
+
+
+class GainModel:
+    """Stand-in for dll_model.Loop with a fixed cycle gain."""
+    def __init__(self, gain):
+        self.value = gain
+
+
+def test_band_cycles_from_the_time_constant(monkeypatch):
+    monkeypatch.setattr(loop.dll_model, "cycle_gain", lambda model, band, v: model.value)
+    # gain 0.05: time constant 19.5 cycles, five of them 98 cycles
+    tau = -1 / math.log(0.95)
+    expected = loop.EMPTY_CYCLES + math.ceil(loop.BAND_TAU * tau) + loop.WINDOW_CYCLES + 2
+    assert loop.band_cycles(GainModel(0.05), 1, 0.6, PERIOD) == expected
+    # a fast loop still settles for BAND_SETTLE_MIN cycles
+    assert loop.band_cycles(GainModel(0.5), 1, 0.6, PERIOD) == (
+        loop.EMPTY_CYCLES + loop.BAND_SETTLE_MIN + loop.WINDOW_CYCLES + 2)
+    for bad in (0.0, -0.1, 1.0, math.nan):
+        with pytest.raises(ValueError):
+            loop.band_cycles(GainModel(bad), 1, 0.6, PERIOD)
+
+
+def test_window_drift_known_answer():
+    error = np.r_[np.zeros(10), np.full(15, 3 * PS), np.full(15, 5 * PS)]
+    assert loop.window_drift(error) == pytest.approx(2 * PS, rel=1e-9)
+    assert loop.window_drift(error[::-1][:-10]) == pytest.approx(2 * PS, rel=1e-9)
+
+
+def test_window_drift_rejects_short_or_garbled_records():
+    with pytest.raises(ValueError):
+        loop.window_drift(np.zeros(loop.WINDOW_CYCLES - 1))
+    with pytest.raises(ValueError):
+        loop.window_drift(np.r_[np.zeros(loop.WINDOW_CYCLES - 1), math.nan])
+
+
+def test_worst_error_in_both_orders():
+    first = {"spe_ps": 4.0, "spe_band1_ps": -21.0, "spe_band2_ps": 9.0, "spe_bands_ps": 21.0}
+    second = {"spe_ps": 4.0, "spe_band2_ps": 9.0, "spe_band1_ps": -21.0, "spe_bands_ps": 21.0}
+    assert loop.worst_error(first) == 21.0 and loop.worst_error(second) == 21.0
+    assert loop.worst_error({"spe_ps": 30.0, "spe_band0_ps": -2.0}) == 30.0
+    assert loop.worst_error({"spe_ps": 3.0}) == 3.0
+
+
+def test_worst_error_rejects_a_garbled_figure():
+    with pytest.raises(ValueError):
+        loop.worst_error({"spe_ps": 3.0, "spe_band1_ps": math.nan})
+    with pytest.raises(KeyError):
+        loop.worst_error({"spe_band1_ps": 3.0})
+
+
 class Captured(Exception):
     pass
 
