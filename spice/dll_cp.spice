@@ -78,11 +78,14 @@ cwire_sd    sd    vss  1f                                             ; wire est
 * ------------------------------------------------------------------------------
 * With en low the vctrl side of both pairs is open whatever up and dn do, and
 * both currents flow into the replica node, so they are settled when en rises.
+* The gates are wide because the drop across them moves the switch nodes
+* between the replica and vctrl phases, and the charge that takes is lost
+* from the pulse, most at the ends of the window.
 
-xpenu   vctrl enb   su    vdd   sg13_lv_pmos w=4u    l=0.13u          ; static gate, a few mV at 60 uA
-xnenu   vctrl en    su    vss   sg13_lv_nmos w=2u    l=0.13u          ; static gate, conducts at the window bottom
-xpend   vctrl enb   sd    vdd   sg13_lv_pmos w=4u    l=0.13u          ; static gate, conducts at the window top
-xnend   vctrl en    sd    vss   sg13_lv_nmos w=2u    l=0.13u          ; static gate, a few mV at 60 uA
+xpenu   vctrl enb   su    vdd   sg13_lv_pmos w=12u   l=0.13u          ; static gate, small drop at the window top
+xnenu   vctrl en    su    vss   sg13_lv_nmos w=6u    l=0.13u          ; static gate, small drop at the window bottom
+xpend   vctrl enb   sd    vdd   sg13_lv_pmos w=12u   l=0.13u          ; static gate, small drop at the window top
+xnend   vctrl en    sd    vss   sg13_lv_nmos w=6u    l=0.13u          ; static gate, small drop at the window bottom
 xpoffu  dummy en    pu    vdd   sg13_lv_pmos w=1u    l=0.13u          ; holds pu while the pump is off
 xnoffd  dummy enb   pn    vss   sg13_lv_nmos w=1u    l=0.13u          ; holds pn while the pump is off
 

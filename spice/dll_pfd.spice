@@ -47,7 +47,7 @@ cwire_qb  qb  vss 0.5f                                   ; wire estimate
 * difference is the phase difference. x and y are aligned complements of the
 * flop state (pass gate and inverter against two inverters), as are rs and rsr.
 
-.subckt dll_pfd_drv q rs rsr out outb vdd vss
+.subckt dll_pfd_drv q rs rsr out outb vdd vss wpull=4u
 
 xmn_t   xt   vdd  q    vss sg13_lv_nmos w=0.4u l=0.13u   ; pass gate matched to one inverter delay
 xmp_t   xt   vss  q    vdd sg13_lv_pmos w=0.8u l=0.13u   ; pass gate matched to one inverter delay
@@ -59,8 +59,8 @@ xmn_y   y    ya   vss  vss sg13_lv_nmos w=0.4u l=0.13u   ; release edge, not tim
 xmp_y   y    ya   vdd  vdd sg13_lv_pmos w=2.4u l=0.13u   ; set edge into the output NAND
 
 * out = not(x or rs)
-xmp_o1  op   rs   vdd  vdd sg13_lv_pmos w=4u   l=0.13u   ; series pair charges about 7 fF
-xmp_o2  out  x    op   vdd sg13_lv_pmos w=4u   l=0.13u   ; series pair charges about 7 fF
+xmp_o1  op   rs   vdd  vdd sg13_lv_pmos w={wpull} l=0.13u ; series pair charges about 7 fF
+xmp_o2  out  x    op   vdd sg13_lv_pmos w={wpull} l=0.13u ; series pair charges about 7 fF
 xmn_o1  out  rs   vss  vss sg13_lv_nmos w=1.2u l=0.13u   ; reset edge, shared by up and dn
 xmn_o2  out  x    vss  vss sg13_lv_nmos w=0.6u l=0.13u   ; clear follows the flop, not timed
 
@@ -128,8 +128,12 @@ xmn_c1  rclr rsa  vss  vss sg13_lv_nmos w=1u   l=0.13u   ; drives the clear of b
 xmp_c1  rclr rsa  vdd  vdd sg13_lv_pmos w=1u   l=0.13u   ; drives the clear of both flops
 
 * outputs
-xdrv_up qu rs rsr up upb vdd vss dll_pfd_drv   ; pump switch gates
-xdrv_dn qd rs rsr dn dnb vdd vss dll_pfd_drv   ; pump switch gates
+* dn drives the nmos switch, which conducts only once dn clears pn by a
+* threshold, and pn sits near vctrl. Its pull-up pair is made 5u so that dn
+* comes close to the rail within the pulse at ss. A wider pair loses dn charge
+* at the window bottom, where the switch has the most overdrive.
+xdrv_up qu rs rsr up upb vdd vss dll_pfd_drv              ; pump switch gates
+xdrv_dn qd rs rsr dn dnb vdd vss dll_pfd_drv wpull=5u     ; pump switch gates, full swing on the nmos switch
 
 * ------------------------------------------------------------------------------
 * Arming and line gate
