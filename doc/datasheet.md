@@ -93,19 +93,28 @@ Every figure below names its run. All runs are on the schematic of every cell, w
 
 ### 4.1 Closed loop
 
-The loop bench runs the whole analog loop on transistors with dll_ctrl cosimulated by d_cosim on vddd. At 500 MHz the bench forces a band through the register port, chosen on the committed model tables so that the line starts at least 300 ps from lock, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms and sets lock. At ss and 600 MHz and at ff and 400 MHz, the two ends of the range, nothing is written to the register port and dll_ctrl runs its own band search from reset. The figures are from `signoff run signoff/dll.toml` in the last run of .ci/run from a clean clone, at commit ad0b335, bench loop, with a maximum time step of T/100 and trtol 3. Hand runs of the design before the pump's mirror units were shortened, with the bench of commit f979df2, at the other points of the three corners and three frequencies gave -2.4 ps at tt and 400 MHz, -4.7 ps at tt and 600 MHz, +0.5 ps at ff and 600 MHz, and -8.4 ps at ss and 400 MHz in band 0, in a run of 300 reference cycles so that the lock point near the window bottom settles (design note on the static error at ss and 400 MHz).
+The loop bench runs the whole analog loop on transistors with dll_ctrl cosimulated by d_cosim on vddd. At 500 MHz the bench forces a band through the register port, chosen on the committed model tables so that the line starts at least 300 ps from lock, and dll_ctrl precharges vctrl to v_mid, enables the pump, arms and sets lock. At ss and 600 MHz and at ff and 400 MHz, the two ends of the range, nothing is written to the register port and dll_ctrl runs its own band search from reset. After its own run the bench runs every other band that covers the reference at that corner from the band's lock point on the committed tables, with the same reference source and supply, and the static-error rows take the worst of them all. In the bench's band runs the far end stays within 7.2 ps of the pad at tt and ff. At ss and 500 MHz band 1 locks at 0.650 V with the far end 16.1 ps early, the worst of all, and band 0 reads -12.6 ps at 0.549 V. The band figures, and the run at ss and 600 MHz (-5.0 ps), are from `signoff sim signoff/dll.toml loop` at commit d252e90 (schematic, T/100). The table below is from `signoff run signoff/dll.toml` in the run of .ci/run from a clean clone at commit ad0b335 (bench loop, maximum time step T/100, trtol 3), on the design before the detector's dn output and the pump's enable gates were changed (design note on the static error in every band).
 
 | Row | Limit | tt, 500 MHz | ss, 500 MHz | ff, 500 MHz | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|---|---|---|---|
 | Locked at one period, logic lock high, no cal_fail | 1 | 1 | 1 | 1 | 1 | 1 |
 | Band, forced or searched, read on the line's band pins at the last arming | | 0, forced | 2, forced | 0, forced | 0, searched | 3, searched |
-| Static phase error, far end against pad (ps) | 50 | -1.9 | -5.6 | -2.9 | -8.9 | +4.9 |
+| Static phase error of the bench's own run, far end against pad (ps) | | -1.9 | -5.6 | -2.9 | -8.9 | +4.9 |
 | Deterministic jitter in lock, peak-to-peak (ps) | 10 | 0.50 | 1.53 | 2.38 | 0.99 | 0.51 |
 | Analog supply power (mW) | 2.5 at tt | 1.56 | 1.53 | 1.76 | 1.74 | 1.51 |
 | Start error from v_mid in the forced band (ps) | 300 or more | -517 | +353 | -862 | | |
 | CPU time of the run in CI, eight cores busy (minutes of one core) | 30 | 8.2 | 7.3 | 9.2 | 10.5 | 14.5 |
 
 A negative phase error means that the far end is early. Every static error in this datasheet is for a reference at ref_in with 80 ps edges (0 to 100%) from 50 ohm with 50 fF of pad capacitance. A faster edge moves the far end earlier, and at ss the static-error row is then missed. The jitter is that of a noiseless run at T/100, which overstates it by about 0.7 ps against T/200 (design note on the loop time step).
+
+The band runs gave the static errors below, far end against pad at vctrl as settled (`signoff sim signoff/dll.toml loop` at commit d252e90, schematic). The run at ff and 400 MHz was not finished by hand on this design.
+
+| Corner, reference | Bench's own run: band, error (ps) | Other bands: band, vctrl (V), error (ps) |
+|---|---|---|
+| tt, 500 MHz | 0, +3.8 | 1, 0.496, +1.3; 2, 0.560, -4.7; 3, 0.627, -7.2 |
+| ss, 500 MHz | 2, -1.4 | 0, 0.549, -12.6; 1, 0.650, -16.1 |
+| ff, 500 MHz | 0, -2.2 | 1, 0.412, +2.1; 2, 0.456, +3.7; 3, 0.501, +4.7 |
+| ss, 600 MHz | 0, -5.0 | none covers |
 
 The band search of the two range-end runs is given in the table below, beside the model's cold lock on the committed tables at the same corner and frequency. Each test is one first comparison after arming on an empty line. A hand run of the bench at ss and 700 MHz, above band 0's reach, is given for the other side (working copy of commit a8b8af1, 200 reference cycles, design note on the top test at ss and 600 MHz).
 
@@ -119,7 +128,7 @@ The band search of the two range-end runs is given in the table below, beside th
 | Reset release to the logic's lock (ns) | 269.6 | 663.6 | no lock |
 | Cold lock of the model, same corner and frequency (ns, model) | 273.3 | 680.0 | no lock |
 
-At ss and 600 MHz the top test's lead of 87.5 ps exceeds the detector's offset and three sigma of its mismatch, 47.5 ps on the offset bench through the spine (section 4.5). The model's cold lock there is 273.3 ns against 269.6 ns on transistors, because both pass inside the checker's windows from the first comparison after the top test (tables of commit aeaef74). Its tables put band 0 at 0.9 vdd 123 ps early. The loop settles at vctrl 0.776 V, 14 mV below the window top, while the range bench puts band 0's lock point 65 mV below it. The range bench and the model's tables measure the line at 400 MHz, and at 600 MHz the loop's forward delay at the same vctrl is longer: the top test read the far end 87.5 ps early against 123 ps on the tables. The margin at the fast end is therefore thinner in the loop than the row range_fast_margin shows, and it stands in signoff/pending.
+At ss and 600 MHz the top test's lead of 87.5 ps exceeds the detector's offset and three sigma of its mismatch, 41.0 ps on the offset bench through the spine (section 4.5). The model's cold lock there is 273.3 ns against 269.6 ns on transistors, because both pass inside the checker's windows from the first comparison after the top test (tables of commit aeaef74). Its tables put band 0 at 0.9 vdd 123 ps early. The loop settles at vctrl 0.776 V, 14 mV below the window top, while the range bench puts band 0's lock point 65 mV below it. The range bench and the model's tables measure the line at 400 MHz, and at 600 MHz the loop's forward delay at the same vctrl is longer: the top test read the far end 87.5 ps early against 123 ps on the tables. The margin at the fast end is therefore thinner in the loop than the row range_fast_margin shows, and it stands in signoff/pending.
 
 ### 4.2 Range
 
@@ -204,18 +213,18 @@ The pump_enable and pump_hold decks run dll_cp on the bias of an enabled dll_vcd
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Error of either current 20 ns after en (%) | 1.2 | 3.0 | 0.7 | 10 |
-| Error of either current when dll_ctrl arms after a wake (%) | 1.1 | 1.6 | 0.3 | 10 |
+| Error of either current 20 ns after en (%) | 1.4 | 2.2 | 4.3 | 10 |
+| Error of either current when dll_ctrl arms after a wake (%) | 1.1 | 2.8 | 3.2 | 10 |
 | Up current at the window bottom (uA) | 20.4 | 19.0 | 24.8 | |
 | Up current at the window top (uA) | 64.6 | 47.6 | 87.3 | |
 | Standby current of one line with its pump (nA) | 2.6 | 37.9 | 0.7 | |
-| vctrl drift, pump disabled, 100 cycles (mV) | 0.009 | 0.24 | 0.004 | 2 |
+| vctrl drift, pump disabled, 100 cycles (mV) | 0.012 | 0.38 | 0.009 | 2 |
 
-These figures come from the last CI run (schematic). The standby current is the wake deck's supply current before line_en, over its six legs. The pump's mirror units are short enough for both gates to settle from their standby levels before dll_ctrl arms (design note on the pump's start after a wake).
+The three errors and the drift come from `signoff sim` of pump_enable, pump_wake and pump_hold at commit d252e90, the other figures from the last CI run (schematic). The standby current is the wake deck's supply current before line_en, over its six legs. The pump's mirror units are short enough for both gates to settle from their standby levels before dll_ctrl arms (design note on the pump's start after a wake).
 
 ### 4.5 Checker and detector offset
 
-The checker bench (benches/checker.sp) drives both receivers and the checker with the reference and a feedback whose error is set cycle by cycle in one transient at 600, 500 and 400 MHz. Each window is the largest error of its sign that passes with every smaller error passing, on a ladder of 10 ps steps from 50 to 150 ps and 20 ps steps to 290 ps, and each window edge is searched on that ladder in a transient paused at every searched cycle. A window under 50 ps reads as zero. missed_flags counts errors between 300 ps and half a period, in steps of 200 ps, that pass. The rows checker_lead_margin and checker_lag_margin hold each window's mean less three sigma over the samples above 38 ps, the loop's static error, half its deterministic jitter and six times its random jitter at their limits (15, 5 and 18 ps). The pdcp bench drives the receivers, detector, pump and filter on the line's bias, with the feedback receiver on the far end of the spine driver and spine as in the loop. The detector is armed after the start as dll_ctrl arms it. The far end is held on the pad, then 30 ps early and 30 ps late, the error of every judged cycle is read far end against pad, and the offset is the error at which the pump's net charge per cycle is zero, with vctrl starting at v_mid. The checker figures come from the last CI run over ten mismatch samples at each corner, and the pdcp figures from `signoff sim signoff/dll.toml pdcp` at commit 63179b8 over twenty (schematic). Without mismatch the windows are 110 and 140 ps at tt, so the stretch row on the lead window at typical (100 ps) is not met.
+The checker bench (benches/checker.sp) drives both receivers and the checker with the reference and a feedback whose error is set cycle by cycle in one transient at 600, 500 and 400 MHz. Each window is the largest error of its sign that passes with every smaller error passing, on a ladder of 10 ps steps from 50 to 150 ps and 20 ps steps to 290 ps, and each window edge is searched on that ladder in a transient paused at every searched cycle. A window under 50 ps reads as zero. missed_flags counts errors between 300 ps and half a period, in steps of 200 ps, that pass. The rows checker_lead_margin and checker_lag_margin hold each window's mean less three sigma over the samples above 38 ps, the loop's static error, half its deterministic jitter and six times its random jitter at their limits (15, 5 and 18 ps). The pdcp bench drives the receivers, detector, pump and filter on the line's bias, with the feedback receiver on the far end of the spine driver and spine as in the loop. The detector is armed after the start as dll_ctrl arms it. The far end is held on the pad, then 30 ps early and 30 ps late, the error of every judged cycle is read far end against pad, and the offset is the error at which the pump's net charge per cycle is zero, with vctrl starting at v_mid. The checker figures come from the last CI run over ten mismatch samples at each corner, and the pdcp figures from `signoff sim signoff/dll.toml pdcp` at commit d252e90 over twenty (schematic). Without mismatch the windows are 110 and 140 ps at tt, so the stretch row on the lead window at typical (100 ps) is not met.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -224,10 +233,10 @@ The checker bench (benches/checker.sp) drives both receivers and the checker wit
 | Lead window, mean less three sigma (ps) | 82 | 118 | 57 | 38 or more |
 | Lag window, mean less three sigma (ps) | 119 | 141 | 89 | 38 or more |
 | Missed flags | 0 | 0 | 0 | 0 |
-| Detector and pump offset, mean (ps) | -8.6 | -17.2 | +2.5 | |
-| Detector and pump offset, one sigma (ps) | 7.10 | 10.09 | 5.33 | 16.7 |
+| Detector and pump offset at v_mid, mean (ps) | -3.2 | -10.7 | +6.2 | |
+| Detector and pump offset, one sigma (ps) | 7.23 | 10.10 | 5.28 | 16.7 |
 
-The offset sigma is within its limit at every corner since the pump's mirror units were shortened for the start after a wake: at ss it was 18.6 ps before (CI run of commit 9dcc029), because the slow mirror gates left a start transient in vctrl that the fit read partly as offset. Five earlier attempts at the receiver had taken it from 51.7 ps (CI run of commit 4b543cb), and the fourth of them is in the design (design note on receiver mismatch). With the loop's worst error at 500 MHz, 5.6 ps at ss, the total static error is 35.9 ps against the 50 ps goal. Against the bench that fed the feedback receiver from a pad, the far end's slower edge moves the mean at ss by -7.8 ps, the receivers' skew on that edge, and adds 7% to the sigma (design note on the pdcp feedback edge).
+The offset sigma is within its limit at every corner since the pump's mirror units were shortened for the start after a wake: at ss it was 18.6 ps before (CI run of commit 9dcc029), because the slow mirror gates left a start transient in vctrl that the fit read partly as offset. Five earlier attempts at the receiver had taken it from 51.7 ps (CI run of commit 4b543cb), and the fourth of them is in the design (design note on receiver mismatch). With the loop's worst error, 16.1 ps in band 1 at ss and 500 MHz, the total static error is 46.4 ps against the 50 ps goal (hand runs at commit d252e90). Against the bench that fed the feedback receiver from a pad, the far end's slower edge moves the mean at ss by -7.8 ps, the receivers' skew on that edge, and adds 7% to the sigma (design note on the pdcp feedback edge).
 
 ### 4.6 Standby and wake
 
