@@ -370,7 +370,6 @@ def loop_figures(w, vdd, period, arm_at):
     t1 = ref_in[-1]
     t0 = ref_in[-WINDOW_CYCLES - 1]
     power = measure.average_power(t, w["isup"], vdd, t0, t1)
-    in_window = (t >= t0) & (t <= t1)
 
     return {
         "locked": int(one_period and settled and bool(np.all(passes))),
@@ -384,8 +383,19 @@ def loop_figures(w, vdd, period, arm_at):
         "checker_failed_first": int(failed_first),
         "start_error_ps": error[0] * 1e12,
         "periods_final": int(periods[-1]),
-        "vctrl_settled": float(np.mean(w["vctrl"][in_window])),
     }, error
+
+
+def settled_vctrl(w, vdd):
+    """Mean vctrl over the final window of reference cycles."""
+    t = w["time"]
+    if len(w["vctrl"]) != len(t) or not np.all(np.isfinite(w["vctrl"])):
+        raise ValueError("vctrl is garbled or of another length than time")
+    ref_in = measure.crossings(t, w["ref_in"], vdd / 2, "rise")
+    if len(ref_in) < WINDOW_CYCLES + 1:
+        raise BenchError(f"only {len(ref_in)} reference edges, fewer than the window")
+    inside = (t >= ref_in[-WINDOW_CYCLES - 1]) & (t <= ref_in[-1])
+    return float(np.mean(w["vctrl"][inside]))
 
 
 def window_drift(error):
@@ -776,6 +786,7 @@ def band_sweep(corner, header, cells, vdd, period, held, folder, steps=None, log
         w, arm_at = band_run(header, cells, vdd, period, band, vpreset, cycles,
                              Path(folder) / f"band{band}", steps)
         judged, error = loop_figures(w, vdd, period, arm_at)
+        judged["vctrl_settled"] = settled_vctrl(w, vdd)
         drift = window_drift(error)
         log(f"band {band}: from {vpreset:.3f} V, {cycles} cycles, settled at "
             f"{judged['vctrl_settled']:.3f} V, far end {judged['spe_signed_ps']:+.2f} ps, "
@@ -885,6 +896,7 @@ def run(corner, fref_mhz, folder, cycles=None, stand_ins=(), band=None, vpreset=
     figures["first_comparison"] = first_comparison(w, vdd, arm_at)
     if band is not None:
         figures["band"] = int(band)
+    figures["vctrl_settled"] = settled_vctrl(w, vdd)
     if not rearm and bands:
         figures.update(band_sweep(corner, header, cells, vdd, period, figures["band_pins"],
                                   folder, steps, log))

@@ -784,6 +784,24 @@ def test_window_drift_rejects_short_or_garbled_records():
         loop.window_drift(np.r_[np.zeros(loop.WINDOW_CYCLES - 1), math.nan])
 
 
+def test_settled_vctrl_over_the_final_window():
+    # 0.5 V until the window opens, then 0.7 V
+    run = closed_run(20 * PS)
+    window_start = RISES[-loop.WINDOW_CYCLES - 1]
+    run["vctrl"] = np.where(TIME < window_start, 0.5, 0.7)
+    assert loop.settled_vctrl(run, VDD) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_settled_vctrl_rejects_garbled_or_short_records():
+    run = closed_run(20 * PS)
+    run["vctrl"] = np.full(TIME.size, math.nan)
+    with pytest.raises(ValueError):
+        loop.settled_vctrl(run, VDD)
+    short = {name: value[:int(5 * PERIOD / STEP)] for name, value in closed_run(20 * PS).items()}
+    with pytest.raises(loop.BenchError):
+        loop.settled_vctrl(short, VDD)
+
+
 def test_worst_error_in_both_orders():
     first = {"spe_ps": 4.0, "spe_band1_ps": -21.0, "spe_band2_ps": 9.0, "spe_bands_ps": 21.0}
     second = {"spe_ps": 4.0, "spe_band2_ps": 9.0, "spe_band1_ps": -21.0, "spe_bands_ps": 21.0}
