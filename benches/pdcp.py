@@ -26,9 +26,9 @@ READ_BEFORE  = 0.25                 # vctrl read this many periods before each e
 # places the steps. Each lead is the one run plus the zero_step_ps it read,
 # nominal sample, 500 MHz, schematic.
 LEAD_PS = {
-    "tt": 183.0,
-    "ss": 247.0,
-    "ff": 141.0,
+    "tt": 188.0,
+    "ss": 253.0,
+    "ff": 145.0,
 }
 
 

@@ -12,9 +12,13 @@ Detector and pump offset through both receivers
 * Supply, pad and receivers
 * ------------------------------------------------------------------------------
 * The feedback receiver sees the spine's far end, as in the loop, because its
-* delay and its offset both follow the slower edge there.
+* delay and its offset both follow the slower edge there. The supply comes
+* through 1 ohm and 1 nH onto the decoupling, as in the loop bench, because the
+* driver's and detector's current bounces vdd while the receivers trip.
 
-vsup   vdd    0 {vdd}
+vsup   vdd_s  0 {vdd}
+rsup   vdd_s  vdd_l 1               ; supply feed
+lsup   vdd_l  vdd   1n              ; bond wire
 .include stimulus.spice
 rref   sref   ref_in 50
 cpr    ref_in 0 50f
@@ -43,12 +47,13 @@ clout  lout   0 10f                 ; spine driver input
 * Spine driver and spine for the feedback
 * ------------------------------------------------------------------------------
 * Placed after the cells above, so that they draw the same mismatch for a seed
-* as in a deck without the spine.
+* as in a deck without the spine, and in dll_core's order.
 
 rline  sfb    lineout 50            ; line output stage
 clo    lineout 0 2f                 ; wire estimate, as in dll_core
 xdrv   lineout near vdd vdd 0  dll_spine_drv
 xspine near   far  0  dll_spine
+xdecap vdd    0  dll_decap          ; decoupling of dll_core, last as there
 
 * vctrl starts at v_mid, the centre of the lock points over bands and range
 .ic v(vctrl)={vdd / 2}

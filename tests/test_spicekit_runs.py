@@ -255,12 +255,15 @@ import sys, time
 for line in open(sys.argv[2]):
     if line.startswith("echo tran_stop"):
         print("tran_stop", line.split()[2])
-end = time.process_time() + {burn}
+start = time.process_time()
+end = start + {burn}
 k = 0
 while time.process_time() < end:
     k += 1
     if k % 20000 == 0:
-        sys.stdout.write(" Reference value :  %.5e\\r" % (min(1.0, k / 4e6) * 1e-7))
+        # simulated time follows the CPU time spent, on a machine of any speed
+        done = min(1.0, (time.process_time() - start) / {burn})
+        sys.stdout.write(" Reference value :  %.5e\\r" % (done * 1e-7))
         sys.stdout.flush()
 sys.stdout.write("*" * {extra} + "\\n")
 print("\\nvalue = 4.5")

@@ -49,7 +49,7 @@ The band runs of the loop bench gave the static errors below (`signoff sim signo
 | ff, 500 MHz | 0, 0.368, -2.2 | 1, 0.412, +2.1; 2, 0.456, +3.7; 3, 0.501, +4.7 |
 | ss, 600 MHz | 0, 0.770, -5.0 | none covers |
 
-The band search in the CI run of commit ad0b335 gave the figures below, beside the model's cold lock on the committed tables at the same corner and frequency. At ss and 600 MHz band 0 reads late at v_mid, and the top test at 0.9 vdd finds the far end 87.5 ps early, more than the detector's offset and three sigma of its mismatch there (41.0 ps on the offset bench through the spine, signoff sim at commit d252e90). At ff and 400 MHz every band reads early and band 3 is kept. A hand run of the bench at ss and 700 MHz, above band 0's reach, read the far end 149.2 ps late at 0.9 vdd and set cal_fail without lock (working copy of commit a8b8af1, doc/notes/loop-search-top-test.md).
+The band search in the CI run of commit ad0b335 gave the figures below, beside the model's cold lock on the committed tables at the same corner and frequency. At ss and 600 MHz band 0 reads late at v_mid, and the top test at 0.9 vdd finds the far end 87.5 ps early, more than the detector's offset and three sigma of its mismatch there (44.2 ps over sixty samples on the offset bench through the spine, `signoff sim` on the working copy of commit 8277b29 with the bench's supply through 1 ohm and 1 nH). At ff and 400 MHz every band reads early and band 3 is kept. A hand run of the bench at ss and 700 MHz, above band 0's reach, read the far end 149.2 ps late at 0.9 vdd and set cal_fail without lock (working copy of commit a8b8af1, doc/notes/loop-search-top-test.md).
 
 | Figure | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|
@@ -70,7 +70,7 @@ The lock transient above is drawn by doc/lock_transient.py from the tt run of th
 
 The search transient above is drawn by the same script from the ss run at 600 MHz. Band 0 is tested at v_mid (about 100 ns) and again at 0.9 vdd (about 175 ns), and the acquisition then starts from 0.9 vdd. The phase error is shown from the last arming.
 
-The range, model, agree and checker benches gave the figures below in the CI run of commit ad0b335, the pump benches in `signoff sim signoff/dll.toml` at commit d252e90, and the pdcp bench in the runs named below the table. Model figures are from the phase-domain model on tables that the model bench measured on transistors at the same corner. Checker and pdcp figures are over ten and twenty mismatch samples. The model's relock and cold-lock rows are from `signoff sim signoff/dll.toml model` at tt and ss at commit aeaef74 and from the model bench run of `make tables` at ff on the same working copy, with the model's lock on the checker's windows.
+The range, model, agree and checker benches gave the figures below in the CI run of commit ad0b335, the pump benches in `signoff sim signoff/dll.toml` at commit d252e90, and the pdcp bench in the runs named below the table. Model figures are from the phase-domain model on tables that the model bench measured on transistors at the same corner. Checker figures are over ten mismatch samples, and pdcp figures over twenty, with sixty at ss in the row that says so. The model's relock and cold-lock rows are from `signoff sim signoff/dll.toml model` at tt and ss at commit aeaef74 and from the model bench run of `make tables` at ff on the same working copy, with the model's lock on the checker's windows.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -92,7 +92,8 @@ The range, model, agree and checker benches gave the figures below in the CI run
 | Lead window, mean less three sigma (ps) | 38 or more | 82 | 118 | 57 |
 | Lag window, mean less three sigma (ps) | 38 or more | 119 | 141 | 89 |
 | Errors of 300 ps to half a period not flagged | 0 | 0 | 0 | 0 |
-| Detector and pump offset, one sigma over mismatch, far end against pad (ps) | 16.7 | 7.23 | 10.10 | 5.28 |
+| Detector and pump offset, one sigma over mismatch, far end against pad (ps) | 16.7 | 7.34 | 10.55 | 5.50 |
+| Detector and pump offset at ss, one sigma over sixty samples (ps) | 16.7 | | 9.91 | |
 
 The range bench also arms the loop's forward path once in each band at v_mid with the reference at 600 MHz, from the operating point, where the first edge after the long empty spell is the slowest, and times the first four edges. Band 3 is the longest at every corner, at 2.069, 2.670 and 1.558 ns at tt, ss and ff. The row two_period_bound holds two periods less that delay at 510 ps or more, so that a wake after the reference moved from 400 to 600 MHz cannot lock at two periods. The margin covers the checker's lead window at its limit, three sigma of the line's mismatch and a 10 mV precharge error (doc/notes/two-period-bound.md). The row reads 1264.7, 662.9 and 1775.1 ps in `signoff sim signoff/dll.toml range` at commit 0a74523 (schematic). At ss and -40 C band 3 loses its first pulse, so the row must also run at that crossing, and the line's first pulse after a long empty spell stands in signoff/pending (doc/notes/vcdl-first-pulse.md).
 
@@ -100,7 +101,7 @@ One stage of the delay line is drawn from the kit's PCells (layout/dll_vcdl.py, 
 
 The range bench at the four crossings of the corners (`make crossings` at commit 4a0a1fe, schematic, doc/crossings.md) meets every row with ss transistors and bcs passives and with ff transistors and wcs passives. At ss, -40 C and 1.14 V it fails, because band 3 loses its first edge at v_mid and 600 MHz, and its 400 MHz table, read again from the same run, gives 573.4 MHz at the top. At ff, 125 C and 1.14 V the bottom is 435.7 MHz and band 3's lock point lies 41.3 mV below the window bottom. The line is slower cold than hot at both transistor corners and faster at the higher supply, so the bottom of the range is also missed at ff, 125 C and 1.26 V, which `make crossings` does not run. The bands need a wider range (doc/notes/range-crossings.md). Both stand in signoff/pending until the line is re-centred.
 
-The random jitter is an estimate from simulated sensitivities and device noise. Every node on the path from pad to far end is kicked with small charges in one transient, which gives its impulse sensitivity, and its noise is taken from .noise at seven bias points over its switching. The line's bias is taken from .noise of its leg. Each share passes the loop as it would in lock. The figures in the table are from hand runs of the model bench on the working copy of commit 684e208 with this code, whose tables are committed, and signoff's model bench makes them again in CI (schematic). Of the 3.29 ps at tt, the line's bias gives 2.88 ps, the eight stages 1.55 ps, and the receivers, line gate and spine driver 0.26 ps together (datasheet, section 4.3.1, with the phase noise by source). A transient with seeded noise sources on the eight stages at tt gave 1.64 ps against 1.57 ps from the kicks with the same densities, within the transient's standard error of 0.07 ps (hand run of `make isf_check` on the tables of commit 2688642, doc/notes/model-rj-isf.md). The row is over its limit at tt and ff. Three recorded attempts at the line on the older estimate (doc/notes/model-rj-bias-noise.md) gave at best 3.41 ps at tt and 3.02 ps at ff on that estimate, at the cost of a third of the loop gain, and were not taken in. The detector-and-pump offset is within its limit at every corner since the pump's mirror units were shortened for its start after a wake. Their slow gates had left a start transient in vctrl that the fit read partly as offset, and the sigma at ss was 18.6 ps before (CI run of commit 9dcc029). The offset bench drives the feedback receiver through the spine driver and spine, as in the loop, and arms the detector after the start as dll_ctrl does. Its figures in the table above are from `signoff sim signoff/dll.toml pdcp` at commit d252e90, 20 mismatch samples a corner (schematic): the mean is -3.2, -10.7 and +6.2 ps at tt, ss and ff. The far end's slower edge moves the mean at ss by -7.8 ps against the pad-fed bench and adds 7% to the sigma (doc/notes/pdcp-feedback-edge.md). The goal on the total static error, the loop's worst error plus three sigma of offset, reads 16.1 + 3 x 10.10 = 46.4 ps against 50 at ss on these hand runs. The random jitter row stands in signoff/pending.
+The random jitter is an estimate from simulated sensitivities and device noise. Every node on the path from pad to far end is kicked with small charges in one transient, which gives its impulse sensitivity, and its noise is taken from .noise at seven bias points over its switching. The line's bias is taken from .noise of its leg. Each share passes the loop as it would in lock. The figures in the table are from hand runs of the model bench on the working copy of commit 684e208 with this code, whose tables are committed, and signoff's model bench makes them again in CI (schematic). Of the 3.29 ps at tt, the line's bias gives 2.88 ps, the eight stages 1.55 ps, and the receivers, line gate and spine driver 0.26 ps together (datasheet, section 4.3.1, with the phase noise by source). A transient with seeded noise sources on the eight stages at tt gave 1.64 ps against 1.57 ps from the kicks with the same densities, within the transient's standard error of 0.07 ps (hand run of `make isf_check` on the tables of commit 2688642, doc/notes/model-rj-isf.md). The row is over its limit at tt and ff. Three recorded attempts at the line on the older estimate (doc/notes/model-rj-bias-noise.md) gave at best 3.41 ps at tt and 3.02 ps at ff on that estimate, at the cost of a third of the loop gain, and were not taken in. The detector-and-pump offset is within its limit at every corner since the pump's mirror units were shortened for its start after a wake. Their slow gates had left a start transient in vctrl that the fit read partly as offset, and the sigma at ss was 18.6 ps before (CI run of commit 9dcc029). The offset bench drives the feedback receiver through the spine driver and spine, as in the loop, feeds the supply through 1 ohm and 1 nH onto the decoupling as the loop bench does, and arms the detector after the start as dll_ctrl does. Its figures in the table above are from `signoff sim signoff/dll.toml pdcp` on the working copy of commit 8277b29 with that supply, 20 mismatch samples at tt and ff and 60 at ss (schematic): the mean is -5.3, -14.4 and +2.9 ps at tt, ss and ff, and the first 20 samples at ss give 10.55 ps. The far end's slower edge moves the mean at ss by -7.8 ps against the pad-fed bench and adds 7% to the sigma (doc/notes/pdcp-feedback-edge.md). The goal on the total static error at ss, the loop's worst error plus three sigma of offset over sixty samples, reads 16.1 + 3 x 9.91 = 45.8 ps against 50, and 47.7 ps with the twenty-sample sigma. With the line, checker, divider and buffer load of dll_core switching on the same supply, the same sixty samples give 10.38 ps, 47.2 ps in all (hand runs of a copy of the bench, schematic, doc/notes/pdcp-offset-sigma-ss.md). The random jitter row stands in signoff/pending.
 
 The logic bench (`python3 -m benches.logic`) runs dll_ctrl in Icarus around a behavioural loop built from the model's tt, ff and ss tables. It passes its 13 cases: cold lock at 400, 500 and 600 MHz, references above band 0 and below band 3 (both set cal_fail), ff at 400 MHz where band 3 is still early, ss at 600 MHz where band 0 is late at v_mid and the top test at 0.9 vdd must read early past a detector offset of 74 ps, loss of lock and relock, a reference pause of 25 periods, standby and wake with the held band, and wake after the reference moves from 400 to 600 MHz, in both of which clk_div stops in standby and comes back only through dll_ctrl's own rx_en, the register port and a forced band. No output is unknown after reset. Tests apply planted bugs to copies of the sources: a registered rx_en without the wake path makes both standby cases fail, and a top precharge back at 0.7 vdd makes exactly the ss case at 600 MHz fail.
 

@@ -128,7 +128,7 @@ The band search of the two range-end runs is given in the table below, beside th
 | Reset release to the logic's lock (ns) | 269.6 | 663.6 | no lock |
 | Cold lock of the model, same corner and frequency (ns, model) | 273.3 | 680.0 | no lock |
 
-At ss and 600 MHz the top test's lead of 87.5 ps exceeds the detector's offset and three sigma of its mismatch, 41.0 ps on the offset bench through the spine (section 4.5). The model's cold lock there is 273.3 ns against 269.6 ns on transistors, because both pass inside the checker's windows from the first comparison after the top test (tables of commit aeaef74). Its tables put band 0 at 0.9 vdd 123 ps early. The loop settles at vctrl 0.776 V, 14 mV below the window top, while the range bench puts band 0's lock point 65 mV below it. The range bench and the model's tables measure the line at 400 MHz, and at 600 MHz the loop's forward delay at the same vctrl is longer: the top test read the far end 87.5 ps early against 123 ps on the tables. The margin at the fast end is therefore thinner in the loop than the row range_fast_margin shows, and it stands in signoff/pending.
+At ss and 600 MHz the top test's lead of 87.5 ps exceeds the detector's offset and three sigma of its mismatch, 44.2 ps over sixty samples on the offset bench through the spine (section 4.5). The model's cold lock there is 273.3 ns against 269.6 ns on transistors, because both pass inside the checker's windows from the first comparison after the top test (tables of commit aeaef74). Its tables put band 0 at 0.9 vdd 123 ps early. The loop settles at vctrl 0.776 V, 14 mV below the window top, while the range bench puts band 0's lock point 65 mV below it. The range bench and the model's tables measure the line at 400 MHz, and at 600 MHz the loop's forward delay at the same vctrl is longer: the top test read the far end 87.5 ps early against 123 ps on the tables. The margin at the fast end is therefore thinner in the loop than the row range_fast_margin shows, and it stands in signoff/pending.
 
 ### 4.2 Range
 
@@ -224,7 +224,7 @@ The three errors and the drift come from `signoff sim` of pump_enable, pump_wake
 
 ### 4.5 Checker and detector offset
 
-The checker bench (benches/checker.sp) drives both receivers and the checker with the reference and a feedback whose error is set cycle by cycle in one transient at 600, 500 and 400 MHz. Each window is the largest error of its sign that passes with every smaller error passing, on a ladder of 10 ps steps from 50 to 150 ps and 20 ps steps to 290 ps, and each window edge is searched on that ladder in a transient paused at every searched cycle. A window under 50 ps reads as zero. missed_flags counts errors between 300 ps and half a period, in steps of 200 ps, that pass. The rows checker_lead_margin and checker_lag_margin hold each window's mean less three sigma over the samples above 38 ps, the loop's static error, half its deterministic jitter and six times its random jitter at their limits (15, 5 and 18 ps). The pdcp bench drives the receivers, detector, pump and filter on the line's bias, with the feedback receiver on the far end of the spine driver and spine as in the loop. The detector is armed after the start as dll_ctrl arms it. The far end is held on the pad, then 30 ps early and 30 ps late, the error of every judged cycle is read far end against pad, and the offset is the error at which the pump's net charge per cycle is zero, with vctrl starting at v_mid. The checker figures come from the last CI run over ten mismatch samples at each corner, and the pdcp figures from `signoff sim signoff/dll.toml pdcp` at commit d252e90 over twenty (schematic). Without mismatch the windows are 110 and 140 ps at tt, so the stretch row on the lead window at typical (100 ps) is not met.
+The checker bench (benches/checker.sp) drives both receivers and the checker with the reference and a feedback whose error is set cycle by cycle in one transient at 600, 500 and 400 MHz. Each window is the largest error of its sign that passes with every smaller error passing, on a ladder of 10 ps steps from 50 to 150 ps and 20 ps steps to 290 ps, and each window edge is searched on that ladder in a transient paused at every searched cycle. A window under 50 ps reads as zero. missed_flags counts errors between 300 ps and half a period, in steps of 200 ps, that pass. The rows checker_lead_margin and checker_lag_margin hold each window's mean less three sigma over the samples above 38 ps, the loop's static error, half its deterministic jitter and six times its random jitter at their limits (15, 5 and 18 ps). The pdcp bench drives the receivers, detector, pump and filter on the line's bias, with the feedback receiver on the far end of the spine driver and spine as in the loop, and the supply through 1 ohm and 1 nH onto dll_decap as in the loop bench. The detector is armed after the start as dll_ctrl arms it. The far end is held on the pad, then 30 ps early and 30 ps late, the error of every judged cycle is read far end against pad, and the offset is the error at which the pump's net charge per cycle is zero, with vctrl starting at v_mid. The checker figures come from the last CI run over ten mismatch samples at each corner, and the pdcp figures from `signoff sim signoff/dll.toml pdcp` on the working copy of commit 8277b29 with that supply, over twenty samples at tt and ff and sixty at ss (schematic). Without mismatch the windows are 110 and 140 ps at tt, so the stretch row on the lead window at typical (100 ps) is not met.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -233,10 +233,11 @@ The checker bench (benches/checker.sp) drives both receivers and the checker wit
 | Lead window, mean less three sigma (ps) | 82 | 118 | 57 | 38 or more |
 | Lag window, mean less three sigma (ps) | 119 | 141 | 89 | 38 or more |
 | Missed flags | 0 | 0 | 0 | 0 |
-| Detector and pump offset at v_mid, mean (ps) | -3.2 | -10.7 | +6.2 | |
-| Detector and pump offset, one sigma (ps) | 7.23 | 10.10 | 5.28 | 16.7 |
+| Detector and pump offset at v_mid, mean, sixty samples at ss (ps) | -5.3 | -14.4 | +2.9 | |
+| Detector and pump offset, one sigma, first twenty samples (ps) | 7.34 | 10.55 | 5.50 | 16.7 |
+| Detector and pump offset, one sigma, sixty samples (ps) | | 9.91 | | 16.7 |
 
-The offset sigma is within its limit at every corner since the pump's mirror units were shortened for the start after a wake: at ss it was 18.6 ps before (CI run of commit 9dcc029), because the slow mirror gates left a start transient in vctrl that the fit read partly as offset. Five earlier attempts at the receiver had taken it from 51.7 ps (CI run of commit 4b543cb), and the fourth of them is in the design (design note on receiver mismatch). With the loop's worst error, 16.1 ps in band 1 at ss and 500 MHz, the total static error is 46.4 ps against the 50 ps goal (hand runs at commit d252e90). Against the bench that fed the feedback receiver from a pad, the far end's slower edge moves the mean at ss by -7.8 ps, the receivers' skew on that edge, and adds 7% to the sigma (design note on the pdcp feedback edge).
+The offset sigma is within its limit at every corner since the pump's mirror units were shortened for the start after a wake: at ss it was 18.6 ps before (CI run of commit 9dcc029), because the slow mirror gates left a start transient in vctrl that the fit read partly as offset. Five earlier attempts at the receiver had taken it from 51.7 ps (CI run of commit 4b543cb), and the fourth of them is in the design (design note on receiver mismatch). With the loop's worst error, 16.1 ps in band 1 at ss and 500 MHz (hand runs at commit d252e90), the total static error at ss is 16.1 + 3 x 9.91 = 45.8 ps against the 50 ps goal over sixty samples, and 47.7 ps with the twenty-sample sigma. Twenty samples leave about 16% of standard error in a sigma and sixty about 9%. On the ideal supply that the bench had before, the same sixty samples read 9.60 ps; the supply through 1 ohm and 1 nH scales every sample's offset by about 1.03. With the line, checker, divider and buffer load of dll_core also switching on that supply, the same samples give 10.38 ps, 47.2 ps in all (hand runs of a copy of the bench, design note on the offset sigma at ss). Against the bench that fed the feedback receiver from a pad, the far end's slower edge moves the mean at ss by -7.8 ps, the receivers' skew on that edge, and adds 7% to the sigma (design note on the pdcp feedback edge).
 
 ### 4.6 Standby and wake
 
