@@ -14,7 +14,8 @@ Detector and pump offset through both receivers
 * The feedback receiver sees the spine's far end, as in the loop, because its
 * delay and its offset both follow the slower edge there. The supply comes
 * through 1 ohm and 1 nH onto the decoupling, as in the loop bench, because the
-* driver's and detector's current bounces vdd while the receivers trip.
+* cells' switching current bounces vdd while the receivers trip, which moves
+* the far end and scales the offset.
 
 vsup   vdd_s  0 {vdd}
 rsup   vdd_s  vdd_l 1               ; supply feed

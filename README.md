@@ -49,7 +49,7 @@ The band runs of the loop bench gave the static errors below (`signoff sim signo
 | ff, 500 MHz | 0, 0.368, -2.2 | 1, 0.412, +2.1; 2, 0.456, +3.7; 3, 0.501, +4.7 |
 | ss, 600 MHz | 0, 0.770, -5.0 | none covers |
 
-The band search in the CI run of commit ad0b335 gave the figures below, beside the model's cold lock on the committed tables at the same corner and frequency. At ss and 600 MHz band 0 reads late at v_mid, and the top test at 0.9 vdd finds the far end 87.5 ps early, more than the detector's offset and three sigma of its mismatch there (44.2 ps over sixty samples on the offset bench through the spine, `signoff sim` on the working copy of commit 8277b29 with the bench's supply through 1 ohm and 1 nH). At ff and 400 MHz every band reads early and band 3 is kept. A hand run of the bench at ss and 700 MHz, above band 0's reach, read the far end 149.2 ps late at 0.9 vdd and set cal_fail without lock (working copy of commit a8b8af1, doc/notes/loop-search-top-test.md).
+The band search in the CI run of commit ad0b335 gave the figures below, beside the model's cold lock on the committed tables at the same corner and frequency. At ss and 600 MHz band 0 reads late at v_mid, and the top test at 0.9 vdd finds the far end 87.5 ps early, more than the detector's offset and three sigma of its mismatch there (44.2 ps over sixty samples on the offset bench through the spine, `signoff sim` on the working copy of commit 8277b29 with the bench's supply through 1 ohm and 1 nH, schematic; the CI run of commit fd038f8 reads the same sigma). At ff and 400 MHz every band reads early and band 3 is kept. A hand run of the bench at ss and 700 MHz, above band 0's reach, read the far end 149.2 ps late at 0.9 vdd and set cal_fail without lock (working copy of commit a8b8af1, doc/notes/loop-search-top-test.md).
 
 | Figure | ss, 600 MHz | ff, 400 MHz |
 |---|---|---|
